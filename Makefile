@@ -1,0 +1,64 @@
+# SASCIA build: size the blocks, netlist the schematics, draw the layouts, sign off
+
+SYSTEM ?= specs/pressure_sensor.toml
+PYTHON := .venv/bin/python
+VIEWS := build/views
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+
+SOURCES := $(wildcard sascia/*.py sascia/templates/*) $(wildcard data/gmid/*.csv)
+
+.PHONY: all netlists layouts test gmid views clean
+
+all: netlists layouts
+
+# Python environment
+.venv/stamp: pyproject.toml
+	python3.11 -m venv .venv
+	$(PYTHON) -m pip install -q numpy scipy sympy jinja2 pytest cace
+	$(PYTHON) -m pip install -q --no-deps -e .
+	touch $@
+
+# sizing record and generated views
+build/sascia/size.stamp: .venv/stamp $(SYSTEM) $(SOURCES)
+	$(PYTHON) -m sascia size $(SYSTEM) --build build
+	touch $@
+
+$(VIEWS)/%: build/sascia/size.stamp ;
+
+# schematic netlists
+netlists: build/netlist/ota.spice build/benches/ota/ota_ac.spice build/benches/ota/ota_dc.spice
+
+build/netlist/ota.spice: build/sascia/size.stamp
+	@mkdir -p $(dir $@)
+	$(XSCHEM) --preinit 'set top_is_subckt 1' -o $(dir $@) -N $(notdir $@) $(VIEWS)/blocks/ota.sch || { rm -f $@; exit 1; }
+
+build/benches/ota/%.spice: build/sascia/size.stamp build/netlist/ota.spice
+	@mkdir -p $(dir $@)
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(VIEWS) $(XSCHEM) -o $(dir $@) -N $(notdir $@) $(VIEWS)/benches/ota/$*.sch || { rm -f $@; exit 1; }
+
+# layouts
+layouts: build/gds/ota.gds build/lef/ota.lef
+
+build/gds/ota.gds build/lef/ota.lef &: build/sascia/size.stamp
+	@mkdir -p build/gds build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(VIEWS)/layout/ota.tcl < /dev/null
+
+# copy the generated views into the source tree, to be committed
+views: build/sascia/size.stamp
+	cp $(VIEWS)/blocks/ota.sch blocks/ota.sch
+	cp $(VIEWS)/blocks/symbols/ota.sym blocks/symbols/ota.sym
+	cp $(VIEWS)/layout/ota.tcl layout/ota.tcl
+	cp $(VIEWS)/benches/ota/*.sch benches/ota/
+
+# gm/ID tables, committed; make reads them and does not regenerate
+gmid: .venv/stamp
+	$(PYTHON) -m sascia.gmid sweep --jobs 2 --out data/gmid
+
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/modulator.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+Design review findings
+======================
+
+This table follows every finding of the review of the plan, and the cases of the second review, to the fix we
+made and to the test or signoff row that covers it. A finding whose block is not built yet names the part of the
+work that will cover it, and its row in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 28 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - A held transmission gate with 0.7 pF at VCMI = 1.0 V gave model over ``.noise`` of 1.43 to 2.89, and nan
+       on ff_cold, against the band of 1.0 to 2.0. The kit's nfet_g5v0d10v5 reports too little thermal noise when
+       fully on.
+     - The ktc bench holds the sampling path in phase 1 with its pfets on and nfets off at 1.5 V. The
+       transmission-gate case at 1.0 V stays in the study as a listed miss of the kit's noise model.
+     - Not built yet: the ktc bench comes with the kT/C work (pending rows ``modulator:spec:ktc_ratio`` and
+       ``sascia:bench:ktc``).
+   * - S2
+     - serious
+     - With model and ``.noise`` both taken on the built Cs, the ratio does not depend on Cs, so the kT times C
+       fault could not be caught. Solving a patched formula gave Cs = 1.45e12 F and a crashed build.
+     - sascia.noise has one kT/C function for sizing and the loop model. Cs is the smallest whole number of
+       100 fF units from the two-unit minimum up, bounded by the array, with a clear error past it.
+     - ``tests/test_noise.py``: Cs against the hand value (7 units), the kT times C formula landing on the
+       two-unit minimum, and a specification just past the array's 72 units failing. The fault itself and the
+       budget_ratio row come with the kT/C work (``sascia:fault:ktc_formula``).
+   * - S3
+     - serious
+     - ota_ac is open loop at DC. The pair's offset (about 1.3 mV sigma) times 60 dB drives the outputs to a
+       rail, so the mismatch rows would be read in saturation.
+     - ota_ac has a differential DC servo (1 GOhm into 1 F) that biases each sample at balance, and prints the
+       output balance.
+     - The ota_ac bench, on the gain_mc, ugf_mc and pm_mc rows with 40 samples.
+   * - S4
+     - serious
+     - The sndr bench named two cells, and the OTA cannot be measured inside the flat extracted integrator,
+       whose CMFB node has no DC path.
+     - sndr is a deck that instantiates both extracted cells, with a post script that runs the behavioural loop.
+       The OTA keeps its CMFB control input as a port for this reason.
+     - Not built yet (``modulator:spec:sndr``, ``sascia:bench:sndr``).
+   * - S5
+     - serious
+     - Quantisation noise was booked at 0.5e-10 V^2, while the loop gives 4e-10 V^2 (median) and up to 1e-9 V^2
+       in a bad tone bin, and the kT/C term is below the scatter of the quantisation noise.
+     - The budget was rewritten (81.4 dB, 78.9 dB in a bad bin). The injected kT/C is checked with the
+       comparator replaced by a linear gain.
+     - Not built yet (``modulator:spec:sndr``).
+   * - S6
+     - serious
+     - The transistor-level SNDR stretch row at five corners would take CI to 53 to 59 minutes on two cores.
+     - The stretch row runs at the typical corner only, and its first run is timed before the budget relies
+       on it.
+     - Not built yet (``sascia:bench:sndr_tl``). The CI wall time is given in the closing note of each piece of
+       work.
+   * - M1
+     - minor
+     - The first sizing chain (gm/ID 16, 1.1 pF) gave 1.10 to 1.25 MHz at ss_hot.
+     - sascia.ota sizes at ss and the hottest temperature from the gm/ID tables, with high-value MiM and the
+       pair's own Cgg, iterating until load and current agree.
+     - ``tests/test_ota.py`` (sizing against a hand calculation) and the ugf row at every corner.
+   * - M2
+     - minor
+     - The headroom paragraph used a 20/2 pair while the noise table used 40/4. With the well at VDD the pair
+       needs 1.39 V at ss_cold, so VCMI must stay below 1.36 V.
+     - One pair size (40/4), VCMI = 1.0 V.
+     - The OTA benches run with the inputs at VCMI at every corner, including ss_cold at 3.0 V.
+   * - M3
+     - minor
+     - Stretch rows and projected current terms cannot stand in signoff/pending, because a row under which
+       nothing fails must be removed.
+     - Pending holds failing items and, under keys of our own, unbuilt parts. Stretch results and projections go
+       in the README and the datasheets.
+     - signoff/pending as printed by CI.
+   * - M4
+     - minor
+     - The supply bench counted IREF twice, since the VDD source already carries it.
+     - The VDD source's current alone is the integrator's current.
+     - Not built yet (``sascia:bench:supply``). The OTA's own static current is the VDD source's current in
+       ota_dc.
+   * - M5
+     - minor
+     - trnoise does not repeat, so in-band power moves by about 13 percent between runs.
+     - Test tolerances are set from that spread.
+     - Not built yet (the behavioural loop's tests).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - An SC CMFB refreshed from a fixed bias leaves the output common mode at VOCM plus the difference between
+       the control voltage the sinks need and that bias. With VCMI as the bias, the thresholds' drift over
+       temperature moves the output common mode by up to about 0.28 V and eats the output swing, while the
+       swing row, measured with a bench CMFB, still passes.
+     - The OTA exports CMBIAS, the gate voltage of a diode-connected replica of one sink unit at the unit
+       current, and the SC CMFB will refresh from it. The ota_dc bench prints cm_shift_mv, the control
+       voltage at balance minus CMBIAS, which is the common-mode error such a CMFB would leave.
+     - Row cm_shift of our own configuration at every corner and over mismatch. The integrator's output common
+       mode after a cold start is not built yet (``sascia:case:output_common_mode``).
+   * - 2
+     - The phase margin was read with the heavier phase-2 load only. In phase 1 the load is about 0.53 pF and
+       the feedback factor 0.83, so the loop's crossover is about 1.8 times higher and the margin can be
+       about 12 degrees lower than the bench shows.
+     - ota_ac also runs the phase-1 case in the same sample: Cs, next stage and feed-forward disconnected, the
+       lightest input capacitance, and the margin read where the loop gain beta times A crosses unity. pm_deg
+       is the smaller of the two margins, while ugf_mhz stays the phase-2 figure.
+     - The pm and pm_mc rows.

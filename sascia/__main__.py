@@ -1,0 +1,5 @@
+import sys
+
+from sascia.cli import main
+
+sys.exit(main())

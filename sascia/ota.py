@@ -1,0 +1,307 @@
+"""Sizes the folded-cascode OTA of the first integrator.
+
+The input pair's current is found at the slow corner (ss, hottest temperature, high-value MiM) from the gm/ID
+tables: the phase-2 load depends on the pair's own gate capacitance, so gm, load and current are iterated until
+they agree. The tail is then a whole number of unit mirrors of IREF, and every other branch is a multiple of the
+same unit, so the OTA is a set of repeated unit devices around one pair.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+from sascia import gmid
+from sascia.noise import SizingError, size_sampling_capacitor
+
+PFET = "pfet_g5v0d10v5"
+NFET = "nfet_g5v0d10v5"
+
+# PMOS input pair, per side, as four segments for the common-centroid layout
+PAIR_W = 40.0
+PAIR_L = 4.0
+PAIR_SEGMENTS = 4
+
+# unit current devices, one IREF each
+UNIT_PFET = (2.0, 8.0)
+UNIT_NFET = (1.0, 8.0)
+
+# cascodes and their bias diodes
+CASCODE_PFET = (8.0, 1.0)
+CASCODE_NFET = (4.0, 1.0)
+BIAS_DIODE_PFET = (1.0, 8.0)
+BIAS_DIODE_NFET = (0.42, 8.0)
+
+# phase-2 load parts outside the integrator's own Cs and Ci, farads
+NEXT_STAGE_CS = 0.2e-12
+FEED_FORWARD_C = 0.1e-12
+CMFB_SENSE_C = 0.1e-12
+CMFB_REFRESH_C = 0.05e-12
+WIRING_C = 0.15e-12
+INPUT_WIRING_C = 0.04e-12
+
+# MiM area capacitance and edge growth from the kit's cap_mim_m3_1 parameters, by capacitor corner
+MIM = {"nom": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
+
+SIZING_CORNER = ("ss", "high")
+LIGHT_CORNER = ("ff", "low")
+
+
+def mim_side(capacitance):
+    """Side in um of a square cap_mim_m3_1 of this nominal capacitance, on the 0.01 um grid."""
+    area_cap, growth = MIM["nom"]
+    return round(math.sqrt(capacitance / area_cap) - growth, 2)
+
+
+def mim_value(side, corner):
+    area_cap, growth = MIM[corner]
+    return area_cap * (side + growth) ** 2
+
+
+def series(a, b):
+    return a * b / (a + b)
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    group: str
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.kind}"
+
+
+@dataclass
+class Sizing:
+    system: object
+    cs_units: int
+    ci_units: int
+    tail_units: int
+    pair_current: float
+    pair_gm: float
+    pair_gm_id: float
+    pair_vsb: float
+    pair_cgg: float
+    pair_cgg_light: float
+    load_phase2: float
+    load_phase1: float
+    beta_phase1: float
+    beta_phase2: float
+    gbw_target: float
+    gbw_predicted: float
+    iterations: int
+    devices: list = field(default_factory=list)
+
+
+def _pair_point(table, current, vdd, vcmi):
+    """gm/ID, Cgg and source-to-well voltage of one pair side at this current, iterating on the body effect."""
+    current_density = current / PAIR_W
+    vsb = 0.0
+    for _ in range(20):
+        vsg = table.lookup("vgs", "id_w", current_density, l=PAIR_L, vsb=vsb)
+        new_vsb = max(0.0, vdd - (vcmi + vsg))
+        if abs(new_vsb - vsb) < 1e-4:
+            break
+        vsb = new_vsb
+    gm_id = table.lookup("gm_id", "id_w", current_density, l=PAIR_L, vsb=vsb)
+    cgg = table.lookup("cgg_w", "id_w", current_density, l=PAIR_L, vsb=vsb) * PAIR_W
+    return gm_id, cgg, vsb
+
+
+def _mim(capacitance, mim_corner):
+    """Value at a capacitor corner of a square MiM drawn for this nominal capacitance."""
+    return mim_value(mim_side(capacitance), mim_corner)
+
+
+def _phase2_load(cs_units, ci_units, unit, cgg, mim_corner):
+    """Load on each output while Ci integrates Cs's charge, at one capacitor corner."""
+    cs = cs_units * _mim(unit, mim_corner)
+    ci = ci_units * _mim(unit, mim_corner)
+    cp = cgg + INPUT_WIRING_C
+    others = sum(_mim(c, mim_corner) for c in (NEXT_STAGE_CS, FEED_FORWARD_C, CMFB_SENSE_C, CMFB_REFRESH_C))
+    return others + series(ci, cs + cp) + WIRING_C
+
+
+def _phase1_load(ci_units, unit, cgg, mim_corner):
+    """Lightest load, in phase 1: Cs is away sampling and the next stage is disconnected."""
+    ci = ci_units * _mim(unit, mim_corner)
+    cp = cgg + INPUT_WIRING_C
+    return _mim(CMFB_SENSE_C, mim_corner) + _mim(CMFB_REFRESH_C, mim_corner) + series(ci, cp) + WIRING_C
+
+
+def size(system, tables=None):
+    tables = tables or {}
+    slow = tables.get("slow") or gmid.table(PFET, SIZING_CORNER[0], int(system.temp_max_c))
+    light = tables.get("light") or gmid.table(PFET, LIGHT_CORNER[0], int(system.temp_min_c))
+
+    capacitor = size_sampling_capacitor(system)
+    cs = capacitor.farads
+    ci_units = round(capacitor.units / system.integrator_gain)
+    ci = ci_units * capacitor.unit_f
+    gbw = system.gbw_per_fs * system.fs_hz
+    unit_current = system.iref_ua * 1e-6
+
+    # pair current at the slow corner, iterated with its own load
+    current = unit_current
+    for iteration in range(1, 51):
+        gm_id, cgg, vsb = _pair_point(slow, current, system.vdd_min, system.vcmi)
+        load = _phase2_load(capacitor.units, ci_units, capacitor.unit_f, cgg, SIZING_CORNER[1])
+        new_current = 2 * math.pi * gbw * load / gm_id
+        if abs(new_current - current) < 1e-4 * current:
+            current = new_current
+            break
+        current = new_current
+    else:
+        raise SizingError("the pair current did not settle in 50 iterations")
+
+    tail_units = math.ceil(2 * current / unit_current - 1e-9)
+    if tail_units % 2:
+        tail_units += 1
+    top_units = tail_units // 2
+    sink_units = tail_units // 2 + top_units
+    # IREF itself, the tail, both output branches and three bias branches
+    total_units = 1 + tail_units + 2 * top_units + 3
+    total_ua = total_units * system.iref_ua
+    allowed_ua = system.current_max_ua - system.current_rest_ua
+    if total_ua > allowed_ua:
+        raise SizingError(
+            f"{system.path}: the OTA needs {total_ua:.3g} uA (tail {tail_units} units of "
+            f"{system.iref_ua:g} uA), more than the {allowed_ua:.3g} uA that the supply budget leaves")
+
+    pair_current = tail_units * unit_current / 2
+    gm_id, cgg, vsb = _pair_point(slow, pair_current, system.vdd_min, system.vcmi)
+    load2 = _phase2_load(capacitor.units, ci_units, capacitor.unit_f, cgg, SIZING_CORNER[1])
+    gm = gm_id * pair_current
+    _, cgg_light, _ = _pair_point(light, pair_current, system.vdd_max, system.vcmi)
+    cp_light = cgg_light + INPUT_WIRING_C
+    cp = cgg + INPUT_WIRING_C
+
+    sizing = Sizing(
+        system=system,
+        cs_units=capacitor.units,
+        ci_units=ci_units,
+        tail_units=tail_units,
+        pair_current=pair_current,
+        pair_gm=gm,
+        pair_gm_id=gm_id,
+        pair_vsb=vsb,
+        pair_cgg=cgg,
+        pair_cgg_light=cgg_light,
+        load_phase2=load2,
+        load_phase1=_phase1_load(ci_units, capacitor.unit_f, cgg_light, LIGHT_CORNER[1]),
+        beta_phase1=ci / (ci + cp_light),
+        beta_phase2=ci / (ci + cs + cp),
+        gbw_target=gbw,
+        gbw_predicted=gm / (2 * math.pi * load2),
+        iterations=iteration,
+    )
+    sizing.devices = devices(tail_units, top_units, sink_units)
+    return sizing
+
+
+def devices(tail_units, top_units, sink_units):
+    unit_p = dict(zip("wl", UNIT_PFET))
+    unit_n = dict(zip("wl", UNIT_NFET))
+    result = []
+
+    def add(name, kind, d, g, s, b, w, l, group):
+        result.append(Device(name, kind, d, g, s, b, w, l, group))
+
+    # reference and bias feeders
+    add("MPREF", PFET, "IREF", "IREF", "VDD", "VDD", **unit_p, group="pmirror")
+    add("MPF1", PFET, "CMBIAS", "IREF", "VDD", "VDD", **unit_p, group="pmirror")
+    add("MPF2", PFET, "vbnc", "IREF", "VDD", "VDD", **unit_p, group="pmirror")
+
+    # tail
+    for index in range(1, tail_units + 1):
+        add(f"MPT{index}", PFET, "tail", "IREF", "VDD", "VDD", **unit_p, group="pmirror")
+
+    # output branch sources
+    for side, node in (("N", "topn"), ("P", "topp")):
+        for index in range(1, top_units + 1):
+            add(f"MPS{side}{index}", PFET, node, "IREF", "VDD", "VDD", **unit_p, group="pmirror")
+
+    # input pair, INP folds into the OUTN branch
+    segment = PAIR_W / PAIR_SEGMENTS
+    for index in range(1, PAIR_SEGMENTS + 1):
+        add(f"MPA{index}", PFET, "fn", "INP", "tail", "VDD", segment, PAIR_L, "pair")
+    for index in range(1, PAIR_SEGMENTS + 1):
+        add(f"MPB{index}", PFET, "fp", "INN", "tail", "VDD", segment, PAIR_L, "pair")
+
+    # cascodes
+    w, l = CASCODE_PFET
+    add("MPCN", PFET, "OUTN", "vbpc", "topn", "VDD", w, l, "pcascode")
+    add("MPCP", PFET, "OUTP", "vbpc", "topp", "VDD", w, l, "pcascode")
+    w, l = CASCODE_NFET
+    add("MNCN", NFET, "OUTN", "vbnc", "fn", "VSS", w, l, "ncascode")
+    add("MNCP", NFET, "OUTP", "vbnc", "fp", "VSS", w, l, "ncascode")
+
+    # sinks under CMFB control
+    for side, node in (("N", "fn"), ("P", "fp")):
+        for index in range(1, sink_units + 1):
+            add(f"MNS{side}{index}", NFET, node, "CMFB", "VSS", "VSS", **unit_n, group="nmirror")
+
+    # replica of one sink unit, and the sink of the PMOS cascode bias
+    add("MNREP", NFET, "CMBIAS", "CMBIAS", "VSS", "VSS", **unit_n, group="nmirror")
+    add("MNF1", NFET, "vbpc", "CMBIAS", "VSS", "VSS", **unit_n, group="nmirror")
+
+    # cascode bias diodes
+    w, l = BIAS_DIODE_NFET
+    add("MNBC", NFET, "vbnc", "vbnc", "VSS", "VSS", w, l, "bias")
+    w, l = BIAS_DIODE_PFET
+    add("MPBC", PFET, "vbpc", "vbpc", "VDD", "VDD", w, l, "bias")
+    return result
+
+
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF", "CMFB", "CMBIAS"]
+
+
+def record(sizing):
+    """The sizing record that schematic, layout and benches are written from."""
+    system = sizing.system
+    unit_f = system.unit_ff * 1e-15
+    return {
+        "generator": "sascia.ota",
+        "system": system.path,
+        "cell": "ota",
+        "ports": PORTS,
+        "supply": {"vdd_min": system.vdd_min, "vdd_nom": system.vdd_nom, "vdd_max": system.vdd_max},
+        "bias": {"iref_ua": system.iref_ua, "vcmi": system.vcmi, "vocm": system.vocm,
+                 "tail_units": sizing.tail_units,
+                 "supply_current_ua": system.iref_ua * (2 * sizing.tail_units + 4)},
+        "pair": {"w": PAIR_W, "l": PAIR_L, "segments": PAIR_SEGMENTS,
+                 "current_ua": sizing.pair_current * 1e6, "gm_us": sizing.pair_gm * 1e6,
+                 "gm_id": sizing.pair_gm_id, "vsb": sizing.pair_vsb,
+                 "cgg_pf": sizing.pair_cgg * 1e12, "cgg_light_pf": sizing.pair_cgg_light * 1e12,
+                 "sizing_corner": "ss_%d" % system.temp_max_c},
+        "gbw": {"target_mhz": sizing.gbw_target / 1e6, "predicted_mhz": sizing.gbw_predicted / 1e6,
+                "iterations": sizing.iterations},
+        "load": {
+            "phase2_pf": sizing.load_phase2 * 1e12,
+            "phase1_pf": sizing.load_phase1 * 1e12,
+            "beta_phase2": sizing.beta_phase2,
+            "beta_phase1": sizing.beta_phase1,
+            "mim_unit_side_um": mim_side(unit_f),
+            "mim_half_side_um": mim_side(unit_f / 2),
+            "cs_units": sizing.cs_units,
+            "ci_units": sizing.ci_units,
+            "next_stage_units": round(NEXT_STAGE_CS / unit_f),
+            "feed_forward_units": round(FEED_FORWARD_C / unit_f),
+            "cmfb_sense_units": round(CMFB_SENSE_C / unit_f),
+            "cmfb_refresh_half_units": round(CMFB_REFRESH_C / (unit_f / 2)),
+            "cp_pf": (sizing.pair_cgg + INPUT_WIRING_C) * 1e12,
+            "cp_light_pf": (sizing.pair_cgg_light + INPUT_WIRING_C) * 1e12,
+            "wiring_pf": WIRING_C * 1e12,
+        },
+        "devices": [
+            {"name": d.name, "model": d.model, "d": d.d, "g": d.g, "s": d.s, "b": d.b,
+             "w": d.w, "l": d.l, "group": d.group}
+            for d in sizing.devices
+        ],
+    }
