@@ -7,6 +7,7 @@ from pathlib import Path
 
 from sascia import layout, ota, schematic, system
 from sascia.gmid import TableError
+from sascia.layout import LayoutError
 from sascia.noise import SizingError
 from sascia.system import SystemFileError
 
@@ -46,7 +47,7 @@ def main(argv=None):
 
     try:
         record = size(Path(args.system_file), Path(args.build))
-    except (SystemFileError, SizingError, TableError) as error:
+    except (SystemFileError, SizingError, TableError, LayoutError) as error:
         print(f"sascia: {error}", file=sys.stderr)
         return 2
     load = record["load"]

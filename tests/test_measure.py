@@ -1,0 +1,270 @@
+import ast
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from sascia import measure
+from sascia.measure import MeasureError
+
+# 6 dB below the peak, a tanh curve's gain sech^2 has fallen to this ratio
+RATIO = 10 ** (-6 / 20)
+EDGE = math.sqrt(1 - RATIO)
+
+GAIN = 6600.0
+
+
+def tanh_curve(vpp, shift=0.0, points=20001, span=5.0):
+    """A tanh transfer whose swing by the 6 dB rule is vpp, centred on the input shift."""
+    amplitude = vpp / (2 * EDGE)
+    steps = [span * (2 * index / (points - 1) - 1) for index in range(points)]
+    inputs = [shift + amplitude * step / GAIN for step in steps]
+    outputs = [amplitude * math.tanh(step) for step in steps]
+    return inputs, outputs
+
+
+def asymmetric_curve(positive, negative, points=20001):
+    """Same peak gain on both sides, saturating at +positive and -negative."""
+    span = 5 * max(positive, negative) / GAIN
+    inputs = [span * (2 * index / (points - 1) - 1) for index in range(points)]
+    outputs = [(positive if vid >= 0 else negative) * math.tanh(GAIN * vid / (positive if vid >= 0 else negative))
+               for vid in inputs]
+    return inputs, outputs
+
+
+def write_sweep(path, inputs, outputs):
+    lines = [" v-sweep           vid               vod              "]
+    lines += [f" {index:.10e} {vid:.10e} {vod:.10e} " for index, (vid, vod) in enumerate(zip(inputs, outputs))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_main(monkeypatch, capsys, run_dir, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
+    code = measure.main([bench])
+    return code, capsys.readouterr().out
+
+
+# swing
+
+@pytest.mark.parametrize("vpp", [3.5, 2.9])
+def test_swing_of_tanh_curve(vpp):
+    assert measure.swing(*tanh_curve(vpp)) == pytest.approx(vpp, rel=1e-4)
+
+
+def test_swing_just_above_limit():
+    value = measure.swing(*tanh_curve(2.002))
+    assert value > 2.0
+    assert value == pytest.approx(2.002, rel=1e-4)
+
+
+def test_swing_just_below_limit():
+    value = measure.swing(*tanh_curve(1.998))
+    assert value < 2.0
+    assert value == pytest.approx(1.998, rel=1e-4)
+
+
+def test_swing_of_asymmetric_curve():
+    value = measure.swing(*asymmetric_curve(1.2, 1.8))
+    assert value == pytest.approx(EDGE * (1.2 + 1.8), rel=1e-4)
+
+
+def test_swing_in_both_orders_of_the_sides():
+    # the narrow side first, then the wide side first
+    assert measure.swing(*asymmetric_curve(1.0, 2.0)) == pytest.approx(measure.swing(*asymmetric_curve(2.0, 1.0)),
+                                                                         rel=1e-6)
+
+
+def test_swing_follows_gain_drop():
+    # 3 dB instead of 6 narrows the range to where sech^2 >= 10^(-3/20)
+    inputs, outputs = tanh_curve(3.0)
+    amplitude = 3.0 / (2 * EDGE)
+    edge_3db = math.sqrt(1 - 10 ** (-3 / 20))
+    assert measure.swing(inputs, outputs, drop_db=3.0) == pytest.approx(2 * amplitude * edge_3db, rel=1e-4)
+
+
+def test_swing_unresolved_when_the_sweep_ends_inside_the_range():
+    inputs, outputs = tanh_curve(3.0, span=0.5)
+    with pytest.raises(MeasureError, match="end of the sweep"):
+        measure.swing(inputs, outputs)
+
+
+def test_swing_of_falling_curve_fails():
+    inputs, outputs = tanh_curve(3.0)
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.swing(inputs, [-vod for vod in outputs])
+
+
+# offset
+
+@pytest.mark.parametrize("shift", [1.3e-3, -0.4e-3])
+def test_offset_of_shifted_curve(shift):
+    inputs, outputs = tanh_curve(3.0, shift=shift)
+    assert measure.offset(inputs, outputs) == pytest.approx(shift, abs=1e-9)
+    assert measure.swing(inputs, outputs) == pytest.approx(3.0, rel=1e-4)
+
+
+def test_offset_without_zero_crossing_fails():
+    inputs, outputs = tanh_curve(3.0)
+    with pytest.raises(MeasureError, match="never crosses zero"):
+        measure.offset(inputs, [vod + 5.0 for vod in outputs])
+
+
+# phase margin
+
+AC_LOG = """
+No. of Data Rows : 1001
+gain_db             =  7.640220e+01
+ugf_hz              =  2.298524e+06
+phase_ugf           =  -9.504556e+01
+ugf_mhz = 2.29852
+pm_phase2_deg = {phase2}
+Reset re-loads circuit * run at tt, 3.3 v, 27 c
+crossover_hz        =  4.392028e+06
+crossover_phase1_mhz = 4.39203
+pm_phase1_deg = {phase1}
+Note: Simulation executed from .control section
+"""
+
+
+@pytest.mark.parametrize("phase2, phase1", [("84.9544", "80.3724"), ("61.25", "79.5")])
+def test_pm_is_the_smaller_margin(phase2, phase1):
+    figures = measure.read_figures(AC_LOG.format(phase2=phase2, phase1=phase1), measure.PHASE_MARGINS)
+    assert measure.phase_margin(figures) == min(float(phase2), float(phase1))
+
+
+def test_ota_ac_prints_pm(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(AC_LOG.format(phase2="84.9544", phase1="80.3724"))
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_ac")
+    assert code == 0
+    assert out == "pm_deg = 80.3724\n"
+
+
+@pytest.mark.parametrize("phase2, phase1", [
+    ("84.9544", ""),            # a failed measure leaves the echo empty
+    ("nan", "80.3724"),
+    ("84.9544", "80.37x"),
+    ("inf", "80.3724"),
+])
+def test_ota_ac_garbled_margin_fails(tmp_path, monkeypatch, capsys, phase2, phase1):
+    (tmp_path / "run.log").write_text(AC_LOG.format(phase2=phase2, phase1=phase1))
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_ac")
+    assert code != 0
+    assert "pm_deg" not in out
+
+
+def test_ota_ac_missing_margin_fails(tmp_path, monkeypatch, capsys):
+    log = AC_LOG.format(phase2="84.9544", phase1="80.3724")
+    (tmp_path / "run.log").write_text("\n".join(line for line in log.splitlines() if "pm_phase1" not in line))
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_ac")
+    assert code != 0
+    assert out == ""
+
+
+def test_ota_ac_repeated_margin_fails(tmp_path, monkeypatch, capsys):
+    log = AC_LOG.format(phase2="84.9544", phase1="80.3724") + "pm_phase1_deg = 70.1\n"
+    (tmp_path / "run.log").write_text(log)
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_ac")
+    assert code != 0
+    assert out == ""
+
+
+def test_ota_ac_missing_log_fails(tmp_path, monkeypatch, capsys):
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_ac")
+    assert code != 0
+    assert out == ""
+
+
+# the DC sweep file
+
+def test_ota_dc_prints_swing_and_offset(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path / "ota_dc.txt", *tanh_curve(2.9, shift=0.8e-3))
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_dc")
+    assert code == 0
+    figures = measure.read_figures(out, ["swing_vpp", "offset_mv"])
+    assert figures["swing_vpp"] == pytest.approx(2.9, rel=1e-4)
+    assert figures["offset_mv"] == pytest.approx(0.8, rel=1e-4)
+
+
+def test_ota_dc_missing_file_fails(tmp_path, monkeypatch, capsys):
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_dc")
+    assert code != 0
+    assert out == ""
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " v-sweep           vid               vod              \n",
+    " v-sweep           vid               vod              \n 0 1e-6 0.01 \n 1 2e-6 0.02 \n",
+])
+def test_ota_dc_empty_data_fails(tmp_path, monkeypatch, capsys, text):
+    (tmp_path / "ota_dc.txt").write_text(text)
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_dc")
+    assert code != 0
+    assert out == ""
+
+
+@pytest.mark.parametrize("damage", [
+    lambda line: line.replace("e-", "x-", 1),
+    lambda line: " ".join(line.split()[:2]),
+    lambda line: line.replace(line.split()[2], "nan"),
+])
+def test_ota_dc_garbled_line_fails(tmp_path, monkeypatch, capsys, damage):
+    path = tmp_path / "ota_dc.txt"
+    write_sweep(path, *tanh_curve(2.9))
+    lines = path.read_text().splitlines()
+    lines[5000] = damage(lines[5000])
+    path.write_text("\n".join(lines) + "\n")
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_dc")
+    assert code != 0
+    assert out == ""
+
+
+def test_ota_dc_without_vid_column_fails(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "ota_dc.txt"
+    write_sweep(path, *tanh_curve(2.9))
+    path.write_text(path.read_text().replace("vid", "vin", 1))
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_dc")
+    assert code != 0
+    assert out == ""
+
+
+def test_ota_dc_input_out_of_order_fails(tmp_path):
+    path = tmp_path / "ota_dc.txt"
+    inputs, outputs = tanh_curve(2.9)
+    inputs[100], inputs[101] = inputs[101], inputs[100]
+    write_sweep(path, inputs, outputs)
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.read_sweep(path)
+
+
+def test_ota_dc_no_zero_crossing_fails(tmp_path, monkeypatch, capsys):
+    inputs, outputs = tanh_curve(2.9)
+    write_sweep(tmp_path / "ota_dc.txt", inputs, [vod + 5.0 for vod in outputs])
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_dc")
+    assert code != 0
+    assert out == ""
+
+
+def test_without_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["ota_ac"]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_xx")
+    assert code != 0
+    assert out == ""
+
+
+def test_standard_library_only():
+    # signoff runs the post with the system python3, outside the project's environment
+    tree = ast.parse(Path(measure.__file__).read_text())
+    imported = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            imported.update(alias.name.split(".")[0] for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            imported.add(node.module.split(".")[0])
+    assert imported and imported <= set(sys.stdlib_module_names)
