@@ -9,6 +9,7 @@ from sascia import layout, ota, schematic, system
 from sascia.gmid import TableError
 from sascia.layout import LayoutError
 from sascia.noise import SizingError
+from sascia.schematic import SchematicError
 from sascia.system import SystemFileError
 
 
@@ -47,7 +48,7 @@ def main(argv=None):
 
     try:
         record = size(Path(args.system_file), Path(args.build))
-    except (SystemFileError, SizingError, TableError, LayoutError) as error:
+    except (SystemFileError, SizingError, TableError, LayoutError, SchematicError) as error:
         print(f"sascia: {error}", file=sys.stderr)
         return 2
     load = record["load"]

@@ -18,7 +18,8 @@ set num_threads=1
 * control voltage at balance over the replica bias, the common-mode error of an SC CMFB refreshed from CMBIAS
 op
 let cm_shift_mv = 1000 * (v(CMFB) - v(CMBIAS))
-print cm_shift_mv
+let cmfb_v = v(CMFB)
+print cm_shift_mv cmfb_v
 
 * sweep along the output, so the steps are even there
 dc VTARGET -4 4 8m
