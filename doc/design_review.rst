@@ -110,16 +110,22 @@ Second review
        the control voltage the sinks need and that bias. With VCMI as the bias, the thresholds' drift over
        temperature moves the output common mode by up to about 0.28 V and eats the output swing, while the
        swing row, measured with a bench CMFB, still passes.
-     - The OTA exports CMBIAS, the gate voltage of a diode-connected replica of one sink unit at the unit
-       current, and the SC CMFB will refresh from it. The ota_dc bench prints cm_shift_mv, the control
-       voltage at balance minus CMBIAS, which is the common-mode error such a CMFB would leave.
+     - The case holds for a fixed bias. On the extracted OTA the control voltage at balance ranged from 1.015
+       to 1.173 V over the five corners, so a refresh bias of 1.0 V would leave the output common mode 15 to
+       173 mV high. The OTA now exports CMBIAS, the gate voltage of a diode-connected replica of one sink unit
+       at the unit current, and the SC CMFB will refresh from it. The ota_dc bench prints cm_shift_mv, the
+       control voltage at balance minus CMBIAS, which is the error such a CMFB leaves: at most 1.5 mV over
+       corners and 9.3 mV over 40 mismatch samples (doc/ota.rst).
      - Row cm_shift of our own configuration at every corner and over mismatch. The integrator's output common
        mode after a cold start is not built yet (``sascia:case:output_common_mode``).
    * - 2
      - The phase margin was read with the heavier phase-2 load only. In phase 1 the load is about 0.53 pF and
        the feedback factor 0.83, so the loop's crossover is about 1.8 times higher and the margin can be
        about 12 degrees lower than the bench shows.
-     - ota_ac also runs the phase-1 case in the same sample: Cs, next stage and feed-forward disconnected, the
-       lightest input capacitance, and the margin read where the loop gain beta times A crosses unity. pm_deg
-       is the smaller of the two margins, while ugf_mhz stays the phase-2 figure.
+     - The mechanism holds, and the bench now measures it. ota_ac also runs the phase-1 case in the same
+       sample: Cs, next stage and feed-forward disconnected, the lightest input capacitance, and the margin read
+       where beta times A crosses unity. pm_deg is the smaller of the two margins, while ugf_mhz stays the
+       phase-2 figure. On the extracted OTA the phase-1 margin is 77.1 to 78.7 degrees against 82.5 to 84.2 in
+       phase 2, a drop of about 5 degrees rather than 12, because the folding nodes' pole lies far above the
+       crossover (doc/ota.rst).
      - The pm and pm_mc rows.

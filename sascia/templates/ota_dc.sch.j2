@@ -15,11 +15,13 @@ T {differential input, set by a unity loop from the output to a swept target} -9
 .control
 set num_threads=1
 
-* control voltage at balance over the replica bias, the common-mode error of an SC CMFB refreshed from CMBIAS
+* control voltage at balance over the replica bias, the common-mode error of an SC CMFB refreshed from CMBIAS,
+* and the static current from VDD, which carries IREF too
 op
 let cm_shift_mv = 1000 * (v(CMFB) - v(CMBIAS))
 let cmfb_v = v(CMFB)
-print cm_shift_mv cmfb_v
+let supply_ua = -1e6 * i(VVDD)
+print cm_shift_mv cmfb_v supply_ua
 
 * sweep along the output, so the steps are even there
 dc VTARGET -4 4 8m

@@ -55,10 +55,22 @@ equal to those.
 
 ## Status
 
-The OTA of the first integrator is built, laid out and signed off on its own rows. Its datasheet is doc/ota.rst.
-The integrator around it, the supply, kT/C and SNDR benches and the four planted faults are not built yet, and each
-is a row of signoff/pending.
+The OTA of the first integrator is sized, drawn and laid out by SASCIA. At commit cd7efdb, `signoff run
+signoff/modulator.toml` passed drc, lvs, pex, lef, rebuilt and lock for it and met the rows gain, ugf, pm and
+swing at all five corners and over 40 mismatch samples on the extracted layout. The verdict was SIGNOFF OPEN,
+because the integrator around the OTA, the supply, kT/C and SNDR benches and the four planted faults are not
+built yet. Each of them is a row of signoff/pending. The OTA's datasheet is doc/ota.rst.
 
-Stretch rows are printed by signoff but gate nothing. In this release sndr_transistor, offset and kickback are not
-measured yet: the offset figure is printed by the ota_dc bench, and the other two need the integrator and the
-comparator.
+Stretch rows are printed by signoff but gate nothing:
+
+| Row | Result in the run above |
+|---|---|
+| offset | missed: 5.96 mV (mean plus three sigma of 40 samples) against 5 mV |
+| sndr_transistor | not measured: needs the integrator |
+| kickback | not measured: needs the comparator |
+
+The current budget of the specification counts terms that are not built yet. In this release the OTA with its
+bias and IREF is designed for 12 unit currents of 0.5 uA, and the ota_dc bench read 5.88 to 5.99 uA from VDD
+over the five corners (`signoff sim signoff/modulator.toml ota_dc --samples 0`, extracted layout), while the second integrator (2 uA), the
+comparator (0.5 uA) and the clock generator (2 uA) are projections. The supply bench that measures the first
+term comes with the integrator.
