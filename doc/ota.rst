@@ -153,9 +153,11 @@ and met2 only, so met3 and met4 stay free for the integrator's capacitor arrays.
 Figures
 -------
 
-The figures below are from ``signoff run signoff/modulator.toml`` at commit cd7efdb, on the extracted layout
-(Magic, coupling capacitance only, 626 fF of wiring). drc, lvs, pex, lef, rebuilt and lock passed, and the
-verdict was SIGNOFF OPEN because the integrator's rows are not built yet.
+The figures below are from ``signoff run signoff/modulator.toml`` at commit b485842, run by .ci/run on a clean
+clone with an empty HOME on two cores, on the extracted layout (Magic, coupling capacitance only, 626 fF of
+wiring). The same figures came out of the run at commit cd7efdb on eight cores, where lock also passed (a clean
+clone has no locked copy beside it to compare). drc, lvs, pex, lef and rebuilt passed, and the verdict was
+SIGNOFF OPEN because the integrator's rows are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -230,10 +232,9 @@ margin at its unity-gain frequency with the phase-2 load (82.5 to 84.2 degrees),
 beta times A crosses unity with the lightest phase-1 load and feedback factor (77.1 to 78.7 degrees, at 3.2 to
 5.0 MHz). The phase-1 margin is the smaller one at every corner.
 
-The supply current is the VDD source's current in ota_dc, which carries IREF too, from ``signoff sim
-signoff/modulator.toml ota_dc --samples 0`` at the same sources. It agrees with the 12 unit currents of 0.5 uA
-that the sizing plans for within 2 percent. cm_shift is the CMFB control voltage at balance minus CMBIAS. The control voltage itself ranged from 1.015 V
-(ff_hot) to 1.173 V (ss_cold) in ``signoff sim signoff/modulator.toml ota_dc --samples 0`` at the same commit, so
+The supply current is the VDD source's current in ota_dc (supply_ua), which carries IREF too. It agrees with the 12 unit currents of 0.5 uA
+that the sizing plans for within 2 percent. cm_shift is the CMFB control voltage at balance minus CMBIAS. The control voltage itself (cmfb_v) ranged from 1.015 V
+(ff_hot) to 1.173 V (ss_cold) in the same run, so
 an SC CMFB refreshed from the fixed VCMI of 1.0 V would have left the output common mode 15 to 173 mV above VOCM.
 
 The stretch row offset is missed: mean plus three sigma is 5.96 mV against 5 mV. The plan expects about 1.3 mV

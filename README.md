@@ -55,8 +55,8 @@ equal to those.
 
 ## Status
 
-The OTA of the first integrator is sized, drawn and laid out by SASCIA. At commit cd7efdb, `signoff run
-signoff/modulator.toml` passed drc, lvs, pex, lef, rebuilt and lock for it and met the rows gain, ugf, pm and
+The OTA of the first integrator is sized, drawn and laid out by SASCIA. At commit b485842, `signoff run
+signoff/modulator.toml` (under .ci/run on a clean clone) passed drc, lvs, pex, lef and rebuilt for it and met the rows gain, ugf, pm and
 swing at all five corners and over 40 mismatch samples on the extracted layout. The verdict was SIGNOFF OPEN,
 because the integrator around the OTA, the supply, kT/C and SNDR benches and the four planted faults are not
 built yet. Each of them is a row of signoff/pending. The OTA's datasheet is doc/ota.rst.
@@ -71,6 +71,6 @@ Stretch rows are printed by signoff but gate nothing:
 
 The current budget of the specification counts terms that are not built yet. In this release the OTA with its
 bias and IREF is designed for 12 unit currents of 0.5 uA, and the ota_dc bench read 5.88 to 5.99 uA from VDD
-over the five corners (`signoff sim signoff/modulator.toml ota_dc --samples 0`, extracted layout), while the second integrator (2 uA), the
+over the five corners in that run, while the second integrator (2 uA), the
 comparator (0.5 uA) and the clock generator (2 uA) are projections. The supply bench that measures the first
 term comes with the integrator.
