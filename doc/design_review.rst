@@ -115,7 +115,8 @@ Second review
        173 mV high. The OTA now exports CMBIAS, the gate voltage of a diode-connected replica of one sink unit
        at the unit current, and the SC CMFB will refresh from it. The ota_dc bench prints cm_shift_mv, the
        control voltage at balance minus CMBIAS, which is the error such a CMFB leaves: at most 1.5 mV over
-       corners and 9.3 mV over 40 mismatch samples (doc/ota.rst).
+       corners and 9.3 mV over 40 mismatch samples. All figures of this row are from the signoff run of
+       commit b485842 under .ci/run (doc/ota.rst).
      - Row cm_shift of our own configuration at every corner and over mismatch. The integrator's output common
        mode after a cold start is not built yet (``sascia:case:output_common_mode``).
    * - 2
@@ -127,5 +128,5 @@ Second review
        where beta times A crosses unity. pm_deg is the smaller of the two margins, while ugf_mhz stays the
        phase-2 figure. On the extracted OTA the phase-1 margin is 77.1 to 78.7 degrees against 82.5 to 84.2 in
        phase 2, a drop of about 5 degrees rather than 12, because the folding nodes' pole lies far above the
-       crossover (doc/ota.rst).
+       crossover. Figures from the signoff run of commit b485842 under .ci/run (doc/ota.rst).
      - The pm and pm_mc rows.

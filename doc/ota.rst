@@ -17,7 +17,8 @@ Sizing
 
 SASCIA sizes the pair's current at ss and 125 C, with high-value MiM in the load and the pair's own gate
 capacitance taken from the gm/ID tables, iterating until the load and the current agree. The gain-bandwidth
-target is 6 fs = 1.536 MHz. The numbers below are the sizing record of specs/pressure_sensor.toml.
+target is 6 fs = 1.536 MHz. The numbers below are the sizing record (build/sascia/ota.json) that ``make`` wrote from
+specs/pressure_sensor.toml at commit b485842.
 
 .. list-table::
    :header-rows: 1

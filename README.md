@@ -69,6 +69,11 @@ Stretch rows are printed by signoff but gate nothing:
 | sndr_transistor | not measured: needs the integrator |
 | kickback | not measured: needs the comparator |
 
+One test case is a listed miss that does not fail CI: the gm/ID tables, swept at a width of 10 um, read the
+gm/ID of a 1 um wide nfet 8.5 percent high and its gds/ID 44 percent low, because the kit's model shifts with
+narrow widths (tests/test_gmid.py). The sizing reads the tables only for the 40/4 input pair, where they agree
+with a direct simulation within 1 percent.
+
 The current budget of the specification counts terms that are not built yet. In this release the OTA with its
 bias and IREF is designed for 12 unit currents of 0.5 uA, and the ota_dc bench read 5.88 to 5.99 uA from VDD
 over the five corners in that run, while the second integrator (2 uA), the
