@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from sascia import layout, ota, schematic, system
+from sascia import integrator, layout, ota, schematic, system
 from sascia.gmid import TableError
 from sascia.layout import LayoutError
 from sascia.noise import SizingError
@@ -16,7 +16,9 @@ from sascia.system import SystemFileError
 def size(system_file, build):
     """Sizes the blocks and renders every view before writing any file, so an error leaves the build as it was."""
     spec = system.load(system_file)
-    record = ota.record(ota.size(spec))
+    ota_sizing = ota.size(spec)
+    record = ota.record(ota_sizing)
+    integrator_record = integrator.record(integrator.size(spec, ota_sizing), record, spec)
 
     views = {}
     views.update(schematic.render_ota(record))
@@ -27,6 +29,7 @@ def size(system_file, build):
     outputs = {
         build / "sascia" / "ota.json": json.dumps(record, indent=1) + "\n",
         build / "sascia" / "ota.guard.json": json.dumps(guard, indent=1) + "\n",
+        build / "sascia" / "integrator.json": json.dumps(integrator_record, indent=1) + "\n",
     }
     for name, text in views.items():
         outputs[build / "views" / name] = text
