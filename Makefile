@@ -9,14 +9,14 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 SOURCES := $(wildcard sascia/*.py sascia/templates/*) $(wildcard data/gmid/*.csv)
 
-.PHONY: all netlists layouts test gmid views clean
+.PHONY: all netlists layouts check-guard test gmid views clean
 
 all: netlists layouts
 
 # Python environment
 .venv/stamp: pyproject.toml
 	python3.11 -m venv .venv
-	$(PYTHON) -m pip install -q numpy scipy sympy jinja2 pytest cace
+	$(PYTHON) -m pip install -q numpy scipy sympy jinja2 pytest cace klayout
 	$(PYTHON) -m pip install -q --no-deps -e .
 	touch $@
 
@@ -45,6 +45,18 @@ build/gds/ota.gds build/lef/ota.lef &: build/sascia/size.stamp
 	@mkdir -p build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(VIEWS)/layout/ota.tcl < /dev/null
 
+# guard-ring rule over every cell whose generator recorded guarded boxes
+check-guard: layouts
+	@status=0; found=0; \
+	for boxes in build/sascia/*.guard.json; do \
+		[ -e "$$boxes" ] || continue; \
+		found=1; \
+		cell=$$(basename $$boxes .guard.json); \
+		$(PYTHON) -m sascia.guard build/gds/$$cell.gds $$boxes || { status=1; echo "check-guard: guard ring check of $$cell failed"; }; \
+	done; \
+	[ $$found = 1 ] || { echo "check-guard: no guard ring box file in build/sascia"; exit 1; }; \
+	exit $$status
+
 # copy the generated views into the source tree, to be committed
 views: build/sascia/size.stamp
 	cp $(VIEWS)/blocks/ota.sch blocks/ota.sch
@@ -56,7 +68,7 @@ views: build/sascia/size.stamp
 gmid: .venv/stamp
 	$(PYTHON) -m sascia.gmid sweep --jobs 2 --out data/gmid
 
-test: all
+test: all check-guard
 	$(PYTHON) -m pytest -q
 	signoff run signoff/modulator.toml
 

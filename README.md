@@ -17,8 +17,9 @@ On a fresh machine with the tools below, two commands build and check everything
 
 | Command | Does |
 |---|---|
-| `make` | creates .venv (Python 3.11 with numpy, scipy, sympy, jinja2, pytest and cace), sizes specs/pressure_sensor.toml, and builds every schematic netlist, GDS and LEF from source |
-| `make test` | runs pytest, then `signoff run signoff/modulator.toml` |
+| `make` | creates .venv (Python 3.11 with numpy, scipy, sympy, jinja2, pytest, cace and klayout), sizes specs/pressure_sensor.toml, and builds every schematic netlist, GDS and LEF from source |
+| `make check-guard` | runs the guard-ring rule over every built cell that has a box file |
+| `make test` | runs `make check-guard` and pytest, then `signoff run signoff/modulator.toml` |
 
 Other targets are `make views` (copies the freshly generated schematics, benches and layout scripts into blocks/,
 benches/ and layout/ for committing), `make gmid` (sweeps the kit's devices again and rewrites data/gmid/) and
@@ -52,6 +53,27 @@ All the Python packages named above are served by PyPI and are installed as name
 Generated files carry a first line naming their generator. The build never reads the committed copies in blocks/,
 layout/ and benches/; it netlists and draws from build/views/, and signoff's rebuilt check holds the committed copies
 equal to those.
+
+## Guard-ring rule
+
+The layout generator records each region that must sit in a guard ring as a box in build/sascia/CELL.guard.json,
+with the tap type the ring is made of (ntap or ptap) and the net it is tied to. `make check-guard` runs
+`python -m sascia.guard build/gds/CELL.gds build/sascia/CELL.guard.json` for every such file, and it prints one
+PASS or FAIL line per box, for example `FAIL guard ring ota/input_pair: no closed ntap ring around the box`.
+
+The check merges the tap of the box's type flat from the GDS. An n-tap is tap (65/44) under nsdm (93/44) inside the
+n-well (64/20), and a p-tap is tap under psdm (94/20) outside the n-well. A box passes when it lies in a hole of one
+merged polygon without touching it, so a gap of one 5 nm grid step opens the ring, and so do two sides that meet only
+at a corner. Other shapes cannot close a ring, since diff or tap of the other type is not counted, and tap islands
+inside the hole do no harm.
+
+We also require the ring to be contacted, because a ring without contacts floats and collects nothing. No point of
+the ring may lie farther than 1 um (in x or y) from a licon (66/44) that is covered by li1 (67/20). This allows a
+short break in the contact row where a wire must cross, but not a side without contacts. The check does not follow
+the ring's tie to its net, so the net in the box file is read but not compared with the layout.
+
+A missing or garbled box file, a box file with no box or an unknown tap type, a missing or unreadable GDS and a cell
+that is not in the GDS all fail the check.
 
 ## Status
 
