@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-SOURCES := $(wildcard sascia/*.py sascia/templates/*) $(wildcard data/gmid/*.csv)
+SOURCES := $(filter-out sascia/guard.py,$(wildcard sascia/*.py sascia/templates/*)) $(wildcard data/gmid/*.csv)
 
 .PHONY: all netlists layouts check-guard test gmid views clean
 
@@ -68,9 +68,13 @@ views: build/sascia/size.stamp
 gmid: .venv/stamp
 	$(PYTHON) -m sascia.gmid sweep --jobs 2 --out data/gmid
 
-test: all check-guard
-	$(PYTHON) -m pytest -q
-	signoff run signoff/modulator.toml
+# every step runs, so that one failure does not hide the others' results
+test: all
+	@status=0; \
+	$(PYTHON) -m pytest -q || status=1; \
+	$(MAKE) --no-print-directory check-guard || status=1; \
+	signoff run signoff/modulator.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

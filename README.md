@@ -19,7 +19,7 @@ On a fresh machine with the tools below, two commands build and check everything
 |---|---|
 | `make` | creates .venv (Python 3.11 with numpy, scipy, sympy, jinja2, pytest, cace and klayout), sizes specs/pressure_sensor.toml, and builds every schematic netlist, GDS and LEF from source |
 | `make check-guard` | runs the guard-ring rule over every built cell that has a box file |
-| `make test` | runs `make check-guard` and pytest, then `signoff run signoff/modulator.toml` |
+| `make test` | runs pytest, `make check-guard` and `signoff run signoff/modulator.toml`, each to the end, and fails if any failed |
 
 Other targets are `make views` (copies the freshly generated schematics, benches and layout scripts into blocks/,
 benches/ and layout/ for committing), `make gmid` (sweeps the kit's devices again and rewrites data/gmid/) and
