@@ -1,0 +1,7 @@
+"""xschem schematics and benches written from the sizing records."""
+
+from sascia.schematic.benches import LOAD_PARTS, render_benches
+from sascia.schematic.common import SchematicError, number
+from sascia.schematic.ota import render_ota
+
+__all__ = ["LOAD_PARTS", "SchematicError", "number", "render_benches", "render_ota"]
