@@ -8,6 +8,8 @@ from collections import Counter
 import pytest
 
 from sascia import layout, ota, system
+from sascia.layout import common
+from sascia.layout import ota as ota_layout
 from sascia.layout import LayoutError
 
 PLACE = re.compile(r"^place_device (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", re.M)
@@ -91,7 +93,7 @@ def test_guard_ring_is_closed_around_the_box(record):
     assert len(strips) == 4
     bottom, top, left, right = sorted(strips, key=lambda strip: (strip[3] - strip[1] > strip[2] - strip[0],
                                                                    strip[1] + strip[0]))
-    inset = layout.GUARD_BOX_INSET / 1000
+    inset = ota_layout.GUARD_BOX_INSET / 1000
     assert bottom[3] == pytest.approx(y0 - inset) and top[1] == pytest.approx(y1 + inset)
     assert left[2] == pytest.approx(x0 - inset) and right[0] == pytest.approx(x1 + inset)
     for side in (left, right):
@@ -128,7 +130,7 @@ def test_pair_is_common_centroid(record):
 
 
 def test_dummies_are_tied_to_vdd(record):
-    plan = layout.Floorplan(record)
+    plan = ota_layout.Floorplan(record)
     dummies = [device for row in plan.pair_rows for device in row.devices if device.name.startswith("DUMMY")]
     assert len(dummies) == 4
     assert all((device.d, device.g, device.s) == ("VDD", "VDD", "VDD") for device in dummies)
@@ -149,14 +151,14 @@ def test_layout_follows_the_record(record):
 
 
 def test_tracks_keep_their_pitch(record):
-    plan = layout.Floorplan(record)
+    plan = ota_layout.Floorplan(record)
     wires = plan.wires + [pin["box"] for pin in plan.pins] + [pin["lead"] for pin in plan.pins]
     nets = [track.net for track in plan.tracks] + [pin["net"] for pin in plan.pins] * 2
     for index, (first, net) in enumerate(zip(wires, nets)):
         for second, other in zip(wires[index + 1:], nets[index + 1:]):
             if net == other and first[1] == second[1]:
                 continue
-            apart = first[2] < second[0] or second[2] < first[0] or abs(first[1] - second[1]) >= layout.PITCH
+            apart = first[2] < second[0] or second[2] < first[0] or abs(first[1] - second[1]) >= common.PITCH
             assert apart, (net, first, other, second)
     assert len(set(plan.trunk_x.values())) == len(plan.trunk_x)
 
@@ -171,10 +173,10 @@ def test_cmfb_reaches_the_sinks_through_one_feed(record):
     tcl, _ = render(record)
     feed = section(tcl, "CMFB feed, the one wire from the CMFB pin to the trunk of the sink gates")
     assert [line.split()[1] for line in feed.splitlines()] == ["metal2", "via1"]
-    plan = layout.Floorplan(record)
+    plan = ota_layout.Floorplan(record)
     (pin,) = [pin for pin in plan.pins if pin["net"] == "CMFB"]
     leads = section(tcl, "pin leads")
-    assert layout._box(*pin["lead"]) not in leads and layout._box(*pin["lead"]) in feed
+    assert common.tcl_box(*pin["lead"]) not in leads and common.tcl_box(*pin["lead"]) in feed
 
 
 def garble(record, name, key, value):
@@ -237,7 +239,7 @@ def test_magic_writes_gds_and_lef(record, tmp_path):
 
     assert (tmp_path / "build/gds/ota.gds").stat().st_size > 0
     lef = (tmp_path / "build/lef/ota.lef").read_text()
-    plan = layout.Floorplan(record)
+    plan = ota_layout.Floorplan(record)
     assert f"SIZE {plan.width / 1000:.3f} BY {plan.height / 1000:.3f} ;" in lef
     assert re.findall(r"^  PIN (\S+)$", lef, re.M) == record["ports"]
     assert not list(tmp_path.rglob("*.mag"))

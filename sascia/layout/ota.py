@@ -7,45 +7,15 @@ trunk at the left edge, where the ports are pinned on met2. Coordinates are inte
 """
 
 import math
-from dataclasses import dataclass
-from pathlib import Path
 
-import jinja2
+from sascia.layout.common import (BODY_NETS, DEVICE_GAP, GATE_CONTACT_OFFSET, GATE_METAL_HALF, GATE_TYPES, GRID,
+                                  HALF_WIRE, MCON_HALF, PITCH, POLY_CONTACT_HALF, TAP_CLEARANCE, TAP_CONTACT_HALF,
+                                  TAP_DIFF, TAP_LI_GROW, TAP_TYPES, TRACK_CLEARANCE, VIA_REACH, Device, LayoutError,
+                                  Row, channel_tracks, parse_devices, parse_ports, row_tap, square, stack_tracks,
+                                  strip, template, um)
 
-MODELS = {"sky130_fd_pr__pfet_g5v0d10v5": "p", "sky130_fd_pr__nfet_g5v0d10v5": "n"}
-GATE_TYPES = {"p": "mvpmos", "n": "mvnmos"}
 GROUPS = ("pmirror", "nmirror", "pair", "pcascode", "ncascode", "bias")
-BODY_NETS = {"p": "VDD", "n": "VSS"}
-TAP_TYPES = {"p": ("mvnsc", "mvnsd"), "n": ("mvpsc", "mvpsd")}
 CMFB = "CMFB"
-
-GRID = 5
-MIN_W = 420
-MIN_L = 500
-MAX_SIZE = 100_000
-
-# generator geometry around the gate (nf 1, bottom poly contact only)
-DIFF_EXTENSION = 290
-CONTACT_OFFSET = 145
-GATE_CONTACT_OFFSET = {"p": 320, "n": 275}
-GATE_METAL_HALF = 115
-POLY_CONTACT_HALF = 165
-
-# wires and vias
-WIRE = 260
-HALF_WIRE = WIRE // 2
-VIA_REACH = 160
-MCON_HALF = 85
-PITCH = 500
-DEVICE_GAP = 500
-TRACK_CLEARANCE = 400
-
-# tap strips, drawn around a line of contacts
-TAP_CONTACT_HALF = 85
-TAP_LI_GROW = 80
-TAP_DIFF_GROW = 120
-TAP_DIFF = 2 * (TAP_CONTACT_HALF + TAP_DIFF_GROW)
-TAP_CLEARANCE = 300
 
 # floorplan
 EDGE = 500
@@ -58,179 +28,6 @@ NWELL_ENCLOSURE = 500
 NWELL_TO_NDIFF = 1300
 MIN_ROW_WIDTH = 30_000
 ROW_WIDTH_SLACK = 1.2
-
-TEMPLATE_DIR = Path(__file__).parent / "templates"
-
-
-class LayoutError(ValueError):
-    pass
-
-
-@dataclass
-class Device:
-    name: str
-    model: str
-    d: str
-    g: str
-    s: str
-    w: int
-    l: int
-    group: str = "dummy"
-    x: int = 0
-    y: int = 0
-
-    @property
-    def kind(self):
-        return MODELS[self.model]
-
-    @property
-    def pitch(self):
-        return self.l + 2 * DIFF_EXTENSION + DEVICE_GAP
-
-    def terminal_x(self, terminal):
-        """Centre of the drain, gate or source contact column; the generator puts the drain on the left."""
-        if terminal == "d":
-            return self.x - CONTACT_OFFSET
-        if terminal == "s":
-            return self.x + self.l + CONTACT_OFFSET
-        return self.x + self.l // 2 // GRID * GRID
-
-    @property
-    def gate_metal_top(self):
-        return self.y - GATE_CONTACT_OFFSET[self.kind] + GATE_METAL_HALF
-
-    @property
-    def diff_box(self):
-        return (self.x - DIFF_EXTENSION, self.y, self.x + self.l + DIFF_EXTENSION, self.y + self.w)
-
-
-class Row:
-    def __init__(self, kind, devices, taps=True):
-        self.kind = kind
-        self.devices = list(devices)
-        self.taps = taps
-        self.y = 0
-
-    @property
-    def width(self):
-        return sum(device.pitch for device in self.devices) - DEVICE_GAP
-
-    @property
-    def left(self):
-        return self.devices[0].diff_box[0]
-
-    @property
-    def right(self):
-        return self.devices[-1].diff_box[2]
-
-    @property
-    def top(self):
-        return self.y + max(device.w for device in self.devices)
-
-    def place_x(self, left):
-        for device in self.devices:
-            device.x = left + DIFF_EXTENSION
-            left += device.pitch
-
-    def place_y(self, y):
-        self.y = y
-        for device in self.devices:
-            device.y = y
-
-    def sd_pins(self):
-        return [(getattr(device, terminal), terminal, device) for device in self.devices for terminal in "ds"]
-
-    def gate_pins(self):
-        return [(device.g, "g", device) for device in self.devices]
-
-
-@dataclass
-class Track:
-    net: str
-    side: str
-    pins: list
-    y: int = 0
-
-
-def _um(value):
-    return f"{value / 1000:.3f}"
-
-
-def _box(x0, y0, x1, y1):
-    return " ".join(_um(value) for value in (x0, y0, x1, y1))
-
-
-def _square(x, y, half):
-    return (x - half, y - half, x + half, y + half)
-
-
-def _strip(contact, diff, x0, y0, x1, y1):
-    """A tap strip around the contact box (x0, y0, x1, y1)."""
-    return {"contact": contact, "diff": diff, "box": (x0, y0, x1, y1),
-            "li": (x0 - TAP_LI_GROW, y0 - TAP_LI_GROW, x1 + TAP_LI_GROW, y1 + TAP_LI_GROW),
-            "diff_box": (x0 - TAP_DIFF_GROW, y0 - TAP_DIFF_GROW, x1 + TAP_DIFF_GROW, y1 + TAP_DIFF_GROW)}
-
-
-# record checks
-
-def _size(entry, key):
-    value = entry.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise LayoutError(f"device {entry['name']}: {key} is {value!r}, not a size in um")
-    nm = round(value * 1000)
-    if abs(value * 1000 - nm) > 1e-6 or nm % GRID:
-        raise LayoutError(f"device {entry['name']}: {key} = {value} um is off the 5 nm grid")
-    least = MIN_W if key == "w" else MIN_L
-    if not least <= nm <= MAX_SIZE:
-        raise LayoutError(f"device {entry['name']}: {key} = {value} um is outside {least / 1000} to "
-                          f"{MAX_SIZE / 1000} um")
-    return nm
-
-
-def parse_devices(record):
-    entries = record.get("devices") if isinstance(record, dict) else None
-    if not isinstance(entries, list) or not entries:
-        raise LayoutError("the sizing record has no device list")
-    devices = []
-    for entry in entries:
-        if not isinstance(entry, dict):
-            raise LayoutError(f"device entry {entry!r} is not a table")
-        if not isinstance(entry.get("name"), str) or not entry["name"]:
-            raise LayoutError(f"device entry {entry!r} has no name")
-        for key in ("model", "d", "g", "s", "b", "group"):
-            if not isinstance(entry.get(key), str) or not entry[key]:
-                raise LayoutError(f"device {entry['name']}: {key} is missing or not a name")
-        if entry["model"] not in MODELS:
-            raise LayoutError(f"device {entry['name']}: no layout for model {entry['model']}")
-        if entry["group"] not in GROUPS:
-            raise LayoutError(f"device {entry['name']}: unknown group {entry['group']}")
-        kind = MODELS[entry["model"]]
-        if entry["b"] != BODY_NETS[kind]:
-            raise LayoutError(f"device {entry['name']}: body on {entry['b']}, but every "
-                              f"{'n-well' if kind == 'p' else 'substrate tap'} is tied to {BODY_NETS[kind]}")
-        devices.append(Device(entry["name"], entry["model"], entry["d"], entry["g"], entry["s"],
-                              _size(entry, "w"), _size(entry, "l"), entry["group"]))
-    names = [device.name for device in devices]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise LayoutError(f"device names repeated: {', '.join(repeated)}")
-    return devices
-
-
-def parse_ports(record, devices):
-    ports = record.get("ports")
-    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) and port for port in ports):
-        raise LayoutError("the sizing record has no port list")
-    if len(set(ports)) != len(ports):
-        raise LayoutError("the port list repeats a port")
-    for body in BODY_NETS.values():
-        if body not in ports:
-            raise LayoutError(f"{body} is not a port")
-    nets = {net for device in devices for net in (device.d, device.g, device.s)} | set(BODY_NETS.values())
-    for port in ports:
-        if port not in nets:
-            raise LayoutError(f"port {port} connects to no device")
-    return ports
 
 
 # rows
@@ -316,21 +113,13 @@ def _mirror_rows(kind, units, cascodes, bias, target_width):
     return rows
 
 
-def _channel_tracks(below, above):
-    """Tracks between two rows: the lower row's sources and drains, then the upper row's gates."""
-    tracks = []
-    for pins, side in ((below.sd_pins() if below else [], "sd"), (above.gate_pins() if above else [], "gate")):
-        for net in dict.fromkeys(net for net, _, _ in pins):
-            tracks.append(Track(net, side, [pin for pin in pins if pin[0] == net]))
-    return tracks
-
-
 class Floorplan:
     """Rows, tracks, trunks, taps, guard ring and pins of the OTA, in nm."""
 
     def __init__(self, record):
-        self.devices = parse_devices(record)
-        self.ports = parse_ports(record, self.devices)
+        self.devices = parse_devices(record, GROUPS)
+        nets = {net for device in self.devices for net in (device.d, device.g, device.s)} | set(BODY_NETS.values())
+        self.ports = parse_ports(record, nets)
         groups = {group: [device for device in self.devices if device.group == group] for group in GROUPS}
         if not groups["pair"]:
             raise LayoutError("the record has no input pair")
@@ -350,7 +139,7 @@ class Floorplan:
         self.channels = []
         for rows in self.sections:
             for below, above in zip([None] + rows, rows + [None]):
-                self.channels.append(_channel_tracks(below, above))
+                self.channels.append(channel_tracks(below, above))
         self.tracks = [track for channel in self.channels for track in channel]
 
         self._trunks()
@@ -391,13 +180,7 @@ class Floorplan:
     def _stack(self, rows, cursor, channels):
         """Stacks rows upward from cursor with a channel under, between and over them; returns the top."""
         for row in rows + [None]:
-            tracks = next(channels)
-            y = cursor + TRACK_CLEARANCE - PITCH
-            for track in tracks:
-                y += PITCH
-                track.y = y
-            if tracks:
-                cursor = y + HALF_WIRE
+            cursor = stack_tracks(next(channels), cursor)
             if row is None:
                 break
             offset = GATE_CONTACT_OFFSET[row.kind]
@@ -411,8 +194,7 @@ class Floorplan:
         return cursor
 
     def _tap_strip(self, row, y):
-        contact, diff = TAP_TYPES[row.kind]
-        self.taps.append(_strip(contact, diff, row.left, y - TAP_CONTACT_HALF, row.right, y + TAP_CONTACT_HALF))
+        self.taps.append(row_tap(row, y))
         self.ties.append((BODY_NETS[row.kind], y, row.left))
 
     def _ring_box(self, inner_bottom, inner_top):
@@ -428,7 +210,7 @@ class Floorplan:
         right, top = self.ring_outer[2] - half, self.ring_outer[3] - half
         lines = [(left, bottom, right, bottom), (left, top, right, top),
                  (left, bottom, left, top), (right, bottom, right, top)]
-        strips = [_strip(contact, diff, x0 - TAP_CONTACT_HALF, y0 - TAP_CONTACT_HALF, x1 + TAP_CONTACT_HALF,
+        strips = [strip(contact, diff, x0 - TAP_CONTACT_HALF, y0 - TAP_CONTACT_HALF, x1 + TAP_CONTACT_HALF,
                          y1 + TAP_CONTACT_HALF) for x0, y0, x1, y1 in lines]
         return {"strips": strips, "tie": self._tie(BODY_NETS["p"], (bottom + top) // 2 // GRID * GRID, left)}
 
@@ -438,7 +220,7 @@ class Floorplan:
         return {"net": net, "y": y,
                 "li": (x - MCON_HALF - TAP_LI_GROW, y - TAP_CONTACT_HALF - TAP_LI_GROW, x_end,
                        y + TAP_CONTACT_HALF + TAP_LI_GROW),
-                "mcon": _square(x, y, MCON_HALF)}
+                "mcon": square(x, y, MCON_HALF)}
 
     def _route(self):
         self.stubs, self.vias, self.wires = [], [], []
@@ -449,10 +231,7 @@ class Floorplan:
                 x = device.terminal_x(terminal)
                 xs.append(x)
                 self.vias.append((x, track.y))
-                if track.side == "sd":
-                    self.stubs.append((x - HALF_WIRE, device.y, x + HALF_WIRE, track.y + VIA_REACH))
-                else:
-                    self.stubs.append((x - HALF_WIRE, track.y - VIA_REACH, x + HALF_WIRE, device.gate_metal_top))
+                self.stubs.append(device.stub(terminal, track.y))
             left = min(xs) - VIA_REACH
             if track.net in self.trunk_x:
                 left = self.trunk_x[track.net] - VIA_REACH
@@ -493,7 +272,7 @@ class Floorplan:
             pins.append({"net": net, "index": index + 1, "y": y,
                          "box": (0, y - HALF_WIRE, PIN_LENGTH, y + HALF_WIRE),
                          "lead": (PIN_LENGTH, y - HALF_WIRE, x + VIA_REACH, y + HALF_WIRE),
-                         "via": _square(x, y, HALF_WIRE)})
+                         "via": square(x, y, HALF_WIRE)})
         return pins
 
 
@@ -507,14 +286,6 @@ def _port_use(net, devices):
     return "signal", "inout" if gates and channels else "input" if gates else "output"
 
 
-def _template():
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE_DIR), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    environment.filters["box"] = lambda box: _box(*box)
-    environment.filters["um"] = _um
-    return environment.get_template("ota.tcl.j2")
-
-
 def render_ota(record):
     """Magic Tcl of the OTA, and the box that the input pair's guard ring encloses."""
     plan = Floorplan(record)
@@ -523,18 +294,22 @@ def render_ota(record):
         use, direction = _port_use(pin["net"], plan.devices)
         pins.append(dict(pin, use=use, direction=direction))
     devices = [{"name": device.name, "gencell": device.model, "gate_type": GATE_TYPES[device.kind],
-                "w": _um(device.w), "l": _um(device.l), "x": _um(device.x), "y": _um(device.y)}
+                "w": um(device.w), "l": um(device.l), "x": um(device.x), "y": um(device.y)}
                for row in plan.rows for device in row.devices]
 
-    text = _template().render(
+    text = template("ota.tcl.j2").render(
         devices=devices, nwell=plan.nwell, taps=plan.taps, ties=plan.tie_wires, stubs=plan.stubs,
-        tracks=plan.wires, trunks=plan.trunks, vias=[_square(x, y, HALF_WIRE) for x, y in plan.vias],
+        tracks=plan.wires, trunks=plan.trunks, vias=[square(x, y, HALF_WIRE) for x, y in plan.vias],
         guard_ring=plan.guard_ring(), pins=pins,
         leads=[pin for pin in pins if pin["net"] != CMFB], feed=next((pin for pin in pins if pin["net"] == CMFB), None),
         width=plan.width, height=plan.height)
+    return {"layout/ota.tcl": text}, guard_boxes(plan, "ota")
+
+
+def guard_boxes(plan, cell, x=0, y=0):
+    """The box that the input pair's guard ring encloses, in the cell that holds the OTA at (x, y)."""
     # the box keeps clear of the ring's inner edge, so that no rule sees the ring touch it
     x0, y0, x1, y1 = plan.ring_inner
-    box = (x0 + GUARD_BOX_INSET, y0 + GUARD_BOX_INSET, x1 - GUARD_BOX_INSET, y1 - GUARD_BOX_INSET)
-    guard = {"cell": "ota", "boxes": [{"name": "input_pair", "tap": "ntap", "net": BODY_NETS["p"],
-                                       "box_um": [round(value / 1000, 3) for value in box]}]}
-    return {"layout/ota.tcl": text}, guard
+    box = (x + x0 + GUARD_BOX_INSET, y + y0 + GUARD_BOX_INSET, x + x1 - GUARD_BOX_INSET, y + y1 - GUARD_BOX_INSET)
+    return {"cell": cell, "boxes": [{"name": "input_pair", "tap": "ntap", "net": BODY_NETS["p"],
+                                     "box_um": [round(value / 1000, 3) for value in box]}]}
