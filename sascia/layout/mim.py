@@ -211,7 +211,7 @@ class CapacitorArray:
                     raise LayoutError(f"{unit.name} tabs below the array")
                 key = (channel, net, layer, direction)
                 if key not in found:
-                    found[key] = ArrayTrack(net, layer, channel, direction, 0)
+                    found[key] = ArrayTrack(net, layer, channel, -direction, 0)
                     self.tracks.append(found[key])
         self.channel_count = max(track.channel for track in self.tracks) + 1
 
@@ -246,7 +246,7 @@ class CapacitorArray:
             below = self._offsets(self._group(channel, 1))[1]
             above = self._offsets(self._group(channel, -1))[1]
             gap = max(gap, below + above + TRACK_GAP if below and above else below + above)
-        self.gap = max(gap, 2 * CAPM_TO_METAL3) // GRID * GRID + GRID * ((gap // GRID * GRID) < gap)
+        self.gap = -(-max(gap, 2 * CAPM_TO_METAL3) // GRID) * GRID
         self.row_pitch = self.pitch_side + self.gap
         for unit in self.units:
             inset = (self.pitch_side - unit.side) // 2
