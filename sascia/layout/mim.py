@@ -1,8 +1,9 @@
 """Common-centroid array of unit MiM capacitors (cap_mim_m3_1) with a ring of dummy units.
 
-Each active row holds one capacitor, or in the two middle rows Cs of both sides alternating (P N P ... over
-N P N ...), in the order CIP, CIN, Cs, Cs, CIN, CIP from the bottom. Every capacitor's centroid then lies on the
-array's centre in x, Ci's exactly in y and Cs's within half a row pitch over its unit count. A unit tabs its bottom
+Each active row holds both sides of one capacitor in alternation, P N P ... over N P N ..., Ci in the two rows
+at the bottom and the two at the top and Cs in the two between, so that the sides form a checkerboard. Every
+capacitor's centroid then lies on the array's centre in x, Ci's exactly in y and Cs's within half a row pitch over
+its unit count (exactly when the unit count is even). P units tab down and N units up. A unit tabs its bottom
 plate on met3 and its top plate on met4 into the channel below or above its row, where each net has a track at a
 height of its own: met4 tracks lie nearest the rows and met3 ones keep the 1.34 um that capm.11 asks of unrelated
 met3. Of the tracks that one row reaches on one layer, the one that starts further left lies further from the row,
@@ -24,6 +25,7 @@ PLATE_SURROUND = 200
 PLATE_EXTENSION = 1660
 TOP_PLATE_INSET = 195
 STRIP_LEFT = 1160
+STRIP_RIGHT = 1640
 STRIP_OVERHANG = 140
 
 # spacing that the array keeps
@@ -151,7 +153,7 @@ class CapacitorArray:
             raise LayoutError("the main array takes full units only")
         columns, odd = divmod(main["CIP"]["units"], 2)
         if odd or main["CIN"]["units"] != main["CIP"]["units"]:
-            raise LayoutError("Ci needs the same even unit count on both sides, one row above and one below Cs")
+            raise LayoutError("Ci needs the same even unit count on both sides, two rows above and two below Cs")
         if main["CSP"]["units"] != columns or main["CSN"]["units"] != columns:
             raise LayoutError(f"Cs needs {columns} units a side to fill its two rows between rows of {columns} "
                               f"Ci units")
@@ -165,16 +167,14 @@ class CapacitorArray:
             return Unit(f"X{name}{counters[name]}", name, group["top"], group["bottom"], group["side"], row, column,
                         top_direction, bottom_direction)
 
-        # active rows from the bottom, with the way each capacitor tabs: down in the lower half, up in the upper,
-        # and in the Cs rows P down and N up
-        plan = [("CIP", -1), ("CIN", -1), ("CSP CSN", 0), ("CSN CSP", 0), ("CIN", 1), ("CIP", 1)]
+        # active rows from the bottom, each starting with the side named first
+        plan = [("CIP", "CIN"), ("CIN", "CIP"), ("CSP", "CSN"), ("CSN", "CSP"), ("CIN", "CIP"), ("CIP", "CIN")]
         self.units = []
-        for index, (names, direction) in enumerate(plan):
+        for index, cycle in enumerate(plan):
             row = index + 1
-            cycle = names.split()
             for column in range(1, columns + 1):
-                name = cycle[(column - 1) % len(cycle)]
-                way = direction or (-1 if name.endswith("P") else 1)
+                name = cycle[(column - 1) % 2]
+                way = -1 if name.endswith("P") else 1
                 self.units.append(unit(name, row, column, way, way))
         self.rows = len(plan) + 2
 
@@ -335,6 +335,24 @@ class CapacitorArray:
                 if wire["layer"] == tab["layer"] and wire["net"] != tab["net"] and overlap(tab["box"], wire["box"]):
                     raise LayoutError(f"the {tab['layer']} tab of {tab['unit']} crosses the track of {wire['net']}")
 
+    def shapes(self):
+        """Every metal shape of the array as (layer, net, box): plates, the generator's contact strips, tabs,
+        tracks, dummy bridges and the met2 ring."""
+        result = []
+        for unit in self.units:
+            x0, y0, x1, y1 = unit.capm
+            result.append(("metal3", unit.bottom, (x0 - PLATE_SURROUND, y0 - PLATE_SURROUND, x1 + PLATE_EXTENSION,
+                                                   y1 + PLATE_SURROUND)))
+            result.append(("metal4", unit.top, (x0 + TOP_PLATE_INSET, y0 + TOP_PLATE_INSET, x1 - TOP_PLATE_INSET,
+                                                y1 - TOP_PLATE_INSET)))
+            result.append(("metal4", unit.bottom, (x1 + STRIP_LEFT, y0 - STRIP_OVERHANG, x1 + STRIP_RIGHT,
+                                                   y1 + STRIP_OVERHANG)))
+        result += [(tab["layer"], tab["net"], tab["box"]) for tab in self.tabs]
+        result += [(wire["layer"], wire["net"], wire["box"]) for wire in self.wires]
+        result += [("metal4", "VSS", bridge) for bridge in self.bridges]
+        result += [("metal2", "VSS", side) for side in self.ring]
+        return result
+
     @property
     def centre(self):
         """Middle of the main grid, dummies included."""
@@ -357,10 +375,9 @@ def centroid_offsets(units, centre):
 def centroid_misses(units, row_pitch, centre=None):
     """Main-array capacitors whose centroid is off the centre: at all in x, or in y by more than half the shift
     that moving one of its units by a row would cause."""
-    main = [unit for unit in units if unit.capacitor in MAIN_GROUPS or (unit.dummy and unit.row is not None)]
+    main = [unit for unit in units if unit.capacitor in MAIN_GROUPS or unit.dummy]
     if centre is None:
-        grid = [unit for unit in units if unit.capacitor in MAIN_GROUPS or unit.dummy]
-        centre = (sum(unit.centre[0] for unit in grid) / len(grid), sum(unit.centre[1] for unit in grid) / len(grid))
+        centre = (sum(unit.centre[0] for unit in main) / len(main), sum(unit.centre[1] for unit in main) / len(main))
     counts = {}
     for unit in main:
         if not unit.dummy:
