@@ -39,11 +39,15 @@ build/benches/ota/%.spice: build/sascia/size.stamp build/netlist/ota.spice
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(VIEWS) $(XSCHEM) -o $(dir $@) -N $(notdir $@) $(VIEWS)/benches/ota/$*.sch || { rm -f $@; exit 1; }
 
 # layouts
-layouts: build/gds/ota.gds build/lef/ota.lef
+layouts: build/gds/ota.gds build/lef/ota.lef build/gds/integrator1.gds build/lef/integrator1.lef
 
 build/gds/ota.gds build/lef/ota.lef &: build/sascia/size.stamp
 	@mkdir -p build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(VIEWS)/layout/ota.tcl < /dev/null
+
+build/gds/integrator1.gds build/lef/integrator1.lef &: build/sascia/size.stamp build/gds/ota.gds
+	@mkdir -p build/gds build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(VIEWS)/layout/integrator1.tcl < /dev/null
 
 # guard-ring rule over every cell whose generator recorded guarded boxes
 check-guard: layouts
@@ -62,6 +66,7 @@ views: build/sascia/size.stamp
 	cp $(VIEWS)/blocks/ota.sch blocks/ota.sch
 	cp $(VIEWS)/blocks/symbols/ota.sym blocks/symbols/ota.sym
 	cp $(VIEWS)/layout/ota.tcl layout/ota.tcl
+	cp $(VIEWS)/layout/integrator1.tcl layout/integrator1.tcl
 	cp $(VIEWS)/benches/ota/*.sch benches/ota/
 
 # gm/ID tables, committed; make reads them and does not regenerate

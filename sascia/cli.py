@@ -25,11 +25,14 @@ def size(system_file, build):
     views.update(schematic.render_benches(record))
     layout_views, guard = layout.render_ota(record)
     views.update(layout_views)
+    integrator_views, integrator_guard = layout.render_integrator1(integrator_record, record)
+    views.update(integrator_views)
 
     outputs = {
         build / "sascia" / "ota.json": json.dumps(record, indent=1) + "\n",
         build / "sascia" / "ota.guard.json": json.dumps(guard, indent=1) + "\n",
         build / "sascia" / "integrator.json": json.dumps(integrator_record, indent=1) + "\n",
+        build / "sascia" / "integrator1.guard.json": json.dumps(integrator_guard, indent=1) + "\n",
     }
     for name, text in views.items():
         outputs[build / "views" / name] = text
