@@ -15,7 +15,7 @@ from pathlib import Path
 
 from sascia.layout.common import (BODY_NETS, DEVICE_GAP, DIFF_EXTENSION, GATE_CONTACT_OFFSET, GATE_METAL_HALF,
                                   GATE_TYPES, HALF_WIRE, MCON_HALF, PITCH, TAP_DIFF,
-                                  TRACK_CLEARANCE, VIA_REACH, LayoutError, Row, parse_devices, row_tap, square,
+                                  TRACK_CLEARANCE, VIA_REACH, Device, LayoutError, Row, parse_devices, row_tap, square,
                                   tcl_box, template, um)
 
 GROUPS = ("switch_n", "switch_p", "inverter")
@@ -41,8 +41,8 @@ GATE_CLEARANCE = TRACK_CLEARANCE - HALF_WIRE
 @dataclass
 class Column:
     name: str
-    n: object
-    p: object
+    n: Device
+    p: Device
     side: str = ""
 
     @property
@@ -177,18 +177,18 @@ class SwitchRow:
     def _place_x(self):
         left = EDGE
         self.spine_x = {}
-        for index, column in enumerate(self.columns):
+        for index, column in enumerate(self.columns + [None]):
             if index == self.spine_after:
                 centre = left - DEVICE_GAP + SPINE_MARGIN
                 for net in self.spine_nets:
                     self.spine_x[net] = centre
                     centre += PITCH
                 left = centre - PITCH + SPINE_MARGIN
+            if column is None:
+                break
             column.n.x = column.p.x = left + DIFF_EXTENSION
             left += column.pitch
         self.width = left - DEVICE_GAP + EDGE
-        if not self.spine_x:
-            raise LayoutError("side N has no switch, so the row has no middle for its phase spine")
 
     def _riser_x(self, net):
         index, terminal = self.sd_columns[net][0]
