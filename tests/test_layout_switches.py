@@ -83,6 +83,28 @@ def test_side_p_left_of_side_n(record):
     assert right_of_p < placed["MNINV"][3] < left_of_n
 
 
+def test_edge_terminals_keep_met2_spacing(record):
+    row = SwitchRow(record)
+    for edge in (1, 3):
+        boxes = sorted(box for boxes in row.terminals.values() for layer, box in boxes
+                       if layer == "metal2" and box[edge] in (0, row.height))
+        for first, second in zip(boxes, boxes[1:]):
+            assert second[0] - first[2] >= 140, (first, second)
+
+
+def test_nets_of_one_side_leave_on_its_half(record):
+    row = SwitchRow(record)
+    middle = row.width / 2
+    sides = {}
+    for switch in record["switches"]:
+        for net in (switch["a"], switch["b"]):
+            sides.setdefault(net, set()).add(switch["name"][-1])
+    for net, found in sides.items():
+        if len(found) == 1:
+            (layer, box), = row.terminals[net]
+            assert (box[2] < middle) == (found == {"P"}), net
+
+
 def test_rows_at_two_origins_differ_by_the_shift(record):
     shift = (12_345, -6_780)
     first, second = SwitchRow(record), SwitchRow(record, *shift)

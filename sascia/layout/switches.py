@@ -14,9 +14,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sascia.layout.common import (BODY_NETS, DEVICE_GAP, DIFF_EXTENSION, GATE_CONTACT_OFFSET, GATE_METAL_HALF,
-                                  GATE_TYPES, HALF_WIRE, MCON_HALF, PITCH, TAP_DIFF,
-                                  TRACK_CLEARANCE, VIA_REACH, Device, LayoutError, Row, parse_devices, row_tap, square,
-                                  tcl_box, template, um)
+                                  GATE_TYPES, HALF_WIRE, MCON_HALF, PITCH, TAP_DIFF, TRACK_CLEARANCE, VIA_REACH,
+                                  Device, LayoutError, Row, parse_devices, row_tap, square, tcl_box, template, um)
 
 GROUPS = ("switch_n", "switch_p", "inverter")
 SIDES = ("P", "N")
@@ -94,7 +93,8 @@ def parse_columns(record, devices):
     if rest:
         kinds = sorted(device.kind for device in rest)
         if kinds != ["n", "p"]:
-            raise LayoutError(f"the inverter needs one nfet and one pfet, not {', '.join(d.name for d in rest)}")
+            names = ", ".join(device.name for device in rest)
+            raise LayoutError(f"the inverter needs one nfet and one pfet, not {names}")
         n, p = sorted(rest, key=lambda device: device.kind)
         if (n.d, n.g) != (p.d, p.g):
             raise LayoutError(f"the inverter's {n.name} and {p.name} do not share their drain and gate")
