@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sascia.layout.common import (BODY_NETS, DEVICE_GAP, DIFF_EXTENSION, GATE_CONTACT_OFFSET, GATE_METAL_HALF,
-                                  GATE_TYPES, HALF_WIRE, MCON_HALF, PITCH, TAP_DIFF, TRACK_CLEARANCE, VIA_REACH,
+                                  GATE_TYPES, GRID, HALF_WIRE, MCON_HALF, PITCH, TAP_DIFF, TRACK_CLEARANCE, VIA_REACH,
                                   Device, LayoutError, Row, parse_devices, row_tap, square, tcl_box, template, um)
 
 GROUPS = ("switch_n", "switch_p", "inverter")
@@ -138,6 +138,9 @@ class SwitchRow:
     def __init__(self, record, x=0, y=0):
         if not isinstance(record, dict):
             raise LayoutError("the sizing record is not a table")
+        for value in (x, y):
+            if isinstance(value, bool) or not isinstance(value, int) or value % GRID:
+                raise LayoutError(f"the row's origin ({x!r}, {y!r}) is not in whole nm on the {GRID} nm grid")
         self.x, self.y = x, y
         self.devices = parse_devices(record, GROUPS)
         switches, self.inverter = parse_columns(record, self.devices)
