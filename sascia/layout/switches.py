@@ -14,9 +14,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sascia.layout.common import (BODY_NETS, DEVICE_GAP, DIFF_EXTENSION, GATE_CONTACT_OFFSET, GATE_METAL_HALF,
-                                  GATE_TYPES, HALF_WIRE, MCON_HALF, PITCH, TAP_DIFF,
-                                  TRACK_CLEARANCE, VIA_REACH, LayoutError, Row, parse_devices, row_tap, square,
-                                  tcl_box, template, um)
+                                  GATE_TYPES, GRID, HALF_WIRE, MCON_HALF, PITCH, TAP_DIFF, TRACK_CLEARANCE, VIA_REACH,
+                                  Device, LayoutError, Row, parse_devices, row_tap, square, tcl_box, template, um)
 
 GROUPS = ("switch_n", "switch_p", "inverter")
 SIDES = ("P", "N")
@@ -41,8 +40,8 @@ GATE_CLEARANCE = TRACK_CLEARANCE - HALF_WIRE
 @dataclass
 class Column:
     name: str
-    n: object
-    p: object
+    n: Device
+    p: Device
     side: str = ""
 
     @property
@@ -94,7 +93,8 @@ def parse_columns(record, devices):
     if rest:
         kinds = sorted(device.kind for device in rest)
         if kinds != ["n", "p"]:
-            raise LayoutError(f"the inverter needs one nfet and one pfet, not {', '.join(d.name for d in rest)}")
+            names = ", ".join(device.name for device in rest)
+            raise LayoutError(f"the inverter needs one nfet and one pfet, not {names}")
         n, p = sorted(rest, key=lambda device: device.kind)
         if (n.d, n.g) != (p.d, p.g):
             raise LayoutError(f"the inverter's {n.name} and {p.name} do not share their drain and gate")
@@ -138,6 +138,9 @@ class SwitchRow:
     def __init__(self, record, x=0, y=0):
         if not isinstance(record, dict):
             raise LayoutError("the sizing record is not a table")
+        for value in (x, y):
+            if isinstance(value, bool) or not isinstance(value, int) or value % GRID:
+                raise LayoutError(f"the row's origin ({x!r}, {y!r}) is not in whole nm on the {GRID} nm grid")
         self.x, self.y = x, y
         self.devices = parse_devices(record, GROUPS)
         switches, self.inverter = parse_columns(record, self.devices)
@@ -177,18 +180,18 @@ class SwitchRow:
     def _place_x(self):
         left = EDGE
         self.spine_x = {}
-        for index, column in enumerate(self.columns):
+        for index, column in enumerate(self.columns + [None]):
             if index == self.spine_after:
                 centre = left - DEVICE_GAP + SPINE_MARGIN
                 for net in self.spine_nets:
                     self.spine_x[net] = centre
                     centre += PITCH
                 left = centre - PITCH + SPINE_MARGIN
+            if column is None:
+                break
             column.n.x = column.p.x = left + DIFF_EXTENSION
             left += column.pitch
         self.width = left - DEVICE_GAP + EDGE
-        if not self.spine_x:
-            raise LayoutError("side N has no switch, so the row has no middle for its phase spine")
 
     def _riser_x(self, net):
         index, terminal = self.sd_columns[net][0]
