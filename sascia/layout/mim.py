@@ -1,16 +1,10 @@
 """Common-centroid array of unit MiM capacitors (cap_mim_m3_1) with a ring of dummy units.
 
-Each active row holds both sides of one capacitor in alternation, P N P ... over N P N ..., Ci in the two rows
-at the bottom and the two at the top and Cs in the two between, so that the sides form a checkerboard. Every
-capacitor's centroid then lies on the array's centre in x, Ci's exactly in y and Cs's within half a row pitch over
-its unit count (exactly when the unit count is even). P units tab down and N units up. A unit tabs its bottom
-plate on met3 and its top plate on met4 into the channel below or above its row, where each net has a track at a
-height of its own: met4 tracks lie nearest the rows and met3 ones keep the 1.34 um that capm.11 asks of unrelated
-met3. Of the tracks that one row reaches on one layer, the one that starts further left lies further from the row,
-so no tab crosses a track of its own layer. Every track runs to the array's right edge, where met3 rises to met4.
-The CMFB units stand in a short row of their own above the ring, right-aligned to keep their tracks short, with
-their top plates tabbed down and their bottom plates up. Dummies tie their top plate to the generator's bottom
-contact on met4 and drop by via2 onto a met2 ring under the dummy ring, which channel tracks cross freely.
+Ci of side P fills the outer rows, Ci of side N the next rows in, and Cs of both sides alternates in the two middle
+rows, so every capacitor's centroid lies on the array's centre in x, Ci's exactly in y and Cs's within half a row
+pitch over its unit count. Each unit tabs its bottom plate on met3 and its top plate on met4 into the channel next
+to its row, where every net has a track of its own running to the array's right edge. The CMFB units stand in a
+short row above the ring, and each dummy ties its top plate to its bottom plate and drops onto a met2 ring.
 """
 
 from dataclasses import dataclass
@@ -153,7 +147,7 @@ class CapacitorArray:
             raise LayoutError("the main array takes full units only")
         columns, odd = divmod(main["CIP"]["units"], 2)
         if odd or main["CIN"]["units"] != main["CIP"]["units"]:
-            raise LayoutError("Ci needs the same even unit count on both sides, two rows above and two below Cs")
+            raise LayoutError("Ci needs the same even unit count on both sides, one row above and one below Cs")
         if main["CSP"]["units"] != columns or main["CSN"]["units"] != columns:
             raise LayoutError(f"Cs needs {columns} units a side to fill its two rows between rows of {columns} "
                               f"Ci units")
@@ -167,14 +161,18 @@ class CapacitorArray:
             return Unit(f"X{name}{counters[name]}", name, group["top"], group["bottom"], group["side"], row, column,
                         top_direction, bottom_direction)
 
-        # active rows from the bottom, each starting with the side named first
-        plan = [("CIP", "CIN"), ("CIN", "CIP"), ("CSP", "CSN"), ("CSN", "CSP"), ("CIN", "CIP"), ("CIP", "CIN")]
+        # active rows from the bottom, with the way each capacitor tabs: down in the lower half, up in the upper,
+        # and in the Cs rows P down and N up. Ci keeps its sides in rows of their own because a checkerboard of P
+        # and N units, tried on this array, more than doubled the extracted coupling between the summing nodes and
+        # between the outputs.
+        plan = [("CIP", -1), ("CIN", -1), ("CSP CSN", 0), ("CSN CSP", 0), ("CIN", 1), ("CIP", 1)]
         self.units = []
-        for index, cycle in enumerate(plan):
+        for index, (names, direction) in enumerate(plan):
             row = index + 1
+            cycle = names.split()
             for column in range(1, columns + 1):
-                name = cycle[(column - 1) % 2]
-                way = -1 if name.endswith("P") else 1
+                name = cycle[(column - 1) % len(cycle)]
+                way = direction or (-1 if name.endswith("P") else 1)
                 self.units.append(unit(name, row, column, way, way))
         self.rows = len(plan) + 2
 
@@ -217,6 +215,8 @@ class CapacitorArray:
 
     def _group(self, channel, direction):
         """Tracks one row reaches in a channel, nearest the row first: met4, then met3, each in staircase."""
+        # met3 keeps the 1.34 um from the capm that capm.11 asks of unrelated met3, and of the tracks on one
+        # layer the one that starts further left lies further from the row, so no tab crosses another net's track
         tracks = [track for track in self.tracks if track.channel == channel and track.direction == -direction]
         return sorted(tracks, key=lambda track: (track.layer != "metal4", -track.left))
 
