@@ -61,6 +61,7 @@ check-guard: layouts
 views: build/sascia/size.stamp
 	cp $(VIEWS)/blocks/ota.sch blocks/ota.sch
 	cp $(VIEWS)/blocks/symbols/ota.sym blocks/symbols/ota.sym
+	cp $(VIEWS)/blocks/symbols/integrator1.sym blocks/symbols/integrator1.sym
 	cp $(VIEWS)/layout/ota.tcl layout/ota.tcl
 	cp $(VIEWS)/benches/ota/*.sch benches/ota/
 
