@@ -28,11 +28,17 @@ build/sascia/size.stamp: .venv/stamp $(SYSTEM) $(SOURCES)
 $(VIEWS)/%: build/sascia/size.stamp ;
 
 # schematic netlists
-netlists: build/netlist/ota.spice build/benches/ota/ota_ac.spice build/benches/ota/ota_dc.spice
+netlists: build/netlist/ota.spice build/netlist/integrator1.spice build/benches/ota/ota_ac.spice \
+	build/benches/ota/ota_dc.spice
 
 build/netlist/ota.spice: build/sascia/size.stamp
 	@mkdir -p $(dir $@)
 	$(XSCHEM) --preinit 'set top_is_subckt 1' -o $(dir $@) -N $(notdir $@) $(VIEWS)/blocks/ota.sch || { rm -f $@; exit 1; }
+
+# the OTA's subcircuit follows integrator1's own in this netlist
+build/netlist/integrator1.spice: build/sascia/size.stamp
+	@mkdir -p $(dir $@)
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(VIEWS) $(XSCHEM) --preinit 'set top_is_subckt 1' -o $(dir $@) -N $(notdir $@) $(VIEWS)/blocks/integrator1.sch || { rm -f $@; exit 1; }
 
 build/benches/ota/%.spice: build/sascia/size.stamp build/netlist/ota.spice
 	@mkdir -p $(dir $@)
@@ -60,6 +66,7 @@ check-guard: layouts
 # copy the generated views into the source tree, to be committed
 views: build/sascia/size.stamp
 	cp $(VIEWS)/blocks/ota.sch blocks/ota.sch
+	cp $(VIEWS)/blocks/integrator1.sch blocks/integrator1.sch
 	cp $(VIEWS)/blocks/symbols/ota.sym blocks/symbols/ota.sym
 	cp $(VIEWS)/blocks/symbols/integrator1.sym blocks/symbols/integrator1.sym
 	cp $(VIEWS)/layout/ota.tcl layout/ota.tcl

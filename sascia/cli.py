@@ -23,7 +23,7 @@ def size(system_file, build):
     views = {}
     views.update(schematic.render_ota(record))
     views.update(schematic.render_benches(record))
-    views.update(schematic.render_integrator1(integrator_record))
+    views.update(schematic.render_integrator1(integrator_record, views["blocks/symbols/ota.sym"]))
     layout_views, guard = layout.render_ota(record)
     views.update(layout_views)
 
