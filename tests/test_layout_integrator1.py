@@ -1,5 +1,8 @@
 import copy
+import os
 import re
+import shutil
+import subprocess
 from collections import Counter
 
 import pytest
@@ -216,3 +219,23 @@ def test_record_faults_are_refused(records):
             render_integrator1(faulty, ota_record)
     with pytest.raises(LayoutError):
         render_integrator1(record, dict(ota_record, devices=[]))
+
+
+@pytest.mark.magic
+def test_magic_writes_gds_and_lef(records, plan, tmp_path):
+    record, ota_record = records
+    (tmp_path / "ota.tcl").write_text(render_ota(ota_record)[0]["layout/ota.tcl"])
+    (tmp_path / "integrator1.tcl").write_text(render_integrator1(*records)[0]["layout/integrator1.tcl"])
+    rcfile = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/magic/sky130A.magicrc")
+    assert shutil.which("magic"), "magic is not installed"
+    assert os.path.exists(rcfile), f"no Magic rcfile at {rcfile}"
+    for tcl in ("ota.tcl", "integrator1.tcl"):
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, tcl], cwd=tmp_path,
+                             stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+        assert run.returncode == 0, run.stderr
+
+    assert (tmp_path / "build/gds/integrator1.gds").stat().st_size > 0
+    lef = (tmp_path / "build/lef/integrator1.lef").read_text()
+    assert f"SIZE {plan.width / 1000:.3f} BY {plan.height / 1000:.3f} ;" in lef
+    assert re.findall(r"^  PIN (\S+)$", lef, re.M) == record["ports"]
+    assert not list(tmp_path.rglob("*.mag"))
