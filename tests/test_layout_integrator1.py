@@ -160,7 +160,8 @@ def test_ota_leads_follow_the_connections(records, plan):
 def test_spacing_check_at_its_limit(plan, gap, fails):
     near = copy.copy(plan)
     for order in ((0, 1), (1, 0)):
-        shapes = [("metal4", "sump", (0, 0, 1000, 400)), ("metal4", "sumn", (0, 400 + gap, 1000, 800 + gap))]
+        shapes = [("metal4", "sump", (0, 0, 1000, 400), "wire"),
+                  ("metal4", "sumn", (0, 400 + gap, 1000, 800 + gap), "wire")]
         near.shapes = [shapes[index] for index in order]
         near.array = type("Empty", (), {"shapes": lambda self: []})()
         if fails:
@@ -173,9 +174,22 @@ def test_spacing_check_at_its_limit(plan, gap, fails):
 def test_spacing_check_ignores_one_net_and_other_layers(plan):
     near = copy.copy(plan)
     near.array = type("Empty", (), {"shapes": lambda self: []})()
-    near.shapes = [("metal4", "sump", (0, 0, 1000, 400)), ("metal4", "sump", (0, 400, 1000, 800)),
-                   ("metal3", "sumn", (0, 0, 1000, 400))]
+    near.shapes = [("metal4", "sump", (0, 0, 1000, 400), "wire"), ("metal4", "sump", (0, 400, 1000, 800), "wire"),
+                   ("metal3", "sumn", (0, 0, 1000, 400), "wire")]
     near._check_spacing()
+
+
+@pytest.mark.parametrize("kind, fails", [("wire", True), ("lead", False)])
+def test_only_leads_enter_the_ota(plan, kind, fails):
+    near = copy.copy(plan)
+    near.array = type("Empty", (), {"shapes": lambda self: []})()
+    x, y = plan.ota_x, plan.ota_y
+    near.shapes = [("metal2", "sump", (x - 1000, y + 1000, x + 100, y + 1260), kind)]
+    if fails:
+        with pytest.raises(LayoutError):
+            near._check_spacing()
+    else:
+        near._check_spacing()
 
 
 def garbled(record, path, value):

@@ -7,7 +7,7 @@ only. The switches' phase inputs come from met3 tracks under the row. Every port
 Coordinates are integer nanometres on the 5 nm grid.
 """
 
-from sascia.layout.common import GRID, LayoutError, square, template, um
+from sascia.layout.common import GRID, LayoutError, overlap, square, template, um
 from sascia.layout.mim import TRACK as ARRAY_TRACK
 from sascia.layout.mim import CapacitorArray
 from sascia.layout.ota import Floorplan as OtaFloorplan
@@ -172,7 +172,7 @@ class Integrator1:
     # wiring
 
     def _add(self, layer, net, box):
-        self.shapes.append((layer, net, box))
+        self.shapes.append((layer, net, box, "wire"))
         return box
 
     def _route(self):
@@ -210,7 +210,7 @@ class Integrator1:
             x = self.riser_x[net]
             lead = (x - VIA_REACH, y - LEAD // 2, self.ota_x + PIN_LENGTH // 2, y + LEAD // 2)
             self.ota_leads.append({"port": pin["net"], "net": net, "box": lead, "via": square(x, y, VIA2_HALF)})
-            self._add("metal2", net, lead)
+            self.shapes.append(("metal2", net, lead, "lead"))
             reach[net].append(y)
 
         # supply rails on met1, out to the left edge and to their risers
@@ -302,9 +302,15 @@ class Integrator1:
     # checks
 
     def _check_spacing(self):
-        """No two shapes of different nets on one layer come closer than the layer's spacing."""
+        """No two shapes of different nets on one layer come closer than the layer's spacing, and only the pin leads
+        enter the OTA."""
+        ota = (self.ota_x, self.ota_y, self.ota_x + self.ota.width, self.ota_y + self.ota.height)
+        for layer, net, box, kind in self.shapes:
+            if kind != "lead" and overlap(box, ota, SPACING[layer]):
+                raise LayoutError(f"{layer} of {net} at {box} enters the OTA")
         terminals = [(_layer(layer), net, box) for net, boxes in self.row.terminals.items() for layer, box in boxes]
-        shapes = sorted(self.shapes + self.array.shapes() + terminals, key=lambda shape: shape[2][0])
+        shapes = sorted([shape[:3] for shape in self.shapes] + self.array.shapes() + terminals,
+                        key=lambda shape: shape[2][0])
         for index, (layer, net, box) in enumerate(shapes):
             gap = SPACING[layer]
             for other_layer, other_net, other in shapes[index + 1:]:
