@@ -1,15 +1,10 @@
 """Common-centroid array of unit MiM capacitors (cap_mim_m3_1) with a ring of dummy units.
 
-Each active row holds one capacitor, or in the two middle rows Cs of both sides alternating (P N P ... over
-N P N ...), in the order CIP, CIN, Cs, Cs, CIN, CIP from the bottom. Every capacitor's centroid then lies on the
-array's centre in x, Ci's exactly in y and Cs's within half a row pitch over its unit count. A unit tabs its bottom
-plate on met3 and its top plate on met4 into the channel below or above its row, where each net has a track at a
-height of its own: met4 tracks lie nearest the rows and met3 ones keep the 1.34 um that capm.11 asks of unrelated
-met3. Of the tracks that one row reaches on one layer, the one that starts further left lies further from the row,
-so no tab crosses a track of its own layer. Every track runs to the array's right edge, where met3 rises to met4.
-The CMFB units stand in a short row of their own above the ring, right-aligned to keep their tracks short, with
-their top plates tabbed down and their bottom plates up. Dummies tie their top plate to the generator's bottom
-contact on met4 and drop by via2 onto a met2 ring under the dummy ring, which channel tracks cross freely.
+Ci of side P fills the outer rows, Ci of side N the next rows in, and Cs of both sides alternates in the two middle
+rows, so every capacitor's centroid lies on the array's centre in x, Ci's exactly in y and Cs's within half a row
+pitch over its unit count. Each unit tabs its bottom plate on met3 and its top plate on met4 into the channel next
+to its row, where every net has a track of its own running to the array's right edge. The CMFB units stand in a
+short row above the ring, and each dummy ties its top plate to its bottom plate and drops onto a met2 ring.
 """
 
 from dataclasses import dataclass
@@ -24,6 +19,7 @@ PLATE_SURROUND = 200
 PLATE_EXTENSION = 1660
 TOP_PLATE_INSET = 195
 STRIP_LEFT = 1160
+STRIP_RIGHT = 1640
 STRIP_OVERHANG = 140
 
 # spacing that the array keeps
@@ -166,7 +162,9 @@ class CapacitorArray:
                         top_direction, bottom_direction)
 
         # active rows from the bottom, with the way each capacitor tabs: down in the lower half, up in the upper,
-        # and in the Cs rows P down and N up
+        # and in the Cs rows P down and N up. Ci keeps its sides in rows of their own because a checkerboard of P
+        # and N units, tried on this array, more than doubled the extracted coupling between the summing nodes and
+        # between the outputs.
         plan = [("CIP", -1), ("CIN", -1), ("CSP CSN", 0), ("CSN CSP", 0), ("CIN", 1), ("CIP", 1)]
         self.units = []
         for index, (names, direction) in enumerate(plan):
@@ -211,12 +209,14 @@ class CapacitorArray:
                     raise LayoutError(f"{unit.name} tabs below the array")
                 key = (channel, net, layer, direction)
                 if key not in found:
-                    found[key] = ArrayTrack(net, layer, channel, direction, 0)
+                    found[key] = ArrayTrack(net, layer, channel, -direction, 0)
                     self.tracks.append(found[key])
         self.channel_count = max(track.channel for track in self.tracks) + 1
 
     def _group(self, channel, direction):
         """Tracks one row reaches in a channel, nearest the row first: met4, then met3, each in staircase."""
+        # met3 keeps the 1.34 um from the capm that capm.11 asks of unrelated met3, and of the tracks on one
+        # layer the one that starts further left lies further from the row, so no tab crosses another net's track
         tracks = [track for track in self.tracks if track.channel == channel and track.direction == -direction]
         return sorted(tracks, key=lambda track: (track.layer != "metal4", -track.left))
 
@@ -246,7 +246,7 @@ class CapacitorArray:
             below = self._offsets(self._group(channel, 1))[1]
             above = self._offsets(self._group(channel, -1))[1]
             gap = max(gap, below + above + TRACK_GAP if below and above else below + above)
-        self.gap = max(gap, 2 * CAPM_TO_METAL3) // GRID * GRID + GRID * ((gap // GRID * GRID) < gap)
+        self.gap = -(-max(gap, 2 * CAPM_TO_METAL3) // GRID) * GRID
         self.row_pitch = self.pitch_side + self.gap
         for unit in self.units:
             inset = (self.pitch_side - unit.side) // 2
@@ -335,6 +335,24 @@ class CapacitorArray:
                 if wire["layer"] == tab["layer"] and wire["net"] != tab["net"] and overlap(tab["box"], wire["box"]):
                     raise LayoutError(f"the {tab['layer']} tab of {tab['unit']} crosses the track of {wire['net']}")
 
+    def shapes(self):
+        """Every metal shape of the array as (layer, net, box): plates, the generator's contact strips, tabs,
+        tracks, dummy bridges and the met2 ring."""
+        result = []
+        for unit in self.units:
+            x0, y0, x1, y1 = unit.capm
+            result.append(("metal3", unit.bottom, (x0 - PLATE_SURROUND, y0 - PLATE_SURROUND, x1 + PLATE_EXTENSION,
+                                                   y1 + PLATE_SURROUND)))
+            result.append(("metal4", unit.top, (x0 + TOP_PLATE_INSET, y0 + TOP_PLATE_INSET, x1 - TOP_PLATE_INSET,
+                                                y1 - TOP_PLATE_INSET)))
+            result.append(("metal4", unit.bottom, (x1 + STRIP_LEFT, y0 - STRIP_OVERHANG, x1 + STRIP_RIGHT,
+                                                   y1 + STRIP_OVERHANG)))
+        result += [(tab["layer"], tab["net"], tab["box"]) for tab in self.tabs]
+        result += [(wire["layer"], wire["net"], wire["box"]) for wire in self.wires]
+        result += [("metal4", "VSS", bridge) for bridge in self.bridges]
+        result += [("metal2", "VSS", side) for side in self.ring]
+        return result
+
     @property
     def centre(self):
         """Middle of the main grid, dummies included."""
@@ -357,10 +375,9 @@ def centroid_offsets(units, centre):
 def centroid_misses(units, row_pitch, centre=None):
     """Main-array capacitors whose centroid is off the centre: at all in x, or in y by more than half the shift
     that moving one of its units by a row would cause."""
-    main = [unit for unit in units if unit.capacitor in MAIN_GROUPS or (unit.dummy and unit.row is not None)]
+    main = [unit for unit in units if unit.capacitor in MAIN_GROUPS or unit.dummy]
     if centre is None:
-        grid = [unit for unit in units if unit.capacitor in MAIN_GROUPS or unit.dummy]
-        centre = (sum(unit.centre[0] for unit in grid) / len(grid), sum(unit.centre[1] for unit in grid) / len(grid))
+        centre = (sum(unit.centre[0] for unit in main) / len(main), sum(unit.centre[1] for unit in main) / len(main))
     counts = {}
     for unit in main:
         if not unit.dummy:
