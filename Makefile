@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 SOURCES := $(filter-out sascia/guard.py,$(wildcard sascia/*.py sascia/*/*.py sascia/templates/*)) $(wildcard data/gmid/*.csv)
 
-.PHONY: all netlists layouts check-guard test gmid views clean
+.PHONY: all netlists layouts check-guard test gmid views pictures clean
 
 all: netlists layouts
 
@@ -76,6 +76,12 @@ views: build/sascia/size.stamp
 	cp $(VIEWS)/layout/ota.tcl layout/ota.tcl
 	cp $(VIEWS)/layout/integrator1.tcl layout/integrator1.tcl
 	cp $(VIEWS)/benches/ota/*.sch benches/ota/
+
+# layout pictures for the design notes, committed
+pictures: doc/integrator1_layout.png doc/ota_layout.png
+
+doc/%_layout.png: build/gds/%.gds doc/layout_picture.py
+	klayout -zz -r doc/layout_picture.py -rd gds=$< -rd png=$@
 
 # gm/ID tables, committed; make reads them and does not regenerate
 gmid: .venv/stamp
