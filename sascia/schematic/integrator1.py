@@ -54,34 +54,71 @@ SWITCH_TURNS = {"a_top": IDENTITY, "a_bottom": MIRROR_Y, "a_left": TRANSPOSE,
                 "a_right": product(MIRROR_X, TRANSPOSE),
                 "a_right_nfet_below": product(MIRROR_Y, product(MIRROR_X, TRANSPOSE))}
 UNIT_PITCH = 40
-OTA_AT = (0, 40)
 PORT_COLUMN_X = -2100
+RAIL_Y = -500
 
-# the parts of one side, placed for side P (y grows downwards, side P is above the axis y = 0)
+# the parts of one side for side P (y grows downwards, side P is above the axis y = 0), drawn for Cs of seven
+# units and Ci of fourteen: centre, orientation and the place of the name from the centre of each switch, and the
+# zone that moves with the size of the capacitors
 SWITCH_PLACES = {
-    # stem: centre, orientation, where its name goes relative to the centre
-    "SIN": ((-1500, -500), "a_left", (25, -90)),
-    "SCM": ((-1260, -620), "a_bottom", (70, 10)),
-    "SDAC": ((-1260, -440), "a_top", (70, 10)),
-    "SSUM": ((-880, -560), "a_left", (25, -90)),
-    "SREFD": ((-1390, -280), "a_right", (25, -90)),
-    "SREFDB": ((-1130, -280), "a_left", (25, -90)),
-    "SOUT": ((740, -410), "a_bottom", (-110, -50)),
-    "SCTL": ((600, -180), "a_right_nfet_below", (25, -90)),
-    "SVOCM": ((920, -380), "a_left", (25, -90)),
-    "SBIAS": ((1000, -180), "a_left", (25, -90)),
+    "SIN": ((-1500, -500), "a_left", (25, -90), "input"),
+    "SCM": ((-1260, -620), "a_bottom", (70, 10), "plates"),
+    "SDAC": ((-1260, -440), "a_top", (70, 10), "plates"),
+    "SSUM": ((-880, -560), "a_left", (25, -90), "summing"),
+    "SREFD": ((-1390, -280), "a_right", (25, -90), "plates"),
+    "SREFDB": ((-1130, -280), "a_left", (25, -90), "plates"),
+    "SOUT": ((740, -410), "a_bottom", (-110, -50), "cmfb"),
+    "SCTL": ((600, -180), "a_right_nfet_below", (25, -90), "cmfb"),
+    "SVOCM": ((920, -380), "a_left", (25, -90), "cmfb"),
+    "SBIAS": ((1000, -180), "a_left", (25, -90), "cmfb"),
 }
 CS_AT = (-1380, -530)
-CI_AT = (-260, -530)
+PLATE_UNIT = 3
 CM_AT = (460, -210)
 CR_AT = (740, -280)
-OUT_COLUMN_X = 340
-RAIL_Y = -500
+CM_UNITS_MAX = 2
+CR_UNITS_MAX = 3
 CMFB_COLUMN_X = 460
 CMBIAS_COLUMN_X = 1120
 OUTPUT_PORT_X = 1260
-SUM_COLUMN_X = {"P": -440, "N": -400}
-INVERTER_X = -1260
+OUT_COLUMN_X = 340
+
+
+def _layout(groups):
+    """Places of the parts for the record's unit counts: the plate switches sit at the fourth Cs unit, and the
+    summing node, Ci, the OTA and the CMFB move right as the rows of units grow."""
+    for stem in ("CS", "CI", "CM", "CR"):
+        for side in "PN":
+            if f"{stem}{side}" not in groups:
+                raise SchematicError(f"the sizing record has no capacitor {stem}{side}")
+        if groups[f"{stem}P"]["units"] != groups[f"{stem}N"]["units"]:
+            raise SchematicError(f"{stem}P and {stem}N differ in units")
+    for stem, largest in (("CM", CM_UNITS_MAX), ("CR", CR_UNITS_MAX)):
+        if groups[f"{stem}P"]["units"] > largest:
+            raise SchematicError(f"{stem}P has {groups[f'{stem}P']['units']} units; the drawing has room for "
+                                 f"{largest}")
+    cs_units = groups["CSP"]["units"]
+    ci_units = groups["CIP"]["units"]
+
+    shift = {"input": 0, "plates": (min(PLATE_UNIT, cs_units - 1) - PLATE_UNIT) * UNIT_PITCH,
+             "summing": (cs_units - 7) * UNIT_PITCH}
+    summing_x = SWITCH_PLACES["SSUM"][0][0] + shift["summing"]
+    ci_start = summing_x + 620
+    ci_end = ci_start + (ci_units - 1) * UNIT_PITCH
+    sum_columns = {"P": summing_x + 440, "N": summing_x + 480}
+    ota_x = max(round((ci_start + ci_end) / 20) * 10, sum_columns["N"] + 400)
+    out_x = max(ci_end + 80, ota_x + OUT_COLUMN_X)
+    shift["cmfb"] = out_x - OUT_COLUMN_X
+
+    switches = {stem: ((at[0] + shift[zone], at[1]), orientation, name_offset)
+                for stem, (at, orientation, name_offset, zone) in SWITCH_PLACES.items()}
+    return {
+        "switches": switches, "cs_at": CS_AT, "ci_at": (ci_start, CS_AT[1]),
+        "cm_at": (CM_AT[0] + shift["cmfb"], CM_AT[1]), "cr_at": (CR_AT[0] + shift["cmfb"], CR_AT[1]),
+        "sum_columns": sum_columns, "ota_at": (ota_x, 40), "out_x": out_x,
+        "cmfb_x": CMFB_COLUMN_X + shift["cmfb"], "cmbias_x": CMBIAS_COLUMN_X + shift["cmfb"],
+        "output_x": OUTPUT_PORT_X + shift["cmfb"], "inverter_x": switches["SDAC"][0][0],
+    }
 
 
 def ports(record):
@@ -154,10 +191,24 @@ def ota_pins(symbol_text):
     return pins
 
 
+def _list(record, key):
+    value = field(record, key, "the record")
+    if not isinstance(value, list) or not value:
+        raise SchematicError(f"the sizing record's {key} is not a list of entries")
+    return value
+
+
+def _positive(mapping, key, where):
+    value = field(mapping, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SchematicError(f"{where}: {key} is {value!r}, not a positive number")
+    return number(value)
+
+
 def _switch_devices(record):
     """The nfet and pfet of every switch, checked against the switch's nets and phases."""
-    devices = field(record, "devices", "the record")
-    switches = field(record, "switches", "the record")
+    devices = _list(record, "devices")
+    switches = _list(record, "switches")
     by_switch = {}
     for device in devices:
         name = field(device, "name", "a device")
@@ -191,7 +242,7 @@ def _switch_devices(record):
 def _fet(drawing, frame, device, at, orientation):
     symbol, model = FET_SYMBOLS[device["model"]]
     name = device["name"]
-    attributes = [("name", name), ("W", number(field(device, "w", name))), ("L", number(field(device, "l", name))),
+    attributes = [("name", name), ("W", _positive(device, "w", name)), ("L", _positive(device, "l", name)),
                   ("body", field(device, "b", name)), ("nf", "1"), ("mult", "1"), ("model", model),
                   ("spiceprefix", "X"), ("hide_texts", "true")]
     nets = {pin: field(device, pin, name) for pin in ("d", "g", "s")}
@@ -214,16 +265,16 @@ def _transmission_gate(drawing, frame, pair, at, orientation, name_offset):
 
 def _capacitor_groups(record):
     unit = field(record, "capacitor", "the record")
-    sides = {"full": number(field(unit, "unit_side_um", "capacitor")),
-             "half": number(field(unit, "half_side_um", "capacitor"))}
+    sides = {"full": _positive(unit, "unit_side_um", "capacitor"),
+             "half": _positive(unit, "half_side_um", "capacitor")}
     groups = {}
-    for group in field(record, "capacitors", "the record"):
+    for group in _list(record, "capacitors"):
         name = field(group, "name", "a capacitor")
         size = field(group, "unit", name)
         if size not in sides:
             raise SchematicError(f"{name}: unit {size} is neither full nor half")
         units = field(group, "units", name)
-        if not isinstance(units, int) or units < 1:
+        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
             raise SchematicError(f"{name}: {units} units")
         groups[name] = {"name": name, "units": units, "side": sides[size], "top": field(group, "top", name),
                         "bottom": field(group, "bottom", name)}
@@ -250,7 +301,7 @@ def _units(drawing, frame, group, at, flipped=False, title_left=False):
     return {"top": top, "bottom": bottom}
 
 
-def _side(drawing, side, switches, groups, ota):
+def _side(drawing, side, switches, groups, ota, place):
     """One side: Cs with its switches and DAC, Ci across the OTA and this side's half of the CMFB."""
     frame = Frame(IDENTITY if side == "P" else MIRROR_Y)
     high, low = ("P", "N") if side == "P" else ("N", "P")
@@ -261,7 +312,7 @@ def _side(drawing, side, switches, groups, ota):
     for stem, name in stems.items():
         if name not in switches:
             raise SchematicError(f"the sizing record has no switch {name}")
-        at, orientation, name_offset = SWITCH_PLACES[stem]
+        at, orientation, name_offset = place["switches"][stem]
         if side == "N":
             name_offset = (name_offset[0], -name_offset[1] - 10)
         gates[stem] = _transmission_gate(drawing, frame, switches[name], at, orientation, name_offset)
@@ -269,13 +320,11 @@ def _side(drawing, side, switches, groups, ota):
         if switches[stems[stem]]["switch"]["phase"] != ("D" if stem == "SREFD" else "db"):
             raise SchematicError(f"switch {stems[stem]} is not on phase {'D' if stem == 'SREFD' else 'db'}")
 
-    for stem in ("CS", "CI", "CM", "CR"):
-        if f"{stem}{side}" not in groups:
-            raise SchematicError(f"the sizing record has no capacitor {stem}{side}")
-    cs = _units(drawing, frame, groups[f"CS{side}"], CS_AT)
-    ci = _units(drawing, frame, groups[f"CI{side}"], CI_AT)
-    cm = _units(drawing, frame, groups[f"CM{side}"], CM_AT, flipped=True, title_left=True)
-    cr = _units(drawing, frame, groups[f"CR{side}"], CR_AT, flipped=True)
+    cs = _units(drawing, frame, groups[f"CS{side}"], place["cs_at"])
+    ci = _units(drawing, frame, groups[f"CI{side}"], place["ci_at"])
+    cm = _units(drawing, frame, groups[f"CM{side}"], place["cm_at"], flipped=True, title_left=True)
+    cr = _units(drawing, frame, groups[f"CR{side}"], place["cr_at"], flipped=True)
+    at = {stem: value[0] for stem, value in place["switches"].items()}
     point = frame.point
 
     # input, sampling capacitor and its plate switches
@@ -285,14 +334,14 @@ def _side(drawing, side, switches, groups, ota):
     route(input_port, sin["a"])
     drawing.tag(input_port, switches[stems["SIN"]]["switch"]["a"], (-1, 0), PORT_SYMBOLS["in"], "port")
     route(sin["b"], cs["bottom"][0])
-    middle = cs["top"][len(cs["top"]) // 2]
-    route(scm["a"], middle)
+    plate = min(PLATE_UNIT, len(cs["top"]) - 1)
+    route(scm["a"], cs["top"][plate])
     drawing.tag(scm["b"], switches[stems["SCM"]]["switch"]["b"], turn(frame.matrix, (0, -1)))
-    route(sdac["a"], cs["bottom"][len(cs["bottom"]) // 2])
+    route(sdac["a"], cs["bottom"][plate])
     route(cs["top"][-1], ssum["a"])
 
     # DAC levels
-    dac = point((SWITCH_PLACES["SDAC"][0][0], SWITCH_PLACES["SREFD"][0][1]))
+    dac = point((at["SDAC"][0], at["SREFD"][1]))
     route(sdac["b"], dac)
     route(gates["SREFD"]["a"], dac, gates["SREFDB"]["a"])
     drawing.tag(gates["SREFD"]["b"], switches[stems["SREFD"]]["switch"]["b"], (-1, 0))
@@ -301,39 +350,38 @@ def _side(drawing, side, switches, groups, ota):
     # summing node, integrating capacitor and output
     route(ssum["b"], ci["top"][0])
     summing = ota[{"P": "INN", "N": "INP"}[side]]
-    column = SUM_COLUMN_X[side]
-    route(point((column, CI_AT[1] - 30)), (column, summing[1]), summing)
+    column = place["sum_columns"][side]
+    route(point((column, place["ci_at"][1] - 30)), (column, summing[1]), summing)
     output = ota[f"OUT{side}"]
-    rail = point((OUT_COLUMN_X, RAIL_Y))
-    route(output, (OUT_COLUMN_X, output[1]), rail)
-    route(ci["bottom"][-1], rail, point((OUTPUT_PORT_X, RAIL_Y)))
-    drawing.tag(point((OUTPUT_PORT_X, RAIL_Y)), f"OUT{side}", (1, 0), PORT_SYMBOLS["out"], "port")
+    rail = point((place["out_x"], RAIL_Y))
+    route(output, (place["out_x"], output[1]), rail)
+    route(ci["bottom"][-1], rail, point((place["output_x"], RAIL_Y)))
+    drawing.tag(point((place["output_x"], RAIL_Y)), f"OUT{side}", (1, 0), PORT_SYMBOLS["out"], "port")
 
     # CMFB: sense capacitor on the control node, refresh capacitor between its four switches
     sout, sctl, svocm, sbias = gates["SOUT"], gates["SCTL"], gates["SVOCM"], gates["SBIAS"]
-    control = point((CMFB_COLUMN_X, SWITCH_PLACES["SCTL"][0][1]))
-    route(cm["top"][0], control, sctl["b"])
-    route(cm["bottom"][0], point((CMFB_COLUMN_X, RAIL_Y)))
-    route(sout["b"], point((SWITCH_PLACES["SOUT"][0][0], RAIL_Y)))
-    refresh_output = point((CR_AT[0], SWITCH_PLACES["SVOCM"][0][1]))
-    refresh_control = point((CR_AT[0], SWITCH_PLACES["SBIAS"][0][1]))
+    control = cm["top"][0]
+    route(cm["top"][-1], sctl["b"])
+    route(cm["bottom"][0], point((place["cmfb_x"], RAIL_Y)))
+    route(sout["b"], point((at["SOUT"][0], RAIL_Y)))
+    refresh_output = point((place["cr_at"][0], at["SVOCM"][1]))
+    refresh_control = point((place["cr_at"][0], at["SBIAS"][1]))
     route(sout["a"], refresh_output)
     route((refresh_output[0] + 20, refresh_output[1]), svocm["a"])
     route(cr["bottom"][0], refresh_output)
     route(sctl["a"], refresh_control, sbias["a"])
     route(cr["top"][0], refresh_control)
     drawing.tag(svocm["b"], switches[stems["SVOCM"]]["switch"]["b"], (1, 0))
-    route(sbias["b"], point((CMBIAS_COLUMN_X, SWITCH_PLACES["SBIAS"][0][1])))
+    route(sbias["b"], point((place["cmbias_x"], at["SBIAS"][1])))
     return {"control": control}
 
 
-def _inverter(drawing, devices):
+def _inverter(drawing, devices, x):
     by_name = {device["name"]: device for device in devices}
     for name in ("MNINV", "MPINV"):
         if name not in by_name:
             raise SchematicError(f"the sizing record has no device {name}")
     frame = Frame()
-    x = INVERTER_X
     p = _fet(drawing, frame, by_name["MPINV"], (x, -40), (0, 0))
     n = _fet(drawing, frame, by_name["MNINV"], (x, 40), (0, 0))
     drawing.route(p["d"], (x + 20, 0), n["d"])
@@ -348,13 +396,13 @@ def _inverter(drawing, devices):
     drawing.text(frame, "MNINV", (x + 30, 40), 0.25)
 
 
-def _ota(drawing, record, symbol_text):
+def _ota(drawing, record, symbol_text, at):
     part = field(record, "ota", "the record")
     connections = field(part, "connections", "ota")
     pins = ota_pins(symbol_text)
     if set(pins) != set(connections):
         raise SchematicError(f"the OTA's symbol pins {' '.join(pins)} differ from the record's connections")
-    placed = drawing.place(Frame(), OTA_SYMBOL, OTA_INSTANCE, OTA_AT, (0, 0), connections,
+    placed = drawing.place(Frame(), OTA_SYMBOL, OTA_INSTANCE, at, (0, 0), connections,
                            [("name", OTA_INSTANCE)], pins=pins)
     return placed
 
@@ -372,21 +420,25 @@ def draw(record, ota_symbol):
         drawing.label(Frame(), PORT_SYMBOLS[direction], name, (PORT_COLUMN_X, -880 + 40 * index),
                       (-1, 0), "port")
 
-    ota = _ota(drawing, record, ota_symbol)
+    place = _layout(groups)
+    ota = _ota(drawing, record, ota_symbol, place["ota_at"])
     for side in ("P", "N"):
-        _side(drawing, side, switches, groups, ota)
-    drawing.route((CMFB_COLUMN_X, -180), (CMFB_COLUMN_X, 180))
-    drawing.route((CMBIAS_COLUMN_X, -180), (CMBIAS_COLUMN_X, 180))
+        _side(drawing, side, switches, groups, ota, place)
+    control = place["switches"]["SCTL"][0][1]
+    drawing.route((place["cmfb_x"], control), (place["cmfb_x"], -control))
+    drawing.route((place["cmbias_x"], control), (place["cmbias_x"], -control))
     cmbias = ota["CMBIAS"]
-    drawing.route((CMBIAS_COLUMN_X, cmbias[1]), cmbias)
+    drawing.route((place["cmbias_x"], cmbias[1]), cmbias)
     cmfb = ota["CMFB"]
-    drawing.route((CMFB_COLUMN_X, 160), (400, 160), (400, 220), (cmfb[0] - 30, 220), (cmfb[0] - 30, cmfb[1]), cmfb)
+    below = ota["VSS"][1] + 40
+    drawing.route((place["cmfb_x"], -control - 20), (place["out_x"] + 60, -control - 20), (place["out_x"] + 60, below),
+                  (cmfb[0] - 30, below), (cmfb[0] - 30, cmfb[1]), cmfb)
     iref = ota["IREF"]
     drawing.route(iref, (iref[0] - 70, iref[1]))
     drawing.label(Frame(), PORT_SYMBOLS["in"], "IREF", (iref[0] - 70, iref[1]), (-1, 0), "port")
     drawing.label(Frame(), "lab_pin.sym", field(record["ota"]["connections"], "VDD", "ota"), ota["VDD"], (-1, 0))
     drawing.label(Frame(), "lab_pin.sym", field(record["ota"]["connections"], "VSS", "ota"), ota["VSS"], (-1, 0))
-    _inverter(drawing, field(record, "devices", "the record"))
+    _inverter(drawing, record["devices"], place["inverter_x"])
     _notes(drawing, record, switches)
 
     split_wires(drawing)
