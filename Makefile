@@ -63,6 +63,18 @@ check-guard: layouts
 	[ $$found = 1 ] || { echo "check-guard: no guard ring box file in build/sascia"; exit 1; }; \
 	exit $$status
 
+# picture of the integrator's schematic: xschem prints SVG without a display, librsvg draws it, ImageMagick
+# reduces it to a small palette
+PICTURE := 2400 1600
+doc/integrator1_schematic.png: build/sascia/size.stamp
+	@mkdir -p build/doc
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(VIEWS) xschem -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--command 'xschem zoom_full; xschem print svg build/doc/integrator1_schematic.svg $(PICTURE); exit' \
+		$(VIEWS)/blocks/integrator1.sch
+	$(PYTHON) -m sascia.picture build/doc/integrator1_schematic.svg build/doc/integrator1_schematic.png $(PICTURE)
+	convert build/doc/integrator1_schematic.png -strip -colors 16 -define png:exclude-chunks=date,time PNG8:$@
+
 # copy the generated views into the source tree, to be committed
 views: build/sascia/size.stamp
 	cp $(VIEWS)/blocks/ota.sch blocks/ota.sch

@@ -458,6 +458,7 @@ def _sizes(devices):
 def _notes(drawing, record, switches):
     cell = field(record, "cell", "the record")
     drawing.text(Frame(), cell, (PORT_COLUMN_X - 60, -1060), 0.6)
+    drawing.text(Frame(), GENERATOR.split(";")[0], (PORT_COLUMN_X - 60, -1000), 0.3)
     nfets = [entry["n"] for entry in switches.values()]
     pfets = [entry["p"] for entry in switches.values()]
     inverter = [device for device in record["devices"] if device["name"] in ("MNINV", "MPINV")]
