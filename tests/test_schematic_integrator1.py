@@ -539,6 +539,12 @@ GARBLED = {
     "DAC on the wrong phase": lambda record: next(switch for switch in record["switches"]
                                                   if switch["name"] == "SREFPP").update(phase="db", complement="D"),
     "other cell": _set(["cell"], "integrator2"),
+    "switch the drawing lacks": lambda record: (
+        record["switches"].append(dict(record["switches"][0], name="SXTRA")),
+        record["devices"].extend(dict(device, name=device["name"].replace("SINP", "SXTRA"), switch="SXTRA")
+                                 for device in record["devices"][:2])),
+    "capacitor the drawing lacks": lambda record: record["capacitors"].append(
+        dict(record["capacitors"][0], name="CFP")),
     "OTA without CMFB": _drop(["ota", "connections", "CMFB"]),
 }
 

@@ -115,7 +115,7 @@ def _layout(groups):
     return {
         "switches": switches, "cs_at": CS_AT, "ci_at": (ci_start, CS_AT[1]),
         "cm_at": (CM_AT[0] + shift["cmfb"], CM_AT[1]), "cr_at": (CR_AT[0] + shift["cmfb"], CR_AT[1]),
-        "sum_columns": sum_columns, "ota_at": (ota_x, 40), "out_x": out_x,
+        "sum_columns": sum_columns, "ota_x": ota_x, "out_x": out_x,
         "cmfb_x": CMFB_COLUMN_X + shift["cmfb"], "cmbias_x": CMBIAS_COLUMN_X + shift["cmfb"],
         "output_x": OUTPUT_PORT_X + shift["cmfb"], "inverter_x": switches["SDAC"][0][0],
     }
@@ -360,7 +360,6 @@ def _side(drawing, side, switches, groups, ota, place):
 
     # CMFB: sense capacitor on the control node, refresh capacitor between its four switches
     sout, sctl, svocm, sbias = gates["SOUT"], gates["SCTL"], gates["SVOCM"], gates["SBIAS"]
-    control = cm["top"][0]
     route(cm["top"][-1], sctl["b"])
     route(cm["bottom"][0], point((place["cmfb_x"], RAIL_Y)))
     route(sout["b"], point((at["SOUT"][0], RAIL_Y)))
@@ -373,7 +372,6 @@ def _side(drawing, side, switches, groups, ota, place):
     route(cr["top"][0], refresh_control)
     drawing.tag(svocm["b"], switches[stems["SVOCM"]]["switch"]["b"], (1, 0))
     route(sbias["b"], point((place["cmbias_x"], at["SBIAS"][1])))
-    return {"control": control}
 
 
 def _inverter(drawing, devices, x):
@@ -396,15 +394,16 @@ def _inverter(drawing, devices, x):
     drawing.text(frame, "MNINV", (x + 30, 40), 0.25)
 
 
-def _ota(drawing, record, symbol_text, at):
+def _ota(drawing, record, symbol_text, x):
+    """The OTA with its two inputs either side of the axis."""
     part = field(record, "ota", "the record")
     connections = field(part, "connections", "ota")
     pins = ota_pins(symbol_text)
     if set(pins) != set(connections):
         raise SchematicError(f"the OTA's symbol pins {' '.join(pins)} differ from the record's connections")
-    placed = drawing.place(Frame(), OTA_SYMBOL, OTA_INSTANCE, at, (0, 0), connections,
-                           [("name", OTA_INSTANCE)], pins=pins)
-    return placed
+    y = -round((pins["INP"][1] + pins["INN"][1]) / 20) * 10
+    return drawing.place(Frame(), OTA_SYMBOL, OTA_INSTANCE, (x, y), (0, 0), connections,
+                         [("name", OTA_INSTANCE)], pins=pins)
 
 
 def draw(record, ota_symbol):
@@ -421,7 +420,7 @@ def draw(record, ota_symbol):
                       (-1, 0), "port")
 
     place = _layout(groups)
-    ota = _ota(drawing, record, ota_symbol, place["ota_at"])
+    ota = _ota(drawing, record, ota_symbol, place["ota_x"])
     for side in ("P", "N"):
         _side(drawing, side, switches, groups, ota, place)
     control = place["switches"]["SCTL"][0][1]
@@ -440,6 +439,12 @@ def draw(record, ota_symbol):
     drawing.label(Frame(), "lab_pin.sym", field(record["ota"]["connections"], "VSS", "ota"), ota["VSS"], (-1, 0))
     _inverter(drawing, record["devices"], place["inverter_x"])
     _notes(drawing, record, switches)
+    placed = {instance["name"] for instance in drawing.instances}
+    left_out = [device["name"] for device in record["devices"] if device["name"] not in placed]
+    left_out += [f"{group['name']}1..{group['units']}" for group in groups.values()
+                 if f"{group['name']}1" not in placed]
+    if left_out:
+        raise SchematicError(f"the drawing has no place for {' '.join(left_out)}")
 
     split_wires(drawing)
     labelled = set(names) | {value for entry in switches.values()
