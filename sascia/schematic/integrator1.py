@@ -67,20 +67,20 @@ SWITCH_PLACES = {
     "SSUM": ((-880, -560), "a_left", (25, -90), "summing"),
     "SREFD": ((-1390, -280), "a_right", (25, -90), "plates"),
     "SREFDB": ((-1130, -280), "a_left", (25, -90), "plates"),
-    "SOUT": ((740, -410), "a_bottom", (-110, -50), "cmfb"),
-    "SCTL": ((600, -180), "a_right_nfet_below", (25, -90), "cmfb"),
-    "SVOCM": ((920, -380), "a_left", (25, -90), "cmfb"),
-    "SBIAS": ((1000, -180), "a_left", (25, -90), "cmfb"),
+    "SOUT": ((800, -410), "a_bottom", (-110, -50), "cmfb"),
+    "SCTL": ((660, -180), "a_right_nfet_below", (25, -90), "cmfb"),
+    "SVOCM": ((980, -380), "a_left", (25, -90), "cmfb"),
+    "SBIAS": ((1060, -180), "a_left", (25, -90), "cmfb"),
 }
 CS_AT = (-1380, -530)
 PLATE_UNIT = 3
-CM_AT = (460, -210)
-CR_AT = (740, -280)
+CM_AT = (520, -210)
+CR_AT = (800, -280)
 CM_UNITS_MAX = 2
 CR_UNITS_MAX = 3
-CMFB_COLUMN_X = 460
-CMBIAS_COLUMN_X = 1120
-OUTPUT_PORT_X = 1260
+CMFB_COLUMN_X = 520
+CMBIAS_COLUMN_X = 1180
+OUTPUT_PORT_X = 1320
 OUT_COLUMN_X = 340
 
 
@@ -430,7 +430,7 @@ def draw(record, ota_symbol):
     drawing.route((place["cmbias_x"], cmbias[1]), cmbias)
     cmfb = ota["CMFB"]
     below = ota["VSS"][1] + 40
-    drawing.route((place["cmfb_x"], -control - 20), (place["out_x"] + 60, -control - 20), (place["out_x"] + 60, below),
+    drawing.route((place["cmfb_x"], -control - 20), (place["out_x"] + 20, -control - 20), (place["out_x"] + 20, below),
                   (cmfb[0] - 30, below), (cmfb[0] - 30, cmfb[1]), cmfb)
     iref = ota["IREF"]
     drawing.route(iref, (iref[0] - 70, iref[1]))
