@@ -118,10 +118,86 @@ def test_every_port_pinned_once_in_order(records, tcl):
     assert record["ports"] == integrator.PORTS
 
 
-def test_pins_lie_at_the_left_edge(plan):
+def test_pins_lie_on_the_top_and_bottom_edges(plan):
+    """Phases and supplies at the bottom edge, every other port at the top, each on the metal of its riser."""
+    phases = set(plan.phase_nets) | {"VDD", "VSS"}
     for pin in plan.pins:
-        assert pin["box"][0] == 0, pin["net"]
-    assert {pin["layer"] for pin in plan.pins if pin["net"] in ("VDD", "VSS")} == {"metal1"}
+        x0, y0, x1, y1 = pin["box"]
+        if pin["net"] in phases:
+            assert y0 == 0, pin["net"]
+        else:
+            assert y1 == plan.height and pin["layer"] == "metal4", pin["net"]
+        assert 0 < x0 < x1 < plan.width, pin["net"]
+    assert {pin["layer"] for pin in plan.pins if pin["net"] in ("VDD", "VSS")} == {"metal4"}
+    assert {pin["layer"] for pin in plan.pins if pin["net"] in plan.phase_nets} == {"metal2"}
+
+
+def test_row_lies_between_the_array_and_the_ota(records, plan):
+    """In x the row stands clear of the array on its left and of the OTA on its right, its height overlaps both,
+    and the OTA's input pins face it at heights within the row and its channel."""
+    record, _ = records
+    row_left, row_right = plan.row.x, plan.row.x + plan.row.width
+    assert plan.array.right < min(plan.left_x.values()) < max(plan.left_x.values()) < row_left
+    assert row_right < min(plan.right_x.values()) < max(plan.right_x.values()) < plan.ota_x
+    row_bottom, row_top = plan.row.y, plan.row.y + plan.row.height
+    array_bottom = min(box[1] for _, _, box in plan.array.shapes())
+    assert array_bottom < row_top and row_bottom < plan.array.top
+    assert plan.ota_y < row_top and row_bottom < plan.ota_y + plan.ota.height
+    inputs = {pin["net"]: pin for pin in plan.ota.pins if pin["net"] in ("INP", "INN")}
+    assert sorted(inputs) == ["INN", "INP"]
+    for pin in inputs.values():
+        assert pin["box"][0] == 0
+        assert row_bottom < plan.ota_y + pin["y"] < plan.channel_top
+    connections = record["ota"]["connections"]
+    assert list(plan.right_x)[-2:] == [connections["INP"], connections["INN"]]
+
+
+def wires_of(tcl):
+    """Boxes of the top cell's wires section, by layer, in nm."""
+    found = []
+    for line in section(tcl, "wires").splitlines():
+        layer, *values = line.split()[1:]
+        found.append((layer, tuple(round(float(value) * 1000) for value in values)))
+    return found
+
+
+# the longest vertical run allowed off met4: the switch channel's met2 climbs stay under it
+RISER_LIMIT = 16_000
+
+
+def test_long_risers_are_on_met4(tcl):
+    vertical = [(layer, box) for layer, box in wires_of(tcl) if box[3] - box[1] > box[2] - box[0]]
+    assert any(layer == "metal4" and box[3] - box[1] > RISER_LIMIT for layer, box in vertical)
+    long = [(layer, box) for layer, box in vertical if box[3] - box[1] > RISER_LIMIT and layer != "metal4"]
+    assert long == []
+
+
+@pytest.mark.parametrize("length, fails", [(RISER_LIMIT, False), (RISER_LIMIT + 5, True)])
+def test_riser_limit_is_sharp(tcl, length, fails):
+    near = tcl.replace("# wires\n", f"# wires\ndraw metal3 1.000 1.000 1.400 {(1000 + length) / 1000:.3f}\n", 1)
+    if fails:
+        with pytest.raises(AssertionError):
+            test_long_risers_are_on_met4(near)
+    else:
+        test_long_risers_are_on_met4(near)
+
+
+@pytest.mark.xfail(strict=True, reason="the switch channel's met3 tracks run from their terminals across the row to "
+                   "the riser fields, eleven of them over 16 um and sump's 61 um")
+def test_long_horizontal_runs_are_on_met4(tcl):
+    across = [(layer, box) for layer, box in wires_of(tcl) if box[2] - box[0] > box[3] - box[1]]
+    long = [(layer, box) for layer, box in across if box[2] - box[0] > RISER_LIMIT and layer != "metal4"]
+    assert long == []
+
+
+def test_one_direction_on_met3_and_met4(tcl):
+    """Past pad size, met3 runs only across and met4 only up and down."""
+    for layer, box in wires_of(tcl):
+        width, height = box[2] - box[0], box[3] - box[1]
+        if layer == "metal3" and max(width, height) > 2 * integrator_layout.PAD_HALF:
+            assert width > height, box
+        if layer == "metal4" and max(width, height) > integrator_layout.VIA_REACH + integrator_layout.EXIT_PAD:
+            assert height > width, box
 
 
 def test_guard_box_inside_the_ota_ring(records, plan, tcl):

@@ -1,10 +1,9 @@
 """Magic layout of the first integrator, drawn from the integrator's and the OTA's sizing records.
 
-The capacitor array stands at the upper left, the switch row under it and the OTA, read as a subcell from its own
-GDS, at the right. Between them a field of met3 risers, one for each net, joins the array's met4 exits, the switch
-channel's met4 tracks, the OTA's met2 pin leads and the supply rails, so that each layer runs in one direction
-only. The switches' phase inputs come from met3 tracks under the row. Every port is pinned at the left edge.
-Coordinates are integer nanometres on the 5 nm grid.
+The capacitor array stands at the left, the OTA (read as a subcell from its own GDS) at the right with its pins
+facing left, and the switch row between them on the bottom edge under a channel of met3 tracks. Vertical runs are
+met4 risers in a field on each side of the row, and horizontal ones are met3 jogs and tracks or the met2 leads into
+the OTA, so that no layer carries both directions. Coordinates are integer nanometres on the 5 nm grid.
 """
 
 from sascia.layout.common import GRID, LayoutError, overlap, square, template, um
@@ -20,9 +19,7 @@ SUPPLIES = ("VDD", "VSS")
 # floorplan
 EDGE = 500
 PIN_LENGTH = 1000
-LEFT = 3000
 BLOCK_CLEARANCE = 1000
-ARRAY_CLEARANCE = 1500
 RISER_GAP = 1500
 OTA_GAP = 2000
 
@@ -38,6 +35,8 @@ VIA2_HALF = 140
 VIA2_OVERLAP = 45
 PAD_HALF = 250
 VIA_REACH = 250
+# met4 over the via3 where an array track leaves, long enough for the least met4 area (m4.4a)
+EXIT_PAD = 500
 
 # least spacing between unrelated shapes, by layer
 SPACING = {"metal1": 140, "metal2": 140, "metal3": 300, "metal4": 300}
@@ -77,8 +76,12 @@ def _centre(box):
     return ((box[0] + box[2]) // 2 // GRID * GRID, (box[1] + box[3]) // 2 // GRID * GRID)
 
 
+def _grid_up(value):
+    return -(-value // GRID) * GRID
+
+
 class Integrator1:
-    """Blocks, channels, risers and pins of the first integrator, in nm."""
+    """Blocks, channel, riser fields and pins of the first integrator, in nm."""
 
     def __init__(self, record, ota_record):
         if not isinstance(record, dict):
@@ -92,45 +95,53 @@ class Integrator1:
         self.ota = OtaFloorplan(ota_record)
         self.connections = _connections(record, self.ota.ports)
         self.shapes = []
+        self.wires = {layer: [] for layer in SPACING}
+        self.vias = {"via1": [], "via2": [], "via3": []}
 
-        # the row's terminal nets set the channel heights, and those the row's own height
-        bottom_nets, top_nets = self._terminal_nets(SwitchRow(record, LEFT, 0))
-        self.phase_nets = bottom_nets
-        self.channel_nets = top_nets
+        # left to right: array, its riser field, switch row, the OTA's riser field, OTA
+        self.array = CapacitorArray(record, EDGE, EDGE)
+        row = SwitchRow(record, 0, 0)
+        self.phase_nets, top_nets = self._terminal_nets(row)
+        self.left_nets = list(dict.fromkeys(["VSS"] + [exit["net"] for exit in self.array.exits]))
+        inputs = [self.connections[port] for port in ("INP", "INN") if port in self.connections]
+        ota_nets = list(dict.fromkeys(self.connections[pin["net"]] for pin in self.ota.pins))
+        self.right_nets = [net for net in ota_nets if net not in inputs] + [net for net in ota_nets if net in inputs]
+        fields = set(self.left_nets) | set(self.right_nets)
+        self.channel_nets = [net for net in top_nets if net in fields]
+        self.straight_nets = [net for net in top_nets if net not in fields and net in self.ports]
 
-        # bottom up: phase tracks, switch row, switch channel, capacitor array
-        self.phase_tracks = {net: EDGE + TRACK // 2 + index * TRACK_PITCH for index, net in enumerate(bottom_nets)}
-        row_y = EDGE + len(bottom_nets) * TRACK_PITCH + BLOCK_CLEARANCE
-        self.row = SwitchRow(record, LEFT, row_y)
-        self.row_top = row_y + self.row.height
-        outside = {exit["net"] for exit in CapacitorArray(record).exits} | set(self.connections.values())
-        channel_nets = self._channel_order(outside)
-        channel_bottom = self.row_top + BLOCK_CLEARANCE
-        self.channel_tracks = {net: channel_bottom + TRACK // 2 + index * TRACK_PITCH
-                               for index, net in enumerate(channel_nets)}
-        array_y = channel_bottom + len(channel_nets) * TRACK_PITCH + ARRAY_CLEARANCE
-        self.array = CapacitorArray(record, LEFT, array_y)
+        start = self.array.right + RISER_GAP
+        self.left_x = {net: start + index * RISER_PITCH for index, net in enumerate(self.left_nets)}
+        row_x = _grid_up(start + (len(self.left_nets) - 1) * RISER_PITCH + RISER // 2 + BLOCK_CLEARANCE)
+        self.row = SwitchRow(record, row_x, 0)
+        start = self.row.x + self.row.width + RISER_GAP
+        self.right_x = {net: start + index * RISER_PITCH for index, net in enumerate(self.right_nets)}
+        self.ota_x = _grid_up(start + (len(self.right_nets) - 1) * RISER_PITCH + OTA_GAP)
+        self.ota_y = EDGE
 
         self._ports_placed()
-        self._risers()
-        self._route()
-        self._pins()
+        self._pin_risers()
+        self._fields()
+        self._channel()
         self.width = self.ota_x + self.ota.width + EDGE
-        self.height = max(self.array.top, self.ota_y + self.ota.height) + EDGE
+        self.height = max(self.array.top, self.ota_y + self.ota.height, self.channel_top) + EDGE
+        self._risers()
+        self._pins()
         self._check_spacing()
 
     # terminals and nets
 
     def _terminal_nets(self, row):
-        """Nets with a met2 terminal at the row's bottom edge, and nets with one at its top edge."""
+        """Nets with a met2 terminal at the row's bottom edge, and nets with one at its top edge, left to right."""
         bottom, top = [], []
         for net, terminals in row.terminals.items():
             for layer, box in terminals:
                 if _layer(layer) != "metal2":
                     continue
                 side = bottom if _centre(box)[1] < row.y + row.height // 2 else top
-                if net not in side:
-                    side.append(net)
+                side.append((_centre(box)[0], net))
+        bottom = list(dict.fromkeys(net for _, net in sorted(bottom)))
+        top = list(dict.fromkeys(net for _, net in sorted(top)))
         for supply in SUPPLIES:
             if supply in bottom or supply in top:
                 raise LayoutError(f"the switch row has a signal terminal on {supply}")
@@ -139,165 +150,201 @@ class Integrator1:
             raise LayoutError(f"nets {both} have terminals at both edges of the switch row")
         return bottom, top
 
-    def _channel_order(self, outside):
-        """Switch channel nets that leave the row for a pin or a riser, then any port that reaches no terminal or
-        supply, such as IREF. A net with one terminal and nowhere else to go is wired inside the row."""
-        nets = [net for net in self.channel_nets if net in self.ports or net in outside]
-        for port in self.ports:
-            if port not in nets and port not in self.phase_nets and port not in SUPPLIES:
-                nets.append(port)
-        return nets
-
     def _ports_placed(self):
-        nets = set(self.phase_nets) | set(self.channel_tracks) | set(SUPPLIES)
+        reached = set(self.phase_nets) | set(self.straight_nets) | set(self.channel_nets) | set(self.right_nets)
         for port in self.ports:
-            if port not in nets:
+            if port not in reached:
                 raise LayoutError(f"port {port} reaches no switch, capacitor or OTA pin")
 
-    # risers
-
-    def _risers(self):
-        """One met3 riser for each net that the array, the OTA or a supply rail brings to the field."""
-        # VSS stands first, where the dummy ring's lead meets no other riser
-        nets = ["VSS"] + [exit["net"] for exit in self.array.exits] + [self.connections[pin["net"]]
-                                                                      for pin in self.ota.pins]
-        nets = [net for net in dict.fromkeys(nets) if net != "VDD"] + ["VDD"]
-        right = max(self.array.right, self.row.x + self.row.width,
-                    max(box[2] for terminals in self.row.terminals.values() for _, box in terminals))
-        start = right + RISER_GAP
-        self.riser_x = {net: start + index * RISER_PITCH for index, net in enumerate(nets)}
-        self.ota_x = -(-(start + (len(nets) - 1) * RISER_PITCH + OTA_GAP) // GRID) * GRID
-        self.ota_y = self.row_top + BLOCK_CLEARANCE
+    def _pin_risers(self):
+        """The riser that carries each port's pin: a supply's at the bottom edge, another port's at the top."""
+        self.pin_riser = {}
+        for port in self.ports:
+            if port in self.phase_nets or port in self.straight_nets:
+                continue
+            if port in self.right_x:
+                self.pin_riser[port] = ("right", "bottom" if port in SUPPLIES else "top")
+            elif port in self.left_x:
+                self.pin_riser[port] = ("left", "bottom" if port in SUPPLIES else "top")
 
     # wiring
 
-    def _add(self, layer, net, box):
-        self.shapes.append((layer, net, box, "wire"))
+    def _add(self, layer, net, box, kind="wire"):
+        self.shapes.append((layer, net, box, kind))
+        if kind != "lead":
+            self.wires[layer].append(box)
         return box
 
-    def _route(self):
-        self.wires = {layer: [] for layer in SPACING}
-        self.vias = {"via1": [], "via2": [], "via3": []}
-        reach = {net: [] for net in self.riser_x}
+    def _via(self, kind, x, y, half=VIA_HALF):
+        self.vias[kind].append(square(x, y, half))
 
-        def wire(layer, net, box):
-            self.wires[layer].append(self._add(layer, net, box))
+    def _stack(self, net, x, y, low):
+        """Vias and pads from metal low up to a met4 riser at (x, y)."""
+        if low == "metal1":
+            self._add("metal2", net, square(x, y, PAD_HALF))
+            self._via("via1", x, y)
+            self._via("via2", x, y)
+        else:
+            self._via("via2", x, y, VIA2_HALF)
+        self._add("metal3", net, square(x, y, PAD_HALF))
+        self._via("via3", x, y)
 
-        def via(kind, x, y, half=VIA_HALF):
-            self.vias[kind].append(square(x, y, half))
+    def _fields(self):
+        """Array exits, the dummy ring, supply rails and OTA leads, each onto its riser; the reach of every riser."""
+        self.reach = {("left", net): [] for net in self.left_x} | {("right", net): [] for net in self.right_x}
 
-        # array exits on met4
+        # array exits on met3 jogs
+        self.exit_jogs = []
         for exit in self.array.exits:
             net, y = exit["net"], exit["y"]
-            x = self.riser_x[net]
-            wire("metal4", net, (self.array.exit_x - VIA_REACH, y - ARRAY_TRACK // 2, x + VIA_REACH,
-                                 y + ARRAY_TRACK // 2))
-            via("via3", x, y)
-            reach[net].append(y)
+            x = self.left_x[net]
+            if exit["layer"] == "metal4":
+                self._via("via3", self.array.exit_x, y)
+            self._add("metal4", net, (self.array.exit_x - VIA_REACH, y - ARRAY_TRACK // 2,
+                                      self.array.exit_x + EXIT_PAD, y + ARRAY_TRACK // 2))
+            box = self._add("metal3", net, (self.array.exit_x - VIA_REACH, y - ARRAY_TRACK // 2, x + VIA_REACH,
+                                            y + ARRAY_TRACK // 2))
+            self.exit_jogs.append((net, box))
+            self._via("via3", x, y)
+            self.reach[("left", net)].append(y)
 
         # dummy ring to the VSS riser on met2
         ring = self.array.ring_exit
-        x = self.riser_x[ring["net"]]
-        wire("metal2", ring["net"], (ring["x"], ring["y"] - LEAD // 2, x + VIA_REACH, ring["y"] + LEAD // 2))
-        via("via2", x, ring["y"], VIA2_HALF)
-        reach[ring["net"]].append(ring["y"])
+        x = self.left_x[ring["net"]]
+        self._add("metal2", ring["net"], (ring["x"], ring["y"] - LEAD // 2, x + VIA_REACH, ring["y"] + LEAD // 2))
+        self._stack(ring["net"], x, ring["y"], "metal2")
+        self.reach[("left", ring["net"])].append(ring["y"])
+
+        # supply strips of the row on met1, out to the risers of their net on either side
+        for net in SUPPLIES:
+            rails = [box for layer, box in self.row.terminals.get(net, []) if _layer(layer) == "metal1"]
+            if not rails:
+                raise LayoutError(f"the switch row has no met1 rail of {net}")
+            for box in rails:
+                y = _centre(box)[1]
+                half = max((box[3] - box[1]) // 2, VIA_HALF)
+                if net in self.left_x:
+                    x = self.left_x[net]
+                    self._add("metal1", net, (x - VIA_REACH, y - half, box[0], y + half))
+                    self._stack(net, x, y, "metal1")
+                    self.reach[("left", net)].append(y)
+                if net in self.right_x:
+                    x = self.right_x[net]
+                    self._add("metal1", net, (box[2], y - half, x + VIA_REACH, y + half))
+                    self._stack(net, x, y, "metal1")
+                    self.reach[("right", net)].append(y)
 
         # OTA pin leads on met2
         self.ota_leads = []
         for pin in self.ota.pins:
             net = self.connections[pin["net"]]
             y = self.ota_y + pin["y"]
-            x = self.riser_x[net]
+            x = self.right_x[net]
             lead = (x - VIA_REACH, y - LEAD // 2, self.ota_x + PIN_LENGTH // 2, y + LEAD // 2)
             self.ota_leads.append({"port": pin["net"], "net": net, "box": lead, "via": square(x, y, VIA2_HALF)})
-            self.shapes.append(("metal2", net, lead, "lead"))
-            reach[net].append(y)
+            self._add("metal2", net, lead, "lead")
+            self._add("metal3", net, square(x, y, PAD_HALF))
+            self._via("via3", x, y)
+            self.reach[("right", net)].append(y)
 
-        # supply rails on met1, out to the left edge and to their risers
-        for net in SUPPLIES:
-            rails = [box for layer, box in self.row.terminals.get(net, []) if _layer(layer) == "metal1"]
-            if not rails:
-                raise LayoutError(f"the switch row has no met1 rail of {net}")
-            x = self.riser_x[net]
-            for box in rails:
-                y = _centre(box)[1]
-                half = max((box[3] - box[1]) // 2, VIA_HALF)
-                wire("metal1", net, (0, box[1], box[0], box[3]))
-                wire("metal1", net, (box[2], y - half, x + VIA_REACH, y + half))
-                wire("metal2", net, square(x, y, PAD_HALF))
-                via("via1", x, y)
-                via("via2", x, y)
-                reach[net].append(y)
+    def _channel(self):
+        """Ports that meet nothing else in the row rise on their own at the first height over the row; every other
+        top terminal climbs on met2 to a met3 track at the lowest height that keeps clear of the other nets' met3."""
+        terminals = {net: [_centre(box)[0] for layer, box in boxes if _layer(layer) == "metal2"]
+                     for net, boxes in self.row.terminals.items()}
+        row_top = self.row.y + self.row.height
+        base = row_top + BLOCK_CLEARANCE + TRACK // 2
+        obstacles = [(layer, net, box) for layer, net, box, _ in self.shapes if layer == "metal3"]
 
-        # switch channel: met2 stubs up from the row's top terminals, met4 tracks to the left edge or a riser
-        for net, y in self.channel_tracks.items():
-            xs = []
-            for layer, box in self.row.terminals.get(net, []):
-                if _layer(layer) != "metal2" or net not in self.channel_nets:
-                    continue
-                x = _centre(box)[0]
-                wire("metal2", net, (box[0], box[1], box[2], y + VIA_REACH))
-                wire("metal2", net, (x - VIA_HALF, y - VIA_HALF - VIA2_OVERLAP, x + VIA_HALF,
-                                     y + VIA_HALF + VIA2_OVERLAP))
-                wire("metal3", net, square(x, y, PAD_HALF))
-                via("via2", x, y)
-                via("via3", x, y)
-                xs.append(x)
-            if net in self.riser_x:
-                xs.append(self.riser_x[net])
-                via("via3", self.riser_x[net], y)
-                reach[net].append(y)
-            if net in self.ports:
-                xs.append(0)
-            if len(xs) < 2:
-                raise LayoutError(f"net {net} of the switch channel connects to nothing else")
-            wire("metal4", net, (min(xs) - (0 if min(xs) == 0 else VIA_REACH), y - TRACK // 2,
-                                 max(xs) + VIA_REACH, y + TRACK // 2))
+        def climb(net, x, y):
+            (box,) = [box for layer, box in self.row.terminals[net] if _layer(layer) == "metal2"]
+            self._add("metal2", net, (box[0], box[1], box[2], y + VIA_REACH))
+            self._add("metal2", net, (x - VIA_HALF, y - VIA_HALF - VIA2_OVERLAP, x + VIA_HALF,
+                                      y + VIA_HALF + VIA2_OVERLAP))
+            self._add("metal3", net, square(x, y, PAD_HALF))
+            self._via("via2", x, y)
 
-        # phase tracks: met2 stubs down from the row's bottom terminals, met3 tracks to the left edge
-        for net, y in self.phase_tracks.items():
-            xs = []
-            for layer, box in self.row.terminals.get(net, []):
-                if _layer(layer) != "metal2":
-                    continue
-                x = _centre(box)[0]
-                wire("metal2", net, (box[0], y - VIA_REACH, box[2], box[3]))
-                wire("metal2", net, (x - VIA2_HALF, y - VIA2_HALF - VIA2_OVERLAP, x + VIA2_HALF,
-                                     y + VIA2_HALF + VIA2_OVERLAP))
-                via("via2", x, y, VIA2_HALF)
-                xs.append(x)
-            if net in self.ports:
-                xs.append(0)
-            if len(xs) < 2:
-                raise LayoutError(f"phase net {net} connects to nothing else")
-            wire("metal3", net, (min(xs) - (0 if min(xs) == 0 else VIA_REACH), y - TRACK // 2,
-                                 max(xs) + VIA_REACH, y + TRACK // 2))
+        self.straight_y = base if self.straight_nets else None
+        self.straight_x = {}
+        for net in self.straight_nets:
+            (x,) = terminals[net]
+            climb(net, x, base)
+            self._via("via3", x, base)
+            self.straight_x[net] = x
+            obstacles.append(("metal3", net, square(x, base, PAD_HALF)))
 
-        # risers
-        for net, x in self.riser_x.items():
-            if len(reach[net]) < 2:
-                raise LayoutError(f"the riser of {net} reaches fewer than two wires")
-            wire("metal3", net, (x - RISER // 2, min(reach[net]) - VIA_REACH, x + RISER // 2,
-                                 max(reach[net]) + VIA_REACH))
+        self.channel_tracks = {}
+        used = {base} if self.straight_nets else set()
+        for net in self.channel_nets:
+            xs = list(terminals[net])
+            for risers in (self.left_x, self.right_x):
+                if net in risers:
+                    xs.append(risers[net])
+            left, right = min(xs) - VIA_REACH, max(xs) + VIA_REACH
+            y = base
+            while y in used or any(other != net and overlap((left, y - PAD_HALF, right, y + PAD_HALF), box,
+                                                            SPACING["metal3"])
+                                   for _, other, box in obstacles):
+                y += TRACK_PITCH
+            used.add(y)
+            self.channel_tracks[net] = y
+            track = self._add("metal3", net, (left, y - TRACK // 2, right, y + TRACK // 2))
+            obstacles.append(("metal3", net, track))
+            for x in terminals[net]:
+                climb(net, x, y)
+            for side, risers in (("left", self.left_x), ("right", self.right_x)):
+                if net in risers:
+                    self._via("via3", risers[net], y)
+                    self.reach[(side, net)].append(y)
+        tops = [y + PAD_HALF for y in used]
+        self.channel_top = max(tops) if tops else row_top
+
+    def _risers(self):
+        """One met4 riser for each net in each field, and one over the channel for each port that rises alone."""
+        self.risers = []
+        for (side, net), reach in self.reach.items():
+            x = (self.left_x if side == "left" else self.right_x)[net]
+            low, high = min(reach, default=None), max(reach, default=None)
+            pinned = self.pin_riser.get(net, (None, None))
+            if pinned[0] == side:
+                if pinned[1] == "bottom":
+                    low = 0
+                else:
+                    high = self.height
+            if low is None or (len(reach) < 2 and pinned[0] != side):
+                raise LayoutError(f"the {side} riser of {net} reaches fewer than two wires")
+            box = (x - RISER // 2, low if low == 0 else low - VIA_REACH, x + RISER // 2,
+                   high if high == self.height else high + VIA_REACH)
+            self.risers.append((net, self._add("metal4", net, box, "riser")))
+        for net, x in self.straight_x.items():
+            box = (x - RISER // 2, self.straight_y - VIA_REACH, x + RISER // 2, self.height)
+            self.risers.append((net, self._add("metal4", net, box, "riser")))
 
     def _pins(self):
-        """A pin at the left edge for every port, on the metal of the track or rail that reaches it."""
+        """A pin for every port: phases on the row's own terminals at the bottom edge, supplies at the foot of their
+        risers, every other port at the head of its riser on the top edge."""
         self.pins = []
         for index, port in enumerate(self.ports, 1):
-            if port in SUPPLIES:
-                layer, box = next((_layer(layer), box) for layer, box in self.row.terminals[port]
-                                  if _layer(layer) == "metal1")
-                y0, y1 = box[1], box[3]
-            elif port in self.phase_tracks:
-                layer, y = "metal3", self.phase_tracks[port]
-                y0, y1 = y - TRACK // 2, y + TRACK // 2
+            if port in self.phase_nets:
+                (layer, box), = [(_layer(layer), box) for layer, box in self.row.terminals[port]
+                                 if _layer(layer) == "metal2"]
+                if box[1] != 0:
+                    raise LayoutError(f"the phase terminal of {port} is off the bottom edge")
             else:
-                layer, y = "metal4", self.channel_tracks[port]
-                y0, y1 = y - TRACK // 2, y + TRACK // 2
+                if port in self.straight_x:
+                    x = self.straight_x[port]
+                else:
+                    side, _ = self.pin_riser[port]
+                    x = (self.left_x if side == "left" else self.right_x)[port]
+                layer = "metal4"
+                if port in SUPPLIES:
+                    box = (x - RISER // 2, 0, x + RISER // 2, PIN_LENGTH)
+                else:
+                    box = (x - RISER // 2, self.height - PIN_LENGTH, x + RISER // 2, self.height)
             use = "power" if port == "VDD" else "ground" if port == "VSS" else "signal"
             direction = "inout" if port in SUPPLIES else "output" if port in ("OUTP", "OUTN") else "input"
-            self.pins.append({"net": port, "index": index, "layer": layer, "box": (0, y0, PIN_LENGTH, y1),
-                              "use": use, "direction": direction})
+            self.pins.append({"net": port, "index": index, "layer": layer, "box": box, "use": use,
+                              "direction": direction})
 
     # checks
 

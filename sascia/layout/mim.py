@@ -305,7 +305,7 @@ class CapacitorArray:
                                                                              track.y + half)})
             if track.layer == "metal3":
                 self.via3.append(square(self.exit_x, track.y, VIA3_HALF))
-            self.exits.append({"net": track.net, "y": track.y})
+            self.exits.append({"net": track.net, "layer": track.layer, "y": track.y})
 
         # dummy ring: top plate bridged to the bottom contact, via2 onto a met2 ring
         self.bridges, self.via2 = [], []
