@@ -32,7 +32,8 @@ for layer, datatype, colour in LAYERS:
     node.transparent = False
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
-view.zoom_fit()
-box = view.box()
+box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
 height = max(1, round(width * box.height() / box.width()))
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(png, width, height)
