@@ -64,6 +64,14 @@ views: build/sascia/size.stamp
 	cp $(VIEWS)/layout/ota.tcl layout/ota.tcl
 	cp $(VIEWS)/benches/ota/*.sch benches/ota/
 
+# picture of the OTA schematic for doc/, from xschem's SVG print
+doc/ota_schematic.png: build/sascia/size.stamp
+	@mkdir -p build/picture
+	xschem -n -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--command 'xschem zoom_full; xschem print svg $(CURDIR)/build/picture/ota.svg 3000 1000; exit' \
+		$(VIEWS)/blocks/ota.sch
+	$(PYTHON) -m sascia.schematic.picture build/picture/ota.svg $@ --width 2000
+
 # gm/ID tables, committed; make reads them and does not regenerate
 gmid: .venv/stamp
 	$(PYTHON) -m sascia.gmid sweep --jobs 2 --out data/gmid

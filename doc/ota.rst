@@ -142,6 +142,30 @@ Ports
      - output
      - replica bias for the SC CMFB's refresh
 
+Schematic
+---------
+
+blocks/ota.sch is drawn by sascia.schematic from the sizing record, the way a textbook draws a folded cascode.
+The input pair sits in the middle with the tail above it, and each folding branch stands in its own column beside
+the pair, with the PMOS source at the top, the two cascodes in the middle and the NMOS sinks at the bottom. The
+right half is the mirror image of the left. The bias branches are at the left, each PMOS feeder over the NMOS it
+feeds and each mirror next to its diode. The roles are found from the record's groups and nets, so a resized OTA
+is drawn the same way.
+
+Wires join the pins that belong together, for example a source bank to its cascode, the pair's sources to the
+tail and the gates of every mirror row on one bus. A wire that only crosses another one is not joined to it, as
+in xschem. Net labels stand only on the supplies (VDD, VSS) and on bias nets, which are the nets of a
+diode-connected device (IREF, CMBIAS, vbnc, vbpc). The internal nodes tail, topn, topp, fn and fp carry a name on
+their own wire (lab_wire) so that the netlist keeps the record's net names. Before the sheet is written, the
+generator checks that the drawn wires connect every pin to its record net and nothing else, and that no two
+symbols overlap.
+
+The picture below was made by ``make doc/ota_schematic.png`` (xschem's SVG print, converted by ImageMagick) from
+the sheet of this commit.
+
+.. image:: ota_schematic.png
+   :alt: OTA schematic
+
 Layout
 ------
 

@@ -6,26 +6,23 @@ K {}
 V {}
 S {}
 E {}
-T {{ "{" }}{{ cell }}{{ "}" }} -400 -200 0 0 0.6 0.6 {}
-{% for port in ports %}
-C {{ "{" }}{{ port.kind }}.sym{{ "}" }} -340 {{ loop.index0 * port_pitch }} 0 0 {name=p{{ loop.index }} lab={{ port.name }}}
+T {{ "{" }}{{ cell }}{{ "}" }} -260 -220 0 0 0.6 0.6 {}
+{% for wire in sheet.wires %}
+N {{ wire[0][0] }} {{ wire[0][1] }} {{ wire[1][0] }} {{ wire[1][1] }} {lab={{ wire[2] }}}
 {% endfor %}
-{% for row in rows %}
-T {{ "{" }}{{ row.group }}{{ "}" }} -60 {{ row.y - 110 }} 0 0 0.4 0.4 {}
-{% for device in row.instances %}
-C {{ "{" }}{{ device.symbol }}{{ "}" }} {{ device.x }} {{ row.y }} 0 0 {name={{ device.name }}
-W={{ device.w }}
-L={{ device.l }}
+{% for port in sheet.ports %}
+C {{ "{" }}{{ port.symbol }}{{ "}" }} {{ port.x }} {{ port.y }} 0 {{ port.flip }} {name=p{{ loop.index }} lab={{ port.net }}}
+{% endfor %}
+{% for fet in sheet.fets %}
+C {{ "{" }}{{ fet.symbol }}{{ "}" }} {{ fet.x }} {{ fet.y }} 0 {{ fet.flip }} {name={{ fet.name }}
+W={{ number(fet.device.w) }}
+L={{ number(fet.device.l) }}
 nf=1
 mult=1
-model={{ device.model }}
+model={{ fet.model }}
 spiceprefix=X
 }
-{% for label in device.labels %}
-{% if label.pin != (label.x, label.y) %}
-N {{ label.pin[0] }} {{ label.pin[1] }} {{ label.x }} {{ label.y }} {lab={{ label.net }}}
-{% endif %}
-C {lab_pin.sym} {{ label.x }} {{ label.y }} 0 {{ label.flip }} {name=l_{{ device.name }}_{{ loop.index }} lab={{ label.net }}}
 {% endfor %}
-{% endfor %}
+{% for label in sheet.labels %}
+C {{ "{" }}{{ label.symbol }}{{ "}" }} {{ label.x }} {{ label.y }} 0 {{ label.flip }} {name=l{{ loop.index }} lab={{ label.net }}}
 {% endfor %}
