@@ -1,10 +1,12 @@
-"""Post-processing of the OTA benches, run by signoff after each run of a deck.
+"""Post-processing of the OTA and integrator benches, run by signoff after each run of a deck.
 
 signoff starts it from the repository root without the project's environment, so it uses the standard library
-only. It reads the run's folder ($SIGNOFF_DIR), prints its figures as "name = number", and exits non-zero with
-no figure when the run left nothing it can trust.
+only. It reads the run's folder ($SIGNOFF_DIR) and, for the integrator benches, the sizing record, prints its
+figures as "name = number", and exits non-zero with no figure when the run left nothing it can trust.
 """
 
+import bisect
+import json
 import math
 import os
 import re
@@ -14,6 +16,20 @@ from pathlib import Path
 PHASE_MARGINS = ("pm_phase2_deg", "pm_phase1_deg")
 SWEEP_FILE = "ota_dc.txt"
 GAIN_DROP_DB = 6.0
+
+RECORD = Path("build/sascia/integrator.json")
+SUPPLY_FILE = "supply.txt"
+SUPPLY_COUNTS = ("startup_cycles", "measured_cycles")
+VDD_CURRENT = "ivdd"
+REFERENCE_CURRENTS = ("ivrefp", "ivrefn", "ivcmi", "ivocm")
+STARTUP_FILE = "startup.txt"
+STARTUP_COUNTS = ("cycles", "step_cycle")
+STARTUP_COLUMNS = ("outp", "outn", "inp", "inn", "vrefp", "vrefn", "vocm", "vdd", "d")
+CM_BAND_V = 0.1
+# D counts as held high from this fraction of VDD up
+D_HIGH = 0.9
+# the run must end this close to its last counted cycle, as a fraction of the period
+END_TOLERANCE = 1e-6
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
@@ -137,11 +153,189 @@ def offset(inputs, outputs):
     return min(crossings, key=lambda crossing: abs(crossing[0] - peak))[1]
 
 
-def ota_ac(run_dir):
+def read_log(run_dir, names):
     log = Path(run_dir) / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log} is missing")
-    figures = read_figures(log.read_text(errors="replace"), PHASE_MARGINS)
+    return read_figures(log.read_text(errors="replace"), names)
+
+
+def read_counts(run_dir, names):
+    """Cycle counts that the deck printed, each a positive whole number."""
+    counts = {}
+    for name, value in read_log(run_dir, names).items():
+        if value != int(value) or value < 1:
+            raise MeasureError(f"{name} = {value:g} is not a positive whole number of cycles")
+        counts[name] = int(value)
+    return counts
+
+
+def read_record(path, fields):
+    """Numbers of the sizing record, keyed "section.key"."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path} is garbled: {error}") from None
+
+    values = {}
+    for section, key in fields:
+        try:
+            value = record[section][key]
+        except (KeyError, TypeError):
+            raise MeasureError(f"{path} has no {section}.{key}") from None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{path}: {section}.{key} is not a number: {value!r}")
+        values[f"{section}.{key}"] = float(value)
+    return values
+
+
+def read_columns(path, names):
+    """Time and the named columns of a file that wrdata wrote with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    header = lines[0]
+    if header[0] != "time":
+        raise MeasureError(f"{path} does not begin with a time column")
+    for name in names:
+        if header.count(name) != 1:
+            raise MeasureError(f"{path} has {header.count(name)} columns named {name}, not one")
+    indices = {name: header.index(name) for name in ("time", *names)}
+
+    columns = {name: [] for name in indices}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+        for name, index in indices.items():
+            columns[name].append(_finite(fields[index], f"{path} line {number}"))
+
+    times = columns["time"]
+    if len(times) < 2:
+        raise MeasureError(f"{path} holds {len(times)} points")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: the time does not rise from point to point")
+    return columns
+
+
+def value_at(times, values, instant):
+    """A waveform at one instant within it, interpolated linearly between the simulator's points."""
+    if not times[0] <= instant <= times[-1]:
+        raise MeasureError(f"{instant:.6g} s lies outside the run ({times[0]:.6g} to {times[-1]:.6g} s)")
+    after = bisect.bisect_right(times, instant)
+    if after == len(times):
+        return values[-1]
+    before = after - 1
+    fraction = (instant - times[before]) / (times[after] - times[before])
+    return values[before] + fraction * (values[after] - values[before])
+
+
+def average(times, values, start, stop):
+    """Mean of a waveform from start to stop, by the trapezoid rule over the simulator's own points."""
+    if not start < stop:
+        raise MeasureError(f"an average from {start:.6g} s to {stop:.6g} s")
+    points = [(start, value_at(times, values, start))]
+    first, last = bisect.bisect_right(times, start), bisect.bisect_left(times, stop)
+    points += zip(times[first:last], values[first:last])
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((later - earlier) * (low + high) / 2 for (earlier, low), (later, high) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def run_end(times, period, cycles):
+    """End of the last counted cycle, which must be where the run ends."""
+    end = cycles * period
+    if abs(times[-1] - end) > END_TOLERANCE * period:
+        raise MeasureError(f"the run ends at {times[-1]:.9g} s, not after its {cycles} cycles at {end:.9g} s")
+    return min(end, times[-1])
+
+
+def rest_current_ua(projected, vdd, fs):
+    """Projected current of the blocks not built yet: the second integrator's own, and C V f of the comparator
+    and of the clock generator, whose capacitance holds the gates of both phases already."""
+    switched_f = (projected["projected.comparator_c_pf"] + projected["projected.clock_c_pf"]) * 1e-12
+    return projected["projected.integrator2_ua"] + 1e6 * switched_f * vdd * fs
+
+
+def supply_figures(columns, period, startup_cycles, measured_cycles, projected, vdd, fs):
+    """Average currents over the measured cycles, in uA: VDD (which carries IREF), the sum of the references'
+    magnitudes, the projected rest and the total."""
+    times = columns["time"]
+    stop = run_end(times, period, startup_cycles + measured_cycles)
+    start = startup_cycles * period
+
+    int1 = 1e6 * average(times, columns[VDD_CURRENT], start, stop)
+    if int1 <= 0:
+        raise MeasureError(f"the VDD source delivers {int1:.6g} uA on average")
+    references = 1e6 * sum(abs(average(times, columns[name], start, stop)) for name in REFERENCE_CURRENTS)
+    rest = rest_current_ua(projected, vdd, fs)
+    return {"i_int1_ua": int1, "i_ref_ua": references, "i_rest_ua": rest, "i_total_ua": int1 + references + rest}
+
+
+def supply_voltage(environment):
+    if "SIGNOFF_VDD" not in environment:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    vdd = _finite(environment["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    if vdd <= 0:
+        raise MeasureError(f"SIGNOFF_VDD is {vdd:g}")
+    return vdd
+
+
+def settle_cycles(levels, targets, band=CM_BAND_V):
+    """Number of the cycle from whose end on every sample stays within band of its target, one more than the
+    cycles run when the last sample is outside."""
+    settled = len(levels) + 1
+    for index in range(len(levels) - 1, -1, -1):
+        if abs(levels[index] - targets[index]) > band:
+            break
+        settled = index + 1
+    return settled
+
+
+def startup_figures(columns, period, nonoverlap, cycles, step_cycle, gain):
+    """Output common mode at the end of each phase 2 against VOCM, and the differential step of the cycle in
+    which D is held high, against Cs/Ci times the sampled input less the references."""
+    times = columns["time"]
+    run_end(times, period, cycles)
+    if not 2 <= step_cycle <= cycles:
+        raise MeasureError(f"step_cycle {step_cycle} does not follow another of the {cycles} cycles run")
+
+    def at(name, instant):
+        return value_at(times, columns[name], instant)
+
+    # each phase 2 ends nonoverlap before the next cycle; sample in the middle of that gap
+    ends = [cycle * period - nonoverlap / 2 for cycle in range(1, cycles + 1)]
+    levels = [(at("outp", instant) + at("outn", instant)) / 2 for instant in ends]
+    targets = [at("vocm", instant) for instant in ends]
+
+    step_start = (step_cycle - 1) * period
+    sampled = step_start + period / 2 - nonoverlap / 2
+    transfer = step_start + 3 * period / 4
+    if at("d", transfer) < D_HIGH * at("vdd", transfer):
+        raise MeasureError(f"D is not held high in phase 2 of cycle {step_cycle}")
+    expected = gain * ((at("inp", sampled) - at("inn", sampled)) - (at("vrefp", sampled) - at("vrefn", sampled)))
+    if abs(expected) < 1e-3:
+        raise MeasureError(f"the step of cycle {step_cycle} is expected to be {expected:.3g} V, too small to judge")
+    before, after = ends[step_cycle - 2], ends[step_cycle - 1]
+    step = (at("outp", after) - at("outn", after)) - (at("outp", before) - at("outn", before))
+
+    return {
+        "settle_cycles": settle_cycles(levels, targets),
+        "cm_error_mv": 1000 * (levels[-1] - targets[-1]),
+        "outcm_v": levels[-1],
+        "step_v": step,
+        "step_error_pct": 100 * (step / expected - 1),
+    }
+
+
+def ota_ac(run_dir):
+    figures = read_log(run_dir, PHASE_MARGINS)
     return {"pm_deg": phase_margin(figures)}
 
 
@@ -150,7 +344,32 @@ def ota_dc(run_dir):
     return {"swing_vpp": swing(inputs, outputs), "offset_mv": 1000 * offset(inputs, outputs)}
 
 
-BENCHES = {"ota_ac": ota_ac, "ota_dc": ota_dc}
+def supply(run_dir, record=None, environment=None):
+    record = RECORD if record is None else record
+    vdd = supply_voltage(os.environ if environment is None else environment)
+    counts = read_counts(run_dir, SUPPLY_COUNTS)
+    numbers = read_record(record, [("clock", "fs_hz"), ("projected", "integrator2_ua"),
+                                   ("projected", "comparator_c_pf"), ("projected", "clock_c_pf")])
+    columns = read_columns(Path(run_dir) / SUPPLY_FILE, (VDD_CURRENT, *REFERENCE_CURRENTS))
+    fs = numbers["clock.fs_hz"]
+    return supply_figures(columns, 1 / fs, counts["startup_cycles"], counts["measured_cycles"], numbers, vdd, fs)
+
+
+def startup(run_dir, record=None):
+    record = RECORD if record is None else record
+    counts = read_counts(run_dir, STARTUP_COUNTS)
+    numbers = read_record(record, [("clock", "fs_hz"), ("clock", "nonoverlap_ns"),
+                                   ("capacitor", "cs_units"), ("capacitor", "ci_units")])
+    columns = read_columns(Path(run_dir) / STARTUP_FILE, STARTUP_COLUMNS)
+    if numbers["capacitor.cs_units"] <= 0 or numbers["capacitor.ci_units"] <= 0:
+        raise MeasureError(f"{record}: Cs of {numbers['capacitor.cs_units']:g} units and Ci of "
+                           f"{numbers['capacitor.ci_units']:g} units")
+    gain = numbers["capacitor.cs_units"] / numbers["capacitor.ci_units"]
+    return startup_figures(columns, 1 / numbers["clock.fs_hz"], 1e-9 * numbers["clock.nonoverlap_ns"],
+                           counts["cycles"], counts["step_cycle"], gain)
+
+
+BENCHES = {"ota_ac": ota_ac, "ota_dc": ota_dc, "supply": supply, "startup": startup}
 
 
 def main(argv=None):
