@@ -28,7 +28,8 @@ build/sascia/size.stamp: .venv/stamp $(SYSTEM) $(SOURCES)
 $(VIEWS)/%: build/sascia/size.stamp ;
 
 # schematic netlists
-netlists: build/netlist/ota.spice build/benches/ota/ota_ac.spice build/benches/ota/ota_dc.spice
+netlists: build/netlist/ota.spice build/benches/ota/ota_ac.spice build/benches/ota/ota_dc.spice \
+	build/benches/integrator1/supply.spice build/benches/integrator1/startup.spice
 
 build/netlist/ota.spice: build/sascia/size.stamp
 	@mkdir -p $(dir $@)
@@ -37,6 +38,10 @@ build/netlist/ota.spice: build/sascia/size.stamp
 build/benches/ota/%.spice: build/sascia/size.stamp build/netlist/ota.spice
 	@mkdir -p $(dir $@)
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(VIEWS) $(XSCHEM) -o $(dir $@) -N $(notdir $@) $(VIEWS)/benches/ota/$*.sch || { rm -f $@; exit 1; }
+
+build/benches/integrator1/%.spice: build/sascia/size.stamp
+	@mkdir -p $(dir $@)
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(VIEWS) $(XSCHEM) -o $(dir $@) -N $(notdir $@) $(VIEWS)/benches/integrator1/$*.sch || { rm -f $@; exit 1; }
 
 # layouts
 layouts: build/gds/ota.gds build/lef/ota.lef
@@ -64,6 +69,8 @@ views: build/sascia/size.stamp
 	cp $(VIEWS)/blocks/symbols/integrator1.sym blocks/symbols/integrator1.sym
 	cp $(VIEWS)/layout/ota.tcl layout/ota.tcl
 	cp $(VIEWS)/benches/ota/*.sch benches/ota/
+	mkdir -p benches/integrator1
+	cp $(VIEWS)/benches/integrator1/*.sch benches/integrator1/
 
 # gm/ID tables, committed; make reads them and does not regenerate
 gmid: .venv/stamp

@@ -24,6 +24,7 @@ def size(system_file, build):
     views.update(schematic.render_ota(record))
     views.update(schematic.render_benches(record))
     views.update(schematic.render_integrator1(integrator_record))
+    views.update(schematic.render_integrator_benches(integrator_record, spec))
     layout_views, guard = layout.render_ota(record)
     views.update(layout_views)
 
