@@ -1,0 +1,239 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from sascia import cli, gmid, measure, system
+from sascia.schematic import integrator_benches
+
+SYSTEM = Path("specs/pressure_sensor.toml")
+BENCHES = ("supply", "startup")
+
+# a short supply run for the second simulation: start-up and measured cycles
+SHORT_STARTUP_CYCLES = 2
+SHORT_MEASURED_CYCLES = 4
+# the switched integrator's VDD current against the OTA's static current at balance
+CURRENT_TOLERANCE = 0.03
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    """A build folder with the sizing records and every view, as sascia size writes them."""
+    folder = tmp_path_factory.mktemp("build")
+    cli.size(SYSTEM, folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def record(build):
+    return json.loads((build / "sascia" / "integrator.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return system.load(SYSTEM)
+
+
+def netlist_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def run_xschem(views, source, folder):
+    """Netlists a view with the kit's xschemrc and a fresh HOME, as the Makefile does."""
+    assert shutil.which("xschem"), "xschem is not installed"
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    netlist = Path(source).with_suffix(".spice").name
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", f"{pdk_root}/sky130A/libs.tech/xschem/xschemrc",
+               "--tcl", "set undo_type memory", "-o", str(folder), "-N", netlist, str(views / source)]
+    environment = dict(os.environ, HOME=str(home), XSCHEM_USER_LIBRARY_PATH=str(views))
+    subprocess.run(command, env=environment, check=True, capture_output=True, timeout=120)
+    return (folder / netlist).read_text()
+
+
+def pulses(lines):
+    """Timing of every PULSE source: name, low and high level, delay, edges, high time and period."""
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"V(\w+) (\w+) GND pulse\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", line)
+        if match:
+            name, node, low, high, *times = match.groups()
+            assert name == node
+            found[name] = (low, high, *map(float, times))
+    return found
+
+
+def control_block(lines):
+    start, end = lines.index(".control"), lines.index(".endc")
+    return lines[start + 1:end]
+
+
+def source_value(lines, name):
+    matches = [line.split(None, 3)[3] for line in lines if line.split()[0] == name]
+    assert len(matches) == 1, name
+    return matches[0]
+
+
+def test_generator_named_at_the_top(build):
+    for bench in BENCHES:
+        lines = (build / "views" / "benches" / "integrator1" / f"{bench}.sch").read_text().splitlines()
+        assert lines[0].startswith("v {xschem version=")
+        assert lines[1] == "* " + integrator_benches.GENERATOR
+
+
+def test_committed_benches_match_the_generator(build):
+    for bench in BENCHES:
+        name = f"benches/integrator1/{bench}.sch"
+        assert Path(name).read_text() == (build / "views" / name).read_text(), name
+
+
+@pytest.mark.xschem
+@pytest.mark.parametrize("bench", BENCHES)
+def test_bench_deck(tmp_path, build, record, bench):
+    lines = netlist_lines(run_xschem(build / "views", f"benches/integrator1/{bench}.sch", tmp_path))
+
+    assert [line.split() for line in lines if line.startswith("xdut ")] == [
+        ["xdut"] + ["GND" if port == "VSS" else port for port in record["ports"]] + [record["cell"]]]
+    # a cold start: every supply, reference and the reference current ramps up from 0
+    for name in ("VVDD", "VVREFP", "VVREFN", "VVCMI", "VVOCM", "IIREF", "VINCM"):
+        assert re.fullmatch(r"pwl\(0 0 \S+ \S+\)", source_value(lines, name)), name
+    assert source_value(lines, "VVDD").endswith(" {vdd})")
+    assert source_value(lines, "IIREF").endswith(f" {record['bias']['iref_ua']:g}u)")
+    assert source_value(lines, "VVOCM").endswith(f" {record['bias']['vocm']:g})")
+    assert source_value(lines, "VVCMI").endswith(f" {record['bias']['vcmi']:g})")
+    assert not any(line.lower().startswith((".lib", ".include")) for line in lines)
+
+    commands = control_block(lines)
+    assert commands[0] == "set num_threads=1"
+    tran = [line.split() for line in commands if line.startswith("tran ")]
+    assert len(tran) == 1 and tran[0][3] == "uic"
+    printed = measure.read_figures("\n".join(line.removeprefix("echo ") for line in commands if
+                                             line.startswith("echo ")),
+                                   measure.SUPPLY_COUNTS if bench == "supply" else measure.STARTUP_COUNTS)
+    period = 1 / record["clock"]["fs_hz"]
+    assert float(tran[0][2]) == pytest.approx(sum(printed.values()) * period if bench == "supply"
+                                              else printed["cycles"] * period, rel=1e-9)
+
+    written = [line.split() for line in commands if line.startswith("wrdata ")]
+    if bench == "supply":
+        assert written == [["wrdata", measure.SUPPLY_FILE, measure.VDD_CURRENT, *measure.REFERENCE_CURRENTS]]
+        assert printed["startup_cycles"] == integrator_benches.SUPPLY_STARTUP_CYCLES
+        assert printed["measured_cycles"] == integrator_benches.SUPPLY_MEASURED_CYCLES
+    else:
+        assert written == [["wrdata", measure.STARTUP_FILE, *measure.STARTUP_COLUMNS]]
+        # a run longer than the settle_cycles limit of 50, so that settling late fails the row
+        assert printed["cycles"] > 50
+        assert printed["step_cycle"] == printed["cycles"]
+
+
+@pytest.mark.xschem
+def test_bench_clocks_follow_the_record(tmp_path, build, record):
+    lines = netlist_lines(run_xschem(build / "views", "benches/integrator1/supply.sch", tmp_path))
+    clocks = pulses(lines)
+    assert sorted(clocks) == sorted(port for port in record["ports"] if port.startswith("PHI"))
+
+    period = 1 / record["clock"]["fs_hz"]
+    nonoverlap = 1e-9 * record["clock"]["nonoverlap_ns"]
+    early = 1e-9 * record["clock"]["early_ns"]
+    edges = {}
+    for name, (low, high, delay, rise, fall, width, repeat) in clocks.items():
+        assert repeat == pytest.approx(period, rel=1e-9)
+        assert (low, high) == (("{vdd}", "0") if name.endswith("B") else ("0", "{vdd}")), name
+        # start of the first edge and end of the second
+        edges[name] = (delay, delay + rise + width + fall)
+
+    for phase in ("PHI1", "PHI2"):
+        for name in (phase, phase + "E"):
+            assert edges[name + "B"] == edges[name], "complement of " + name
+        assert edges[phase + "E"][0] == edges[phase][0]
+        assert edges[phase][1] - edges[phase + "E"][1] == pytest.approx(early, rel=1e-6)
+    assert edges["PHI1"][0] == 0
+    assert edges["PHI2"][0] - edges["PHI1"][1] == pytest.approx(nonoverlap, rel=1e-6)
+    assert edges["PHI1"][0] + period - edges["PHI2"][1] == pytest.approx(nonoverlap, rel=1e-6)
+
+
+@pytest.mark.xschem
+def test_supply_input_is_one_sine_period_over_the_measured_cycles(tmp_path, build, record, spec):
+    lines = netlist_lines(run_xschem(build / "views", "benches/integrator1/supply.sch", tmp_path))
+    period = 1 / record["clock"]["fs_hz"]
+    peak = spec.vref_diff * 10 ** (spec.test_level_dbfs / 20)
+    for name, sign in (("VINP", 1), ("VINN", -1)):
+        assert [line.split()[1:3] for line in lines if line.startswith(name + " ")] == [[name[1:], "INCM"]]
+        offset, amplitude, frequency, delay = map(float, re.fullmatch(r"sin\((\S+) (\S+) (\S+) (\S+)\)",
+                                                                      source_value(lines, name)).groups())
+        assert offset == 0 and amplitude == pytest.approx(sign * peak / 2, rel=1e-5)
+        assert frequency * integrator_benches.SUPPLY_MEASURED_CYCLES * period == pytest.approx(1, rel=1e-6)
+        assert delay == pytest.approx(integrator_benches.SUPPLY_STARTUP_CYCLES * period, rel=1e-9)
+    assert source_value(lines, "VINCM").endswith(f" {spec.vcm_in:g})")
+
+
+@pytest.mark.xschem
+def test_startup_steps_in_the_gap_before_the_last_cycle(tmp_path, build, record):
+    lines = netlist_lines(run_xschem(build / "views", "benches/integrator1/startup.sch", tmp_path))
+    period = 1 / record["clock"]["fs_hz"]
+    nonoverlap = 1e-9 * record["clock"]["nonoverlap_ns"]
+    last_start = (integrator_benches.STARTUP_CYCLES - 1) * period
+    levels = {}
+    for name in ("VINP", "VINN", "VDHOLD"):
+        start, low, before, low_again, after, level = map(float, re.fullmatch(
+            r"pwl\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", source_value(lines, name)).groups())
+        assert start == low == low_again == 0
+        assert last_start - nonoverlap < before < after < last_start
+        levels[name] = level
+    # INP - INN = -0.5 V with D held high
+    assert levels == {"VINP": -0.25, "VINN": 0.25, "VDHOLD": 1}
+    assert "max(v(DHOLD), u(v(LATCH)))" in source_value(lines, "BD")
+
+
+def model_header(corner, temp, vdd):
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    return [f".lib {library} {corner}", f".temp {temp}", f".param vdd={vdd}"]
+
+
+def run_deck(netlist, folder, title, corner="tt", temp=27, vdd=3.3, control=None):
+    """Runs an xschem netlist under the kit's models, optionally with another control block."""
+    lines = netlist.splitlines()[1:]
+    if control is not None:
+        start, end = lines.index(".control"), lines.index(".endc")
+        lines = lines[:start] + control + lines[end + 1:]
+    deck = "\n".join([f"* {title}", *model_header(corner, temp, vdd), *lines]) + "\n"
+    return gmid.run_ngspice(deck, folder)
+
+
+@pytest.mark.ngspice
+@pytest.mark.xschem
+def test_supply_current_against_the_ota_at_balance(tmp_path, build, record, spec):
+    # a short supply run of the whole integrator with its SC CMFB
+    views = tmp_path / "views"
+    shutil.copytree(build / "views", views)
+    short = integrator_benches.render_supply(record, spec, SHORT_STARTUP_CYCLES, SHORT_MEASURED_CYCLES)
+    (views / "benches" / "integrator1" / "supply.sch").write_text(short)
+    run_dir = tmp_path / "supply"
+    run_dir.mkdir()
+    netlist = run_xschem(views, "benches/integrator1/supply.sch", run_dir)
+    output = run_deck(netlist, run_dir, "short supply run at tt")
+    (run_dir / "run.log").write_text(output)
+    figures = measure.supply(run_dir, build / "sascia" / "integrator.json", {"SIGNOFF_VDD": "3.3"})
+
+    # the OTA's static current from VDD at the operating point of its DC bench, with the bench CMFB
+    dc_dir = tmp_path / "ota_dc"
+    dc_dir.mkdir()
+    netlist = run_xschem(views, "benches/ota/ota_dc.sch", dc_dir)
+    output = run_deck(netlist, dc_dir, "ota_dc operating point at tt",
+                      control=[".control", "op", "let supply_ua = -1e6 * i(VVDD)", "print supply_ua", ".endc"])
+    static = measure.read_figures(output, ["supply_ua"])["supply_ua"]
+
+    assert figures["i_int1_ua"] == pytest.approx(static, rel=CURRENT_TOLERANCE)
