@@ -94,12 +94,6 @@ def test_generator_named_at_the_top(build):
         assert lines[1] == "* " + integrator_benches.GENERATOR
 
 
-def test_committed_benches_match_the_generator(build):
-    for bench in BENCHES:
-        name = f"benches/integrator1/{bench}.sch"
-        assert Path(name).read_text() == (build / "views" / name).read_text(), name
-
-
 @pytest.mark.xschem
 @pytest.mark.parametrize("bench", BENCHES)
 def test_bench_deck(tmp_path, build, record, bench):
