@@ -86,8 +86,9 @@ First review
      - minor
      - The supply bench counted IREF twice, since the VDD source already carries it.
      - The VDD source's current alone is the integrator's current.
-     - Not built yet (``sascia:bench:supply``). The OTA's own static current is the VDD source's current in
-       ota_dc.
+     - The supply bench's i_int1_ua is the VDD source's current alone. tests/test_integrator_benches.py runs
+       6 cycles of it at tt and compares i_int1_ua with the VDD current at the operating point of the ota_dc
+       bench, within 3 percent (5.945 against 5.941 uA when it was written).
    * - M5
      - minor
      - trnoise does not repeat, so in-band power moves by about 13 percent between runs.
@@ -117,8 +118,11 @@ Second review
        control voltage at balance minus CMBIAS, which is the error such a CMFB leaves: at most 1.5 mV over
        corners and 9.3 mV over 40 mismatch samples. All figures of this row are from the signoff run of
        commit b485842 under .ci/run (doc/ota.rst).
-     - Row cm_shift of our own configuration at every corner and over mismatch. The integrator's output common
-       mode after a cold start is not built yet (``sascia:case:output_common_mode``).
+     - Row cm_shift of our own configuration at every corner and over mismatch. The startup bench prints the
+       integrator's output common mode after a cold start with the SC CMFB (outcm_v), and row cm_error holds it
+       within 100 mV of VOCM. In ``signoff run signoff/modulator.toml --only spec`` at commit 09f4eaf, with the
+       schematic of integrator1 around the extracted OTA, it was 11.9 to 65.8 mV above VOCM over the five
+       corners.
    * - 2
      - The phase margin was read with the heavier phase-2 load only. In phase 1 the load is about 0.53 pF and
        the feedback factor 0.83, so the loop's crossover is about 1.8 times higher and the margin can be

@@ -98,6 +98,11 @@ with a direct simulation within 1 percent.
 
 The current budget of the specification counts terms that are not built yet. In this release the OTA with its
 bias and IREF is designed for 12 unit currents of 0.5 uA, and the ota_dc bench read 5.88 to 5.99 uA from VDD
-over the five corners in that run, while the second integrator (2 uA), the
-comparator (0.5 uA) and the clock generator (2 uA) are projections. The supply bench that measures the first
-term comes with the integrator.
+over the five corners in that run. The supply bench of the integrator measures the VDD current, which carries
+IREF, and the charge drawn from VREFP, VREFN, VCMI and VOCM, over 32 cycles after a cold start with a -6 dBFS
+sine. It adds the projected rest from the sizing record: the second integrator (2 uA) and C V f at the corner's
+VDD and 256 kHz of the comparator (0.6 pF) and of the clock generator (0.38 pF, the switch gates of both phases
+and as much again for the generator itself), 2.76 to 2.91 uA in all. In `signoff run signoff/modulator.toml
+--only spec` at commit 09f4eaf, with the schematic of integrator1 around the extracted OTA, i_total_ua was 8.82
+to 9.05 uA over the five corners (i_int1_ua 5.88 to 6.00 uA, i_ref_ua 0.14 to 0.19 uA) and at most 9.16 uA over
+40 mismatch samples at tt.
