@@ -29,7 +29,7 @@ $(VIEWS)/%: build/sascia/size.stamp ;
 
 # schematic netlists
 netlists: build/netlist/ota.spice build/netlist/integrator1.spice build/benches/ota/ota_ac.spice \
-	build/benches/ota/ota_dc.spice
+	build/benches/ota/ota_dc.spice build/benches/integrator1/supply.spice build/benches/integrator1/startup.spice
 
 build/netlist/ota.spice: build/sascia/size.stamp
 	@mkdir -p $(dir $@)
@@ -43,6 +43,10 @@ build/netlist/integrator1.spice: build/sascia/size.stamp
 build/benches/ota/%.spice: build/sascia/size.stamp build/netlist/ota.spice
 	@mkdir -p $(dir $@)
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(VIEWS) $(XSCHEM) -o $(dir $@) -N $(notdir $@) $(VIEWS)/benches/ota/$*.sch || { rm -f $@; exit 1; }
+
+build/benches/integrator1/%.spice: build/sascia/size.stamp build/netlist/integrator1.spice
+	@mkdir -p $(dir $@)
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(VIEWS) $(XSCHEM) -o $(dir $@) -N $(notdir $@) $(VIEWS)/benches/integrator1/$*.sch || { rm -f $@; exit 1; }
 
 # layouts
 layouts: build/gds/ota.gds build/lef/ota.lef build/gds/integrator1.gds build/lef/integrator1.lef
@@ -88,6 +92,8 @@ views: build/sascia/size.stamp
 	cp $(VIEWS)/layout/ota.tcl layout/ota.tcl
 	cp $(VIEWS)/layout/integrator1.tcl layout/integrator1.tcl
 	cp $(VIEWS)/benches/ota/*.sch benches/ota/
+	mkdir -p benches/integrator1
+	cp $(VIEWS)/benches/integrator1/*.sch benches/integrator1/
 
 # layout pictures for the design notes, committed
 pictures: doc/integrator1_layout.png doc/ota_layout.png
