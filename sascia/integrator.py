@@ -36,7 +36,9 @@ SIGNAL_STEP = 0.05
 # switched capacitance of a dynamic latch with its SR latch and output driver
 SECOND_INTEGRATOR_SCALE = 1 / 3
 COMPARATOR_C = 0.6e-12
-# the clock generator's own gates and wiring switch about as much as the switch gates they drive
+# the clock generator drives the switch gates of both integrators (the second is drawn by the same generator
+# until the loop study sizes it), and its own gates and wiring switch about as much again
+CLOCKED_INTEGRATORS = 2
 CLOCK_OVERHEAD = 2.0
 
 
@@ -174,7 +176,7 @@ def size(system, ota_sizing):
                    "sampling_time_constants": phase / sampling_tau},
         "projected": {"integrator2_ua": SECOND_INTEGRATOR_SCALE * supply_ota,
                       "comparator_c_pf": COMPARATOR_C * 1e12,
-                      "clock_c_pf": CLOCK_OVERHEAD * gates * 1e12,
+                      "clock_c_pf": CLOCK_OVERHEAD * CLOCKED_INTEGRATORS * gates * 1e12,
                       "switch_gates_pf": gates * 1e12},
     }
 

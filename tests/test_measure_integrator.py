@@ -114,8 +114,9 @@ def test_rest_current_from_the_sizing_record(tmp_path):
     # the comparator latches once a cycle, so its switched capacitance charges once to VDD each period
     comparator_ua = projected["comparator_c_pf"] * 1e-12 * vdd * fs * 1e6
     # each clock line and its complement rises once a period; clock_c_pf already sums the gates on the lines of
-    # both phases (every switch of the record, PHI1 and PHI2 alike) with the generator's own, so there is no
-    # further factor of two for the two phases
+    # both phases (every switch of the record, PHI1 and PHI2 alike) for both integrators, with the generator's
+    # own, so there is no further factor of two for the two phases
+    assert projected["clock_c_pf"] == pytest.approx(2 * 2 * projected["switch_gates_pf"], rel=1e-9)
     clock_ua = projected["clock_c_pf"] * 1e-12 * vdd * fs * 1e6
     by_hand = projected["integrator2_ua"] + comparator_ua + clock_ua
 
