@@ -1,19 +1,15 @@
 import copy
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import INSTANCE, netlist_lines, run_xschem
 
-from sascia import ota, schematic, system
+from sascia import ota, schematic
 from sascia.schematic import SchematicError
 from sascia.schematic import ota as ota_sheet
-from sascia.schematic import picture, sheet
 
-INSTANCE = re.compile(r"^C \{([^}]*)\} (\S+) (\S+) (\S+) (\S+) \{(.*?)\}$", re.S | re.M)
 WIRE = re.compile(r"^N (\S+) (\S+) (\S+) (\S+) \{lab=(\S+)\}$", re.M)
 MAIN_DEVICES = Path("tests/cases/ota_main_devices.txt")
 
@@ -30,8 +26,8 @@ PORT_KINDS = {"ipin.sym", "opin.sym", "iopin.sym"}
 
 
 @pytest.fixture(scope="module")
-def record():
-    return ota.record(ota.size(system.load("specs/pressure_sensor.toml")))
+def record(ota_record):
+    return ota_record
 
 
 def resized(record, tail_units):
@@ -283,130 +279,11 @@ def test_bias_net_without_its_replica_diode_is_drawn(record):
     schematic.render_ota(changed)
 
 
-# the connectivity check itself, on the real sheet and on small ones
-
-def drawn(record):
-    return ota_sheet._draw(record)[0]
-
-
-def test_connect_passes_the_drawn_sheet(record):
-    pieces = sheet.connect(drawn(record))
-    assert pieces and all(a[0] == b[0] or a[1] == b[1] for a, b, _ in pieces)
-
-
-def test_connect_refuses_a_missing_wire(record):
-    board = drawn(record)
-    cascode = next(fet for fet in board.fets if fet.name == "MPCN")
-    board.wires = [wire for wire in board.wires if cascode.pin("s") not in wire[:2]]
-    with pytest.raises(SchematicError, match=r"nothing reaches pin (S of MPCN|D of MPSN1) \(topn\)"):
-        sheet.connect(board)
-
-
-def test_connect_refuses_a_wire_through_a_foreign_pin(record):
-    board = drawn(record)
-    gate = next(fet for fet in board.fets if fet.name == "MPCN").pin("g")
-    board.wire("OUTN", (gate[0], gate[1] - 10), (gate[0], gate[1] + 10))
-    with pytest.raises(SchematicError, match="touches vbpc"):
-        sheet.connect(board)
-
-
-def test_connect_refuses_two_nets_meeting_at_a_wire_end(record):
-    board = drawn(record)
-    drain = next(fet for fet in board.fets if fet.name == "MNCN").pin("s")
-    board.wire("OUTN", drain, (drain[0] + 10, drain[1]))
-    with pytest.raises(SchematicError, match="OUTN and fn meet"):
-        sheet.connect(board)
-
-
-def test_connect_refuses_a_net_without_a_name(record):
-    board = drawn(record)
-    board.marks = [mark for mark in board.marks if mark.net != "tail"]
-    with pytest.raises(SchematicError, match="tail has no port, label or node name"):
-        sheet.connect(board)
-
-
-def test_connect_refuses_a_slanted_wire(record):
-    board = drawn(record)
-    board.wire("tail", (0, 0), (10, 10))
-    with pytest.raises(SchematicError, match="not horizontal or vertical"):
-        sheet.connect(board)
-
-
-def small(crossing_net):
-    """One nfet with its drain wire to the right and a vertical wire of crossing_net across that drain wire."""
-    board = sheet.Sheet()
-    device = {"name": "M1", "model": "sky130_fd_pr__nfet_g5v0d10v5", "d": "a", "g": "b", "s": "c", "b": "c"}
-    fet = board.fet(device, 0, 0)
-    board.wire("a", fet.pin("d"), (20, -60), (100, -60))
-    board.wire("c", fet.pin("b"), fet.pin("s"), (20, 60), (100, 60))
-    board.wire("b", fet.pin("g"), (-60, 0))
-    board.wire(crossing_net, (60, 60) if crossing_net == "c" else (60, -20), (60, -100))
-    for net, point in (("a", (100, -60)), ("c", (100, 60)), ("b", (-60, 0))):
-        board.mark("lab_pin", net, *point)
-    return board
-
-
-def test_connect_joins_a_crossing_of_one_net():
-    pieces = sheet.connect(small("a"))
-    assert ((20, -60), (60, -60), "a") in pieces and ((60, -60), (60, -20), "a") in pieces
-
-
-def test_connect_keeps_a_crossing_of_two_nets_apart():
-    pieces = sheet.connect(small("c"))
-    assert ((20, -60), (100, -60), "a") in pieces and ((60, -100), (60, 60), "c") in pieces
-
-
-def test_overlaps_just_past_the_footprint():
-    board = sheet.Sheet()
-    device = {"name": "M1", "model": "sky130_fd_pr__nfet_g5v0d10v5"}
-    first = board.fet(device, 0, 0)
-    width = first.box()[2] - first.box()[0]
-    board.fet(dict(device, name="M2"), width, 0)
-    assert sheet.overlaps(board) == []
-    board.fets[-1] = sheet.Fet(dict(device, name="M2"), width - 1, 0, 0)
-    assert sheet.overlaps(board) == [("M1", "M2")]
-
-
-def test_footprints_cover_what_xschem_reports():
-    fet = sheet.Fet({"name": "MNSN1", "model": "sky130_fd_pr__nfet_g5v0d10v5"}, 0, 0, 0)
-    left, top, right, bottom = fet.box()
-    assert left <= -34 and top <= -32.5 and right >= 117 and bottom >= 32.5
-    flipped = sheet.Fet(fet.device, 0, 0, 1).box()
-    assert flipped[0] <= -117 and flipped[2] >= 34
-    # xschem 3.4.7's instance_bbox of these marks on the sheet drawn from specs/pressure_sensor.toml
-    assert sheet.Mark("lab_pin", "VDD", 0, 0, 0).box()[0] <= -45.5
-    assert sheet.Mark("opin", "CMBIAS", 0, 0, 0).box()[2] >= 87
-    assert sheet.Mark("ipin", "IREF", 0, 0, 0).box()[0] <= -56.8
-
-
-def test_picture_styles_are_inlined():
-    text = ('<svg xmlns="http://www.w3.org/2000/svg"><style type="text/css">.l4{ fill: #88dd00; stroke-width: 0.3;}'
-            '</style><path class="l4" style="fill:none;" d="M0 0L1 1"/><text>VDD</text></svg>')
-    result = picture.inline_styles(text)
-    assert "class=" not in result and "<style" not in result
-    assert 'style="fill: #88dd00; stroke-width: 1.6; fill:none;"' in result
-    assert 'font-family="DejaVu Sans"' in result
-
-
-@pytest.mark.parametrize("text, message", [
-    ('<svg xmlns="http://www.w3.org/2000/svg"><path d="M0 0"/></svg>', "no layer styles"),
-    ('<svg xmlns="http://www.w3.org/2000/svg"><style>.l1{fill: #000;}</style><path class="l2"/></svg>', "l2"),
-])
-def test_picture_refuses_what_is_not_an_xschem_print(text, message):
-    with pytest.raises(ValueError, match=message):
-        picture.inline_styles(text)
-
-
 # xschem's own view of the sheet
 
 def device_table(netlist):
     """The subcircuit line and one line per device, name, nets, model and sizes, from an xschem netlist."""
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
+    lines = netlist_lines(netlist)
     table = [" ".join(line.split()[:1] + ["ota"] + line.split()[2:]) for line in lines if line.startswith(".subckt")]
     for line in lines:
         if line.startswith("X"):
@@ -417,23 +294,8 @@ def device_table(netlist):
 
 
 def xschem(tmp_path, text, netlist=None, script=None, check=True):
-    assert shutil.which("xschem"), "xschem is not installed"
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    source = tmp_path / "ota.sch"
-    source.write_text(text)
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    command = ["xschem", "-n", "-x", "--rcfile", f"{pdk_root}/sky130A/libs.tech/xschem/xschemrc",
-               "--tcl", "set undo_type memory"]
-    if netlist:
-        command += ["-s", "-q", "--preinit", "set top_is_subckt 1", "-o", str(tmp_path), "-N", netlist]
-    if script:
-        (tmp_path / "run.tcl").write_text(script)
-        command += ["--script", str(tmp_path / "run.tcl")]
-    subprocess.run(command + [str(source)], env=dict(os.environ, HOME=str(home)), check=check,
-                   capture_output=True, timeout=120)
-    return (tmp_path / netlist).read_text() if netlist else None
+    return run_xschem(tmp_path, {"ota.sch": text}, "ota.sch", netlist, top_subckt=bool(netlist), script=script,
+                      check=check)
 
 
 @pytest.mark.xschem

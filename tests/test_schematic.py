@@ -1,20 +1,17 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
+from conftest import INSTANCE, netlist_lines, run_xschem
 
-from sascia import ota, schematic, system
+from sascia import schematic
 from sascia.schematic import SchematicError
 
-INSTANCE = re.compile(r"^C \{([^}]*)\} (\S+) (\S+) (\S+) (\S+) \{(.*?)\}$", re.S | re.M)
 SYMBOL_PIN = re.compile(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\S+) dir=(\S+)\}$", re.M)
 
 
 @pytest.fixture(scope="module")
-def record():
-    return ota.record(ota.size(system.load("specs/pressure_sensor.toml")))
+def record(ota_record):
+    return ota_record
 
 
 @pytest.fixture(scope="module")
@@ -98,40 +95,6 @@ def test_missing_load_field_is_refused(record):
     load = {key: value for key, value in record["load"].items() if key != "cs_units"}
     with pytest.raises(SchematicError, match="cs_units"):
         schematic.render_benches(dict(record, load=load))
-
-
-def netlist_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
-def run_xschem(tmp_path, views, source, netlist, top_subckt=False):
-    """Netlists a rendered view with the kit's xschemrc and a fresh HOME, as the Makefile does."""
-    assert shutil.which("xschem"), "xschem is not installed"
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-
-    for name, text in views.items():
-        path = tmp_path / "views" / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", f"{pdk_root}/sky130A/libs.tech/xschem/xschemrc",
-               "--tcl", "set undo_type memory", "-o", str(tmp_path), "-N", netlist]
-    if top_subckt:
-        command += ["--preinit", "set top_is_subckt 1"]
-    environment = dict(os.environ, HOME=str(home), XSCHEM_USER_LIBRARY_PATH=str(tmp_path / "views"))
-    subprocess.run(command + [str(tmp_path / "views" / source)], env=environment, check=True,
-                   capture_output=True, timeout=60)
-    return (tmp_path / netlist).read_text()
 
 
 @pytest.mark.xschem

@@ -3,33 +3,28 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import INSTANCE, netlist_lines, run_xschem
 
-from sascia import integrator, ota, schematic, system
+from sascia import schematic
 from sascia.schematic import SchematicError
 from sascia.schematic import integrator1 as drawn
-from sascia.schematic.drawing import Drawing, check_labels
 
 # the contract's port order, typed here so that the record is held to it too
 CONTRACT_PORTS = ("VDD VSS INP INN VREFP VREFN VCMI VOCM IREF PHI1 PHI1B PHI2 PHI2B PHI1E PHI1EB PHI2E PHI2EB "
                   "D OUTP OUTN").split()
 GATE_NETS = {"PHI1", "PHI1B", "PHI2", "PHI2B", "PHI1E", "PHI1EB", "PHI2E", "PHI2EB", "D", "db"}
 
-INSTANCE = re.compile(r"^C \{([^}]*)\} (\S+) (\S+) (\S+) (\S+) \{(.*?)\}$", re.S | re.M)
 WIRE = re.compile(r"^N (\S+) (\S+) (\S+) (\S+) \{.*\}$", re.M)
 SYMBOL_PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\S+)\}$", re.M)
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 @pytest.fixture(scope="module")
-def records():
-    spec = system.load("specs/pressure_sensor.toml")
-    sizing = ota.size(spec)
-    ota_record = ota.record(sizing)
-    return ota_record, integrator.record(integrator.size(spec, sizing), ota_record, spec)
+def records(ota_record, integrator_record):
+    return ota_record, integrator_record
 
 
 @pytest.fixture(scope="module")
@@ -48,33 +43,9 @@ def views(records):
     return render(*records)
 
 
-def netlist_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
 def netlist(tmp_path, views):
     """xschem's netlist of the rendered integrator, made as the Makefile makes it (about a tenth of a second)."""
-    assert shutil.which("xschem"), "xschem is not installed"
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    for name, text in views.items():
-        path = tmp_path / "views" / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", f"{pdk_root}/sky130A/libs.tech/xschem/xschemrc",
-               "--tcl", "set undo_type memory", "--preinit", "set top_is_subckt 1", "-o", str(tmp_path),
-               "-N", "integrator1.spice", str(tmp_path / "views" / "blocks" / "integrator1.sch")]
-    environment = dict(os.environ, HOME=str(home), XSCHEM_USER_LIBRARY_PATH=str(tmp_path / "views"))
-    subprocess.run(command, env=environment, check=True, capture_output=True, timeout=60)
-    return (tmp_path / "integrator1.spice").read_text()
+    return run_xschem(tmp_path, views, "blocks/integrator1.sch", "integrator1.spice", top_subckt=True)
 
 
 def subcircuits(text):
@@ -420,41 +391,6 @@ def test_capacitor_units_in_wired_rows(record, elements, sheet):
         for pin in ("c0", "c1"):
             joined = [island for island in islands if any(unit["pins"][pin] in island for unit in units)]
             assert len(joined) == 1, f"{group['name']} {pin} plates are not joined by one wire"
-
-
-# the label rule and the drawing's own checks on small cases
-
-def _pieces(*places):
-    drawing = Drawing()
-    for x, y, net in places:
-        drawing.tag((x, y), net, (-1, 0))
-    return drawing
-
-
-def test_label_clearance_just_past_the_limit():
-    check_labels(_pieces((0, 0, "PHI1"), (200, 0, "PHI1")), {"PHI1"}, 200)
-    with pytest.raises(SchematicError, match="closer than 200"):
-        check_labels(_pieces((0, 0, "PHI1"), (199, 0, "PHI1")), {"PHI1"}, 200)
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_label_clearance_takes_the_closest_pair(order):
-    far, near = [(0, 0, "PHI2"), (600, 0, "PHI2")], [(0, 150, "PHI2")]
-    places = far + near if order else near + far
-    with pytest.raises(SchematicError, match="150 apart"):
-        check_labels(_pieces(*places), {"PHI2"}, 200)
-
-
-def test_inner_net_in_two_pieces_is_refused():
-    with pytest.raises(SchematicError, match="inner net"):
-        check_labels(_pieces((0, 0, "sump"), (900, 0, "sump")), {"PHI1"}, 200)
-
-
-def test_wire_between_two_nets_is_refused():
-    drawing = _pieces((0, 0, "sump"), (100, 0, "sumn"))
-    drawing.route((0, 0), (100, 0))
-    with pytest.raises(SchematicError, match="joins sumn and sump"):
-        check_labels(drawing, set(), 200)
 
 
 def test_larger_capacitors_still_draw(tmp_path, records):

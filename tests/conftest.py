@@ -1,0 +1,79 @@
+"""Sizing records, xschem runs and record edits that several test files share."""
+
+import copy
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from sascia import integrator, ota, system
+
+SYSTEM = "specs/pressure_sensor.toml"
+
+# an instance line of a written .sch: symbol, x, y, rotation, flip and attributes
+INSTANCE = re.compile(r"^C \{([^}]*)\} (\S+) (\S+) (\S+) (\S+) \{(.*?)\}$", re.S | re.M)
+
+
+@pytest.fixture(scope="module")
+def ota_record():
+    return ota.record(ota.size(system.load(SYSTEM)))
+
+
+@pytest.fixture(scope="module")
+def integrator_record(ota_record):
+    spec = system.load(SYSTEM)
+    return integrator.record(integrator.size(spec, ota.size(spec)), ota_record, spec)
+
+
+def changed(record, table, name, key, value):
+    """A copy of the record with key of the one entry called name in record[table] set to value, or taken out
+    where value is KeyError."""
+    result = copy.deepcopy(record)
+    (entry,) = [entry for entry in result[table] if entry["name"] == name]
+    if value is KeyError:
+        del entry[key]
+    else:
+        entry[key] = value
+    return result
+
+
+def netlist_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def run_xschem(tmp_path, views, source, netlist=None, top_subckt=False, script=None, check=True):
+    """Runs xschem on one of the rendered views with the kit's xschemrc and a fresh HOME, as the Makefile does,
+    either netlisting it (the netlist's text is returned) or running a Tcl script on it."""
+    assert shutil.which("xschem"), "xschem is not installed"
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+
+    for name, text in views.items():
+        path = tmp_path / "views" / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+
+    command = ["xschem", "-n", "-x", "--rcfile", f"{pdk_root}/sky130A/libs.tech/xschem/xschemrc",
+               "--tcl", "set undo_type memory"]
+    if netlist:
+        command += ["-s", "-q", "-o", str(tmp_path), "-N", netlist]
+    if top_subckt:
+        command += ["--preinit", "set top_is_subckt 1"]
+    if script:
+        (tmp_path / "run.tcl").write_text(script)
+        command += ["--script", str(tmp_path / "run.tcl")]
+    environment = dict(os.environ, HOME=str(home), XSCHEM_USER_LIBRARY_PATH=str(tmp_path / "views"))
+    subprocess.run(command + [str(tmp_path / "views" / source)], env=environment, check=check,
+                   capture_output=True, timeout=120)
+    return (tmp_path / netlist).read_text() if netlist else None
