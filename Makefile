@@ -67,17 +67,17 @@ check-guard: layouts
 	[ $$found = 1 ] || { echo "check-guard: no guard ring box file in build/sascia"; exit 1; }; \
 	exit $$status
 
-# picture of the integrator's schematic: xschem prints SVG without a display, librsvg draws it, ImageMagick
-# reduces it to a small palette
-PICTURE := 2400 1600
-doc/integrator1_schematic.png: build/sascia/size.stamp
+# pictures of the schematics for doc/, committed: xschem prints SVG without a display, sascia.picture draws it
+# with librsvg and cairo and cuts it to what is drawn
+SCHEMATIC_PICTURE := 2400 1600
+doc/%_schematic.png: build/sascia/size.stamp sascia/picture.py
 	@mkdir -p build/doc
+	rm -f build/doc/$*_schematic.svg
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(VIEWS) xschem -q -x --rcfile $(XSCHEMRC) \
 		--tcl 'set undo_type memory; set dark_colorscheme 0' \
-		--command 'xschem zoom_full; xschem print svg build/doc/integrator1_schematic.svg $(PICTURE); exit' \
-		$(VIEWS)/blocks/integrator1.sch
-	$(PYTHON) -m sascia.picture build/doc/integrator1_schematic.svg build/doc/integrator1_schematic.png $(PICTURE)
-	convert build/doc/integrator1_schematic.png -strip -colors 16 -define png:exclude-chunks=date,time PNG8:$@
+		--command 'xschem zoom_full; xschem print svg $(CURDIR)/build/doc/$*_schematic.svg $(SCHEMATIC_PICTURE); exit' \
+		$(VIEWS)/blocks/$*.sch
+	$(PYTHON) -m sascia.picture build/doc/$*_schematic.svg $@ $(SCHEMATIC_PICTURE) --border 20
 
 # copy the generated views into the source tree, to be committed
 views: build/sascia/size.stamp
@@ -89,19 +89,11 @@ views: build/sascia/size.stamp
 	cp $(VIEWS)/layout/integrator1.tcl layout/integrator1.tcl
 	cp $(VIEWS)/benches/ota/*.sch benches/ota/
 
-# layout pictures for the design notes, committed
-pictures: doc/integrator1_layout.png doc/ota_layout.png
+# pictures for the design notes, committed
+pictures: doc/integrator1_layout.png doc/ota_layout.png doc/integrator1_schematic.png doc/ota_schematic.png
 
 doc/%_layout.png: build/gds/%.gds doc/layout_picture.py
 	klayout -zz -r doc/layout_picture.py -rd gds=$< -rd png=$@
-
-# picture of the OTA schematic for doc/, from xschem's SVG print
-doc/ota_schematic.png: build/sascia/size.stamp
-	@mkdir -p build/picture
-	xschem -n -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
-		--command 'xschem zoom_full; xschem print svg $(CURDIR)/build/picture/ota.svg 3000 1000; exit' \
-		$(VIEWS)/blocks/ota.sch
-	$(PYTHON) -m sascia.schematic.picture build/picture/ota.svg $@ --width 2000
 
 # gm/ID tables, committed; make reads them and does not regenerate
 gmid: .venv/stamp

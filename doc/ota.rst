@@ -160,8 +160,8 @@ their own wire (lab_wire) so that the netlist keeps the record's net names. Befo
 generator checks that the drawn wires connect every pin to its record net and nothing else, and that no two
 symbols overlap.
 
-The picture below was made by ``make doc/ota_schematic.png`` (xschem's SVG print, converted by ImageMagick) from
-the sheet of this commit.
+The picture below was made by ``make doc/ota_schematic.png`` (xschem's SVG print, drawn by librsvg through
+sascia.picture) from the sheet of this commit.
 
 .. image:: ota_schematic.png
    :alt: OTA schematic

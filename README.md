@@ -22,10 +22,11 @@ On a fresh machine with the tools below, two commands build and check everything
 | `make test` | runs pytest, `make check-guard` and `signoff run signoff/modulator.toml`, each to the end, and fails if any failed |
 
 Other targets are `make views` (copies the freshly generated schematics, benches and layout scripts into blocks/,
-benches/ and layout/ for committing), `make doc/ota_schematic.png` (draws the OTA schematic's picture for
-doc/ota.rst), `make gmid` (sweeps the kit's devices again and rewrites data/gmid/) and `make clean`. Another
-system file can be sized with `make SYSTEM=specs/other.toml`. A missing, garbled or out-of-range number in a
-system file stops the run with a message naming the key and the file, and nothing built earlier is overwritten.
+benches/ and layout/ for committing), `make doc/ota_schematic.png` and `make doc/integrator1_schematic.png` (draw
+the schematics' pictures for doc/), `make gmid` (sweeps the kit's devices again and rewrites data/gmid/) and
+`make clean`. Another system file can be sized with `make SYSTEM=specs/other.toml`. A missing, garbled or
+out-of-range number in a system file stops the run with a message naming the key and the file, and nothing built
+earlier is overwritten.
 
 ## Tools
 
