@@ -6,8 +6,9 @@ import subprocess
 from collections import Counter
 
 import pytest
+from conftest import changed
 
-from sascia import layout, ota, system
+from sascia import layout
 from sascia.layout import common
 from sascia.layout import ota as ota_layout
 from sascia.layout import LayoutError
@@ -16,8 +17,8 @@ PLACE = re.compile(r"^place_device (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", 
 
 
 @pytest.fixture(scope="module")
-def record():
-    return ota.record(ota.size(system.load("specs/pressure_sensor.toml")))
+def record(ota_record):
+    return ota_record
 
 
 def render(record):
@@ -179,16 +180,6 @@ def test_cmfb_reaches_the_sinks_through_one_feed(record):
     assert common.tcl_box(*pin["lead"]) not in leads and common.tcl_box(*pin["lead"]) in feed
 
 
-def garble(record, name, key, value):
-    changed = copy.deepcopy(record)
-    (device,) = [device for device in changed["devices"] if device["name"] == name]
-    if value is KeyError:
-        del device[key]
-    else:
-        device[key] = value
-    return changed
-
-
 @pytest.mark.parametrize("key, value", [
     ("w", KeyError), ("w", "abc"), ("w", None), ("w", True), ("w", float("nan")), ("w", -2.0),
     ("w", 0.415), ("w", 0.4225), ("w", 100.005), ("l", KeyError), ("l", "8"), ("l", 0.495),
@@ -197,12 +188,12 @@ def garble(record, name, key, value):
 ])
 def test_garbled_device_is_refused(record, key, value):
     with pytest.raises(LayoutError):
-        render(garble(record, "MPT2", key, value))
+        render(changed(record, "devices", "MPT2", key, value))
 
 
 @pytest.mark.parametrize("key, value", [("w", 0.42), ("l", 0.5), ("w", 100.0)])
 def test_sizes_at_the_limits_render(record, key, value):
-    tcl, _ = render(garble(record, "MPT2", key, value))
+    tcl, _ = render(changed(record, "devices", "MPT2", key, value))
     assert placements(tcl)["MPT2"][0 if key == "w" else 1] == value
 
 
@@ -218,7 +209,7 @@ def test_record_faults_are_refused(record):
     odd_pair["devices"] = [device for device in odd_pair["devices"] if device["name"] not in ("MPA4", "MPB4")]
     uneven_pair = copy.deepcopy(record)
     uneven_pair["devices"] = [device for device in uneven_pair["devices"] if device["name"] != "MPB4"]
-    mixed_pair = garble(record, "MPA1", "w", 11.0)
+    mixed_pair = changed(record, "devices", "MPA1", "w", 11.0)
     for faulty in (duplicated, no_devices, not_a_list, no_port, unknown_port, odd_pair, uneven_pair, mixed_pair,
                    None, []):
         with pytest.raises(LayoutError):

@@ -7,7 +7,7 @@ from collections import Counter
 
 import pytest
 
-from sascia import integrator, ota, system
+from sascia import integrator
 from sascia.layout import LayoutError, render_integrator1, render_ota
 from sascia.layout import integrator1 as integrator_layout
 from sascia.layout import mim
@@ -17,11 +17,8 @@ GROUP = re.compile(r"^X([A-Z]+?)(\d+)$")
 
 
 @pytest.fixture(scope="module")
-def records():
-    spec = system.load("specs/pressure_sensor.toml")
-    sizing = ota.size(spec)
-    ota_record = ota.record(sizing)
-    return integrator.record(integrator.size(spec, sizing), ota_record, spec), ota_record
+def records(integrator_record, ota_record):
+    return integrator_record, ota_record
 
 
 @pytest.fixture(scope="module")

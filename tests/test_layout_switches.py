@@ -4,6 +4,7 @@ import re
 from collections import Counter
 
 import pytest
+from conftest import changed
 
 from sascia import integrator
 from sascia.layout import LayoutError, switches
@@ -142,16 +143,6 @@ def test_driver_labels_every_terminal(record):
     assert "gds write switch_row.gds" in text
 
 
-def switch_changed(record, name, key, value):
-    changed = copy.deepcopy(record)
-    (switch,) = [switch for switch in changed["switches"] if switch["name"] == name]
-    if value is KeyError:
-        del switch[key]
-    else:
-        switch[key] = value
-    return changed
-
-
 @pytest.mark.parametrize("key, value", [
     ("name", KeyError), ("name", ""), ("name", "SINX"), ("name", "SCMP"), ("a", KeyError), ("a", 3),
     ("b", None), ("b", "csn_b"), ("phase", KeyError), ("phase", "PHI2"), ("complement", ""),
@@ -159,7 +150,7 @@ def switch_changed(record, name, key, value):
 ])
 def test_garbled_switch_is_refused(record, key, value):
     with pytest.raises(LayoutError):
-        SwitchRow(switch_changed(record, "SINP", key, value))
+        SwitchRow(changed(record, "switches", "SINP", key, value))
 
 
 @pytest.mark.parametrize("change", ["no list", "not a table", "no nfet", "stray device", "no inverter pfet"])
