@@ -224,8 +224,8 @@ class Sheet:
 
     @property
     def pins(self):
-        result = [{"point": fet.pin(terminal), "net": fet.device[terminal], "owner": f"{terminal.upper()} of {fet.name}"}
-                  for fet in self.fets for terminal in "dgsb"]
+        result = [{"point": fet.pin(terminal), "net": fet.device[terminal],
+                   "owner": f"{terminal.upper()} of {fet.name}"} for fet in self.fets for terminal in "dgsb"]
         result += [{"point": (mark.x, mark.y), "net": mark.net, "owner": f"{mark.kind} {mark.net}", "label": True}
                    for mark in self.marks]
         return result
