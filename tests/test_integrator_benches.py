@@ -1,11 +1,10 @@
 import json
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import netlist_lines, run_xschem
 
 from sascia import cli, gmid, measure, system
 from sascia.schematic import integrator_benches
@@ -38,30 +37,14 @@ def spec():
     return system.load(SYSTEM)
 
 
-def netlist_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-    return lines
+def rendered(build):
+    views = build / "views"
+    return {str(path.relative_to(views)): path.read_text() for path in views.rglob("*") if path.is_file()}
 
 
-def run_xschem(views, source, folder):
-    """Netlists a view with the kit's xschemrc and a fresh HOME, as the Makefile does."""
-    assert shutil.which("xschem"), "xschem is not installed"
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    netlist = Path(source).with_suffix(".spice").name
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", f"{pdk_root}/sky130A/libs.tech/xschem/xschemrc",
-               "--tcl", "set undo_type memory", "-o", str(folder), "-N", netlist, str(views / source)]
-    environment = dict(os.environ, HOME=str(home), XSCHEM_USER_LIBRARY_PATH=str(views))
-    subprocess.run(command, env=environment, check=True, capture_output=True, timeout=120)
-    return (folder / netlist).read_text()
+def netlist(build, bench, folder):
+    """xschem's netlist of one of the integrator's benches, from the build's rendered views."""
+    return run_xschem(folder, rendered(build), f"benches/integrator1/{bench}.sch", f"{bench}.spice")
 
 
 def pulses(lines):
@@ -97,7 +80,7 @@ def test_generator_named_at_the_top(build):
 @pytest.mark.xschem
 @pytest.mark.parametrize("bench", BENCHES)
 def test_bench_deck(tmp_path, build, record, bench):
-    lines = netlist_lines(run_xschem(build / "views", f"benches/integrator1/{bench}.sch", tmp_path))
+    lines = netlist_lines(netlist(build, bench, tmp_path))
 
     assert [line.split() for line in lines if line.startswith("xdut ")] == [
         ["xdut"] + ["GND" if port == "VSS" else port for port in record["ports"]] + [record["cell"]]]
@@ -135,7 +118,7 @@ def test_bench_deck(tmp_path, build, record, bench):
 
 @pytest.mark.xschem
 def test_bench_clocks_follow_the_record(tmp_path, build, record):
-    lines = netlist_lines(run_xschem(build / "views", "benches/integrator1/supply.sch", tmp_path))
+    lines = netlist_lines(netlist(build, "supply", tmp_path))
     clocks = pulses(lines)
     assert sorted(clocks) == sorted(port for port in record["ports"] if port.startswith("PHI"))
 
@@ -161,7 +144,7 @@ def test_bench_clocks_follow_the_record(tmp_path, build, record):
 
 @pytest.mark.xschem
 def test_supply_input_is_one_sine_period_over_the_measured_cycles(tmp_path, build, record, spec):
-    lines = netlist_lines(run_xschem(build / "views", "benches/integrator1/supply.sch", tmp_path))
+    lines = netlist_lines(netlist(build, "supply", tmp_path))
     period = 1 / record["clock"]["fs_hz"]
     peak = spec.vref_diff * 10 ** (spec.test_level_dbfs / 20)
     for name, sign in (("VINP", 1), ("VINN", -1)):
@@ -176,7 +159,7 @@ def test_supply_input_is_one_sine_period_over_the_measured_cycles(tmp_path, buil
 
 @pytest.mark.xschem
 def test_startup_steps_in_the_gap_before_the_last_cycle(tmp_path, build, record):
-    lines = netlist_lines(run_xschem(build / "views", "benches/integrator1/startup.sch", tmp_path))
+    lines = netlist_lines(netlist(build, "startup", tmp_path))
     period = 1 / record["clock"]["fs_hz"]
     nonoverlap = 1e-9 * record["clock"]["nonoverlap_ns"]
     last_start = (integrator_benches.STARTUP_CYCLES - 1) * period
@@ -211,13 +194,12 @@ def run_deck(netlist, folder, title, corner="tt", temp=27, vdd=3.3, control=None
 @pytest.mark.xschem
 def test_supply_current_against_the_ota_at_balance(tmp_path, build, record, spec):
     # a short supply run of the whole integrator with its SC CMFB
-    views = tmp_path / "views"
-    shutil.copytree(build / "views", views)
-    short = integrator_benches.render_supply(record, spec, SHORT_STARTUP_CYCLES, SHORT_MEASURED_CYCLES)
-    (views / "benches" / "integrator1" / "supply.sch").write_text(short)
+    texts = rendered(build)
+    texts["benches/integrator1/supply.sch"] = integrator_benches.render_supply(record, spec, SHORT_STARTUP_CYCLES,
+                                                                              SHORT_MEASURED_CYCLES)
     run_dir = tmp_path / "supply"
     run_dir.mkdir()
-    netlist = run_xschem(views, "benches/integrator1/supply.sch", run_dir)
+    netlist = run_xschem(run_dir, texts, "benches/integrator1/supply.sch", "supply.spice")
     output = run_deck(netlist, run_dir, "short supply run at tt")
     (run_dir / "run.log").write_text(output)
     figures = measure.supply(run_dir, build / "sascia" / "integrator.json", {"SIGNOFF_VDD": "3.3"})
@@ -225,7 +207,7 @@ def test_supply_current_against_the_ota_at_balance(tmp_path, build, record, spec
     # the OTA's static current from VDD at the operating point of its DC bench, with the bench CMFB
     dc_dir = tmp_path / "ota_dc"
     dc_dir.mkdir()
-    netlist = run_xschem(views, "benches/ota/ota_dc.sch", dc_dir)
+    netlist = run_xschem(dc_dir, texts, "benches/ota/ota_dc.sch", "ota_dc.spice")
     output = run_deck(netlist, dc_dir, "ota_dc operating point at tt",
                       control=[".control", "op", "let supply_ua = -1e6 * i(VVDD)", "print supply_ua", ".endc"])
     static = measure.read_figures(output, ["supply_ua"])["supply_ua"]

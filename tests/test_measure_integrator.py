@@ -53,6 +53,12 @@ def run_main(monkeypatch, capsys, run_dir, bench, vdd="3.3", record=RECORD):
     return code, captured.out, captured.err
 
 
+def main_fails(monkeypatch, capsys, run_dir, bench, message):
+    code, out, err = run_main(monkeypatch, capsys, run_dir, bench)
+    assert code != 0 and out == ""
+    assert message in err
+
+
 # waveform helpers
 
 def test_average_interpolates_at_both_ends():
@@ -142,17 +148,13 @@ def test_supply_without_a_usable_vdd_fails(monkeypatch, capsys, vdd):
 def test_supply_missing_data_fails(tmp_path, monkeypatch, capsys):
     run_dir = copy_case(tmp_path, "supply")
     (run_dir / "supply.txt").unlink()
-    code, out, err = run_main(monkeypatch, capsys, run_dir, "supply")
-    assert code != 0 and out == ""
-    assert "supply.txt is missing" in err
+    main_fails(monkeypatch, capsys, run_dir, "supply", "supply.txt is missing")
 
 
 def test_supply_missing_log_fails(tmp_path, monkeypatch, capsys):
     run_dir = copy_case(tmp_path, "supply")
     (run_dir / "run.log").unlink()
-    code, out, err = run_main(monkeypatch, capsys, run_dir, "supply")
-    assert code != 0 and out == ""
-    assert "run.log is missing" in err
+    main_fails(monkeypatch, capsys, run_dir, "supply", "run.log is missing")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -167,9 +169,7 @@ def test_supply_garbled_counts_fail(tmp_path, monkeypatch, capsys, old, new, mes
     run_dir = copy_case(tmp_path, "supply")
     log = run_dir / "run.log"
     log.write_text(log.read_text().replace(old, new))
-    code, out, err = run_main(monkeypatch, capsys, run_dir, "supply")
-    assert code != 0 and out == ""
-    assert message in err
+    main_fails(monkeypatch, capsys, run_dir, "supply", message)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -187,9 +187,7 @@ def test_supply_garbled_data_fails(tmp_path, monkeypatch, capsys, damage, messag
     run_dir = copy_case(tmp_path, "supply")
     path = run_dir / "supply.txt"
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
-    code, out, err = run_main(monkeypatch, capsys, run_dir, "supply")
-    assert code != 0 and out == ""
-    assert message in err
+    main_fails(monkeypatch, capsys, run_dir, "supply", message)
 
 
 def test_supply_without_current_from_vdd_fails(tmp_path):
@@ -321,9 +319,7 @@ def test_startup_garbled_counts_fail(tmp_path, monkeypatch, capsys, old, new, me
     run_dir = copy_case(tmp_path, "startup")
     log = run_dir / "run.log"
     log.write_text(log.read_text().replace(old, new, 1))
-    code, out, err = run_main(monkeypatch, capsys, run_dir, "startup")
-    assert code != 0 and out == ""
-    assert message in err
+    main_fails(monkeypatch, capsys, run_dir, "startup", message)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -335,17 +331,13 @@ def test_startup_garbled_data_fails(tmp_path, monkeypatch, capsys, damage, messa
     run_dir = copy_case(tmp_path, "startup")
     path = run_dir / "startup.txt"
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
-    code, out, err = run_main(monkeypatch, capsys, run_dir, "startup")
-    assert code != 0 and out == ""
-    assert message in err
+    main_fails(monkeypatch, capsys, run_dir, "startup", message)
 
 
 def test_startup_missing_data_fails(tmp_path, monkeypatch, capsys):
     run_dir = copy_case(tmp_path, "startup")
     (run_dir / "startup.txt").unlink()
-    code, out, err = run_main(monkeypatch, capsys, run_dir, "startup")
-    assert code != 0 and out == ""
-    assert "startup.txt is missing" in err
+    main_fails(monkeypatch, capsys, run_dir, "startup", "startup.txt is missing")
 
 
 @pytest.mark.parametrize("capacitor", ['{"cs_units": 7}', '{"cs_units": 7, "ci_units": 0}'])
