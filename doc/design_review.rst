@@ -86,9 +86,11 @@ First review
      - minor
      - The supply bench counted IREF twice, since the VDD source already carries it.
      - The VDD source's current alone is the integrator's current.
-     - The supply bench's i_int1_ua is the VDD source's current alone. tests/test_integrator_benches.py runs
-       6 cycles of it at tt and compares i_int1_ua with the VDD current at the operating point of the ota_dc
-       bench, within 3 percent (5.945 against 5.941 uA when it was written).
+     - The supply bench's i_int1_ua is the VDD source's current alone, and i_total_ua adds the charge drawn
+       from the references and the projected blocks. tests/test_integrator_benches.py runs 6 cycles of it at tt
+       and compares i_int1_ua with the VDD current at the operating point of the ota_dc bench, within 3 percent
+       (5.945 against 5.941 uA when it was written). In the CI run of commit a9f5fdc on the extracted
+       integrator, i_int1_ua was 5.88 to 6.00 uA and i_total_ua 9.15 to 9.44 uA over the five corners.
    * - M5
      - minor
      - trnoise does not repeat, so in-band power moves by about 13 percent between runs.
@@ -117,12 +119,12 @@ Second review
        at the unit current, and the SC CMFB will refresh from it. The ota_dc bench prints cm_shift_mv, the
        control voltage at balance minus CMBIAS, which is the error such a CMFB leaves: at most 1.5 mV over
        corners and 9.3 mV over 40 mismatch samples. All figures of this row are from the signoff run of
-       commit b485842 under .ci/run (doc/ota.rst).
+       commit b485842 under .ci/run (see OTA of the first integrator).
      - Row cm_shift of our own configuration at every corner and over mismatch. The startup bench prints the
-       integrator's output common mode after a cold start with the SC CMFB (outcm_v), and row cm_error holds it
-       within 100 mV of VOCM. In ``signoff run signoff/modulator.toml --only spec`` at commit 09f4eaf, with the
-       schematic of integrator1 around the extracted OTA, it was 11.9 to 65.8 mV above VOCM over the five
-       corners.
+       integrator's output common mode after a cold start with the SC CMFB refreshed from CMBIAS (outcm_v), and
+       row cm_error holds it within 100 mV of VOCM at every corner. In the CI run of commit a9f5fdc on the
+       extracted integrator it was 6.6 to 30.1 mV above VOCM, and it settled within the band in the first
+       cycle at every corner (row settle_cycles).
    * - 2
      - The phase margin was read with the heavier phase-2 load only. In phase 1 the load is about 0.53 pF and
        the feedback factor 0.83, so the loop's crossover is about 1.8 times higher and the margin can be
@@ -132,5 +134,5 @@ Second review
        where beta times A crosses unity. pm_deg is the smaller of the two margins, while ugf_mhz stays the
        phase-2 figure. On the extracted OTA the phase-1 margin is 77.1 to 78.7 degrees against 82.5 to 84.2 in
        phase 2, a drop of about 5 degrees rather than 12, because the folding nodes' pole lies far above the
-       crossover. Figures from the signoff run of commit b485842 under .ci/run (doc/ota.rst).
+       crossover. Figures from the signoff run of commit b485842 under .ci/run (see OTA of the first integrator).
      - The pm and pm_mc rows.

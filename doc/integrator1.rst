@@ -1,0 +1,248 @@
+First integrator
+================
+
+The first integrator of the modulator is a fully differential, bottom-plate sampled switched-capacitor integrator
+around the folded-cascode OTA (see OTA of the first integrator). In phase 1 each side samples its input on the bottom plate of Cs
+while the top plate sits at VCMI. The top-plate switch opens first, on the early phase PHI1E, so the charge it
+injects does not depend on the signal. In phase 2 the bottom plate goes to the DAC level and the top plate to the
+summing node, which moves Cs (INx - DAC level) into Ci. Each cycle therefore moves OUTP - OUTN by
+(Cs/Ci) ((INP - INN) - (dacp - dacn)), with Cs/Ci = 0.5. The DAC of side P takes VREFP when D is high and VREFN
+when D is low, and side N is crossed, so a high decision subtracts the full-scale 1 V.
+
+The common-mode feedback is switched-capacitor. A sense capacitor on each side sits between the output and the
+OTA's CMFB port all the time. In phase 2 a refresh capacitor on each side is charged between VOCM and CMBIAS, the
+OTA's replica of the control voltage at balance, and in phase 1 it is placed across the sense capacitor. In steady
+state the control node then sits at CMBIAS when the output common mode equals VOCM. The OTA, the switches and all
+capacitors are in the cell. The references, IREF and the clocks come from the bench in this release.
+
+Everything here is written by SASCIA from specs/pressure_sensor.toml. The sizes are in build/sascia/integrator.json,
+the schematic is blocks/integrator1.sch and the layout is layout/integrator1.tcl.
+
+.. image:: integrator1_schematic.png
+   :width: 100%
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V, and the one ground (also the substrate and every nfet body)
+   * - INP, INN
+     - input
+     - common mode 1.5 V, plus and minus 0.25 V at -6 dBFS
+   * - VREFP, VREFN
+     - input
+     - 2.0 V and 1.0 V
+   * - VCMI, VOCM
+     - input
+     - 1.0 V (OTA input common mode) and 1.5 V (output common mode)
+   * - IREF
+     - input
+     - 0.5 uA drawn out of the pin by the bench
+   * - PHI1, PHI2, PHI1E, PHI2E and PHI1B, PHI2B, PHI1EB, PHI2EB
+     - input
+     - 0 to VDD, phases non-overlapping by 50 ns, early phases falling 20 ns ahead, one complement port each
+   * - D
+     - input
+     - the comparator's decision, high when the output was high
+   * - OUTP, OUTN
+     - output
+     - VOCM plus and minus up to 1 V
+
+The port order of the subcircuit is the order of this table, with the clocks as PHI1 PHI1B PHI2 PHI2B PHI1E
+PHI1EB PHI2E PHI2EB.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Size
+     - Reason
+   * - Cs, each side
+     - 7 units of 100 fF
+     - the kT/C budget at 125 C (OTA of the first integrator, section Sizing)
+   * - Ci, each side
+     - 14 units of 100 fF
+     - integrator gain Cs/Ci = 0.5
+   * - CMFB sense capacitor, each side
+     - 1 unit of 100 fF
+     - the load that the OTA was sized with
+   * - CMFB refresh capacitor, each side
+     - 1 half unit (4.85 um square, about 50 fF)
+     - the same
+   * - Switches, 20 transmission gates
+     - nfet 2/0.5 um and pfet 4/0.5 um (g5v0d10v5)
+     - on-resistance at most 6.4 kOhm over 0.5 to 2.5 V
+   * - D inverter
+     - nfet 1/0.5 um and pfet 2/0.5 um
+     - makes db for the DAC switches
+
+SASCIA bounds each gate's on-resistance from the gm/ID tables at ss, 3.0 V and both ends of the temperature range,
+taking the saturated gm at the switch's own gate drive as a lower bound of its conductance. The worst case is
+6.40 kOhm at 2.05 V and 125 C. Phase 1 samples through two gates in series, so its time constant is
+2 Ron Cs = 9.0 ns, and the 1883 ns of a phase (half a period less the non-overlap and the early lead) hold 210 of
+them.
+
+Layout
+------
+
+.. image:: integrator1_layout.png
+   :width: 100%
+
+The cell is 208.10 by 96.36 um. The capacitor array stands at the left, the OTA at the right as a subcell read from
+its own GDS, and the switch row lies between them on the bottom edge, under a channel of met3 tracks. Vertical
+runs are met4 risers in a field on each side of the row, and horizontal ones are met3 jogs and tracks or met2 leads
+into the OTA, so no layer carries both directions. The MiM bottom plates are met3 and the top plates met4.
+
+Cs and Ci of both sides share one common-centroid array of unit cap_mim_m3_1 cells, 7 by 6 active units inside a
+ring of 30 dummy units whose plates are both tied to VSS. From the bottom, the rows hold CIP, CIN, Cs (P N P N P N
+P), Cs (N P N P N P N), CIN and CIP. Ci's centroids lie on the array's centre, and Cs's lie on it in x and
+0.756 um off in y, which is the least that seven units can give at a row pitch of 10.58 um. The CMFB units stand
+in a short row above the ring (CRP, CMP, CMN, CRN).
+
+The switch row holds each transmission gate as one column, its nfet under its pfet, side P's gates on the left and
+side N's mirrored on the right, with the D inverter and the clock spine in the middle. Every port is labelled on
+metal in the top cell, the phases and D on met2 and the supplies on met4 at the bottom edge, and the other ports on
+met4 at the top edge.
+
+The extracted netlist (capacitances only) holds 1443.6 fF of wiring capacitance. Each summing node carries about
+142 fF, of which 84 to 88 fF couple to its own side's output inside the array and so add to Ci, about 6 percent.
+
+Benches
+-------
+
+Both transient benches start cold. Every supply, reference and IREF ramps from 0 over 1 us under uic, the
+cell's own SC CMFB runs, and the bench clocks are PULSE sources at 256 kHz. An ideal bench comparator latches the
+sign of OUTP - OUTN at the end of phase 1 into D, which closes a single-bit loop around the integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Prints
+   * - supply
+     - 16 start-up and 32 measured cycles, one period of a -6 dBFS sine over the measured ones
+     - i_int1_ua (average current of the VDD source, which carries IREF), i_ref_ua (the magnitudes of the
+       average currents out of VREFP, VREFN, VCMI and VOCM, added), i_rest_ua (projected) and i_total_ua, their sum
+   * - startup
+     - 56 cycles with the input at zero. In the last cycle D is held high and INP - INN steps to -0.5 V
+     - settle_cycles, cm_error_mv and outcm_v from the output common mode at the end of each phase 2, and
+       step_error_pct, the last cycle's step of OUTP - OUTN against (Cs/Ci) (-0.5 V - 1 V) = -0.75 V
+
+The sine rather than a DC keeps the charge drawn from the references right, since it goes with the input's mean
+square. The references are bench sources, but on the chip their charge comes from the supply, so i_ref_ua counts in
+the total.
+
+i_rest_ua is read from the sizing record. The second integrator is projected at a third of the first's OTA current
+(2 uA, the current scaling 1, 1/3, 1/6 of High-Bandwidth Low-Pass ΣΔ A/D Converters, section "Amplifier"). The comparator is C V f of 0.6 pF at the
+corner's VDD and 256 kHz. The clock generator is C V f of 0.767 pF, which is the switch gates of both integrators
+(0.192 pF each, both phases, from the gm/ID tables at full drive) and as much again for the generator's own gates
+and wiring. Each gate is charged once a period, so the two phases need no further factor.
+
+Figures
+-------
+
+The figures below are from ``signoff run signoff/modulator.toml`` in .ci/run on a clean clone of commit a9f5fdc,
+with an empty HOME and the run held to two cores (taskset). That run passed drc (the kit's KLayout deck and Magic's
+full rules), lvs, pex, lef, rebuilt and faults for both cells, and the benches ran on the extracted netlists.
+signoff's pex of both cells, with capacitances only, took 1.2 s, and the whole CI run 496 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - i_int1_ua
+     - i_ref_ua
+     - i_rest_ua
+     - i_total_ua
+     - outcm_v
+     - cm_error_mv
+     - step_error_pct
+   * - tt
+     - 5.950
+     - 0.193
+     - 3.155
+     - 9.298
+     - 1.518
+     - 17.9
+     - 0.087
+   * - ss_cold
+     - 5.883
+     - 0.216
+     - 3.050
+     - 9.149
+     - 1.507
+     - 6.6
+     - 0.043
+   * - ss_hot
+     - 5.960
+     - 0.216
+     - 3.050
+     - 9.226
+     - 1.511
+     - 11.4
+     - 0.045
+   * - ff_cold
+     - 5.947
+     - 0.172
+     - 3.260
+     - 9.378
+     - 1.530
+     - 30.1
+     - 0.135
+   * - ff_hot
+     - 6.003
+     - 0.173
+     - 3.260
+     - 9.436
+     - 1.523
+     - 23.2
+     - 0.142
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst in the run
+   * - i_total (locked)
+     - at most 20 uA at every corner
+     - 9.436 uA at ff_hot
+   * - i_total_mc (locked)
+     - at most 20 uA over 40 mismatch samples at tt
+     - 9.546 uA (sample 5), least 9.151 uA
+   * - settle_cycles (own)
+     - at most 50 cycles
+     - 1 cycle at every corner
+   * - cm_error (own)
+     - within 100 mV of VOCM
+     - 30.1 mV at ff_cold
+   * - step_error (own)
+     - within 1 percent
+     - 0.142 percent at ff_hot
+
+The output common mode settles in the first cycle at every corner. Sampled once a cycle, settle_cycles cannot
+tell a start-up of a few hundred nanoseconds from one of a whole cycle, so it bounds the settling from above only.
+The common mode ends 7 to 30 mV above VOCM, well inside the 100 mV that the measured swing (2.99 Vpp at ss_hot
+against the 2 Vpp row) can spare. At 3.3 V the projected rest is 3.155 uA, which is 2 uA + (0.6 + 0.767) pF x
+3.3 V x 256 kHz, the same as the bench prints.
+
+Tests
+-----
+
+The measure code of both benches is tested on hand-written runs in tests/cases/, with a case just past every
+limit in both directions, a common mode that leaves the band late, reference currents of both signs in both orders,
+and missing or garbled files and fields, which must fail. i_total_ua is held equal to the sum of its printed parts,
+and i_rest_ua to the same sum worked out by hand from the record. A second simulation holds i_int1_ua to the OTA's
+own supply current: tests/test_integrator_benches.py runs 6 cycles of the supply bench on the schematic at tt and
+compares i_int1_ua with the VDD current of the ota_dc bench at its operating point, within 3 percent.

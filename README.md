@@ -78,32 +78,44 @@ that is not in the GDS all fail the check.
 
 ## Status
 
-The OTA of the first integrator is sized, drawn and laid out by SASCIA. At commit b485842, `signoff run
-signoff/modulator.toml` (under .ci/run on a clean clone) passed drc, lvs, pex, lef and rebuilt for it and met the rows gain, ugf, pm and
-swing at all five corners and over 40 mismatch samples on the extracted layout. The verdict was SIGNOFF OPEN,
-because the integrator around the OTA, the supply, kT/C and SNDR benches and the four planted faults are not
-built yet. Each of them is a row of signoff/pending. The OTA's datasheet is doc/ota.rst.
+The OTA and the whole first integrator around it (switched-capacitor network, SC CMFB, MiM array and switch row)
+are sized, drawn and laid out by SASCIA. Their notes are "OTA of the first integrator" and "First integrator" in
+doc/. In .ci/run on a clean clone of commit a9f5fdc, held to two cores, `signoff run signoff/modulator.toml`
+passed drc, lvs, pex, lef, rebuilt and faults for both cells, and met every built row on the extracted layouts:
+gain, ugf, pm and swing at all five corners and over 40 mismatch samples, i_total and i_total_mc (at most 9.44 uA
+over the corners and 9.55 uA over 40 samples against 20 uA), and the rows of our own cm_shift, settle_cycles,
+cm_error and step_error. The two planted faults of this release are caught (the CMFB net opened in the integrator
+layout, by lvs, and the guard ring removed, by `make check-guard`). The verdict was SIGNOFF OPEN, because the kT/C
+and SNDR benches and their two faults are not built yet. Each of them is a row of signoff/pending. The whole CI
+run took 496 s.
 
 Stretch rows are printed by signoff but gate nothing:
 
 | Row | Result in the run above |
 |---|---|
 | offset | missed: 5.96 mV (mean plus three sigma of 40 samples) against 5 mV |
-| sndr_transistor | not measured: needs the integrator |
+| sndr_transistor | not measured: needs the behavioural loop |
 | kickback | not measured: needs the comparator |
 
-One test case is a listed miss that does not fail CI: the gm/ID tables, swept at a width of 10 um, read the
-gm/ID of a 1 um wide nfet 8.5 percent high and its gds/ID 44 percent low, because the kit's model shifts with
-narrow widths (tests/test_gmid.py). The sizing reads the tables only for the 40/4 input pair, where they agree
-with a direct simulation within 1 percent.
+Three test cases are listed misses that do not fail CI:
 
-The current budget of the specification counts terms that are not built yet. In this release the OTA with its
-bias and IREF is designed for 12 unit currents of 0.5 uA, and the ota_dc bench read 5.88 to 5.99 uA from VDD
-over the five corners in that run. The supply bench of the integrator measures the VDD current, which carries
+| Test | Miss |
+|---|---|
+| tests/test_gmid.py | the gm/ID tables, swept at a width of 10 um, read the gm/ID of a 1 um wide nfet 8.5 percent high and its gds/ID 44 percent low, because the kit's model shifts with narrow widths. The sizing reads the tables only for the 40/4 input pair, where they agree with a direct simulation within 1 percent, and for the switches' on-resistance bound |
+| tests/test_ota_sheet.py | the OTA schematic writer refuses a bias net that reaches the bottom row only as a gate, with no diode there (CMBIAS with its replica removed), although the circuit is valid |
+| tests/test_layout_integrator1.py | eleven met3 channel tracks of the integrator layout are longer than 16 um (up to 61 um for sump), where the layout's rule puts long runs on met4. They run from the switch row's terminals to the riser fields and cannot move to met4 without crossing the risers |
+
+Other known limits: the guard-ring rule does not follow the ring's tie, so the net in the box file is read but
+not compared with the layout. The startup bench samples the common mode once a cycle, so settle_cycles bounds the
+settling from above only, and the step is measured once, with D high and one input level.
+
+The current budget counts terms that are not built yet. The supply bench measures the VDD current, which carries
 IREF, and the charge drawn from VREFP, VREFN, VCMI and VOCM, over 32 cycles after a cold start with a -6 dBFS
-sine. It adds the projected rest from the sizing record: the second integrator (2 uA) and C V f at the corner's
-VDD and 256 kHz of the comparator (0.6 pF) and of the clock generator (0.38 pF, the switch gates of both phases
-and as much again for the generator itself), 2.76 to 2.91 uA in all. In `signoff run signoff/modulator.toml
---only spec` at commit 09f4eaf, with the schematic of integrator1 around the extracted OTA, i_total_ua was 8.82
-to 9.05 uA over the five corners (i_int1_ua 5.88 to 6.00 uA, i_ref_ua 0.14 to 0.19 uA) and at most 9.16 uA over
-40 mismatch samples at tt.
+sine. It adds a projected rest from the sizing record: the second integrator at a third of the first OTA's
+current (2 uA), and C V f at the corner's VDD and 256 kHz of the comparator (0.6 pF) and of the clock generator
+(0.767 pF, the switch gates of both integrators and as much again for the generator itself). At 3.3 V the rest is
+3.16 uA. The clock generator's term is 0.65 uA there, where the current budget's table books 2 uA. The table's
+own inputs (0.7 pF at 3.3 V and 256 kHz) give 0.59 uA charged once a period, or 1.18 uA if each of the two phases
+is counted again, so we follow its method (C V f of the switch gates), not its figure. With the table's 2 uA in its place, the worst
+i_total of the run above would be 10.8 uA. Each term is replaced by a
+measurement when its block is built.
