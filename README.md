@@ -116,6 +116,6 @@ current (2 uA), and C V f at the corner's VDD and 256 kHz of the comparator (0.6
 (0.767 pF, the switch gates of both integrators and as much again for the generator itself). At 3.3 V the rest is
 3.16 uA. The clock generator's term is 0.65 uA there, where the current budget's table books 2 uA. The table's
 own inputs (0.7 pF at 3.3 V and 256 kHz) give 0.59 uA charged once a period, or 1.18 uA if each of the two phases
-is counted again, so we follow its method (C V f of the switch gates), not its figure. With the table's 2 uA in its place, the worst
-i_total of the run above would be 10.8 uA. Each term is replaced by a
+is counted again, so we follow its method (C V f of the switch gates), not its figure. With the table's 2 uA in its place, i_total in the
+run above would be at most 10.7 uA over the corners and 10.9 uA over the 40 samples. Each term is replaced by a
 measurement when its block is built.
