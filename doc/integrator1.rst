@@ -243,6 +243,6 @@ Tests
 The measure code of both benches is tested on hand-written runs in tests/cases/, with a case just past every
 limit in both directions, a common mode that leaves the band late, reference currents of both signs in both orders,
 and missing or garbled files and fields, which must fail. i_total_ua is held equal to the sum of its printed parts,
-and i_rest_ua to the same sum worked out by hand from the record. A second simulation holds i_int1_ua to the OTA's
+and i_rest_ua to the same sum written out term by term in the test from the record. A second simulation holds i_int1_ua to the OTA's
 own supply current: tests/test_integrator_benches.py runs 6 cycles of the supply bench on the schematic at tt and
 compares i_int1_ua with the VDD current of the ota_dc bench at its operating point, within 3 percent.
