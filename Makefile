@@ -29,7 +29,8 @@ $(VIEWS)/%: build/sascia/size.stamp ;
 
 # schematic netlists
 netlists: build/netlist/ota.spice build/netlist/integrator1.spice build/benches/ota/ota_ac.spice \
-	build/benches/ota/ota_dc.spice build/benches/integrator1/supply.spice build/benches/integrator1/startup.spice
+	build/benches/ota/ota_dc.spice build/benches/integrator1/supply.spice build/benches/integrator1/startup.spice \
+	build/benches/integrator1/sndr.spice
 
 build/netlist/ota.spice: build/sascia/size.stamp
 	@mkdir -p $(dir $@)
@@ -47,6 +48,9 @@ build/benches/ota/%.spice: build/sascia/size.stamp build/netlist/ota.spice
 build/benches/integrator1/%.spice: build/sascia/size.stamp build/netlist/integrator1.spice
 	@mkdir -p $(dir $@)
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(VIEWS) $(XSCHEM) -o $(dir $@) -N $(notdir $@) $(VIEWS)/benches/integrator1/$*.sch || { rm -f $@; exit 1; }
+
+# the sndr bench holds the OTA on its own too
+build/benches/integrator1/sndr.spice: build/netlist/ota.spice
 
 # layouts
 layouts: build/gds/ota.gds build/lef/ota.lef build/gds/integrator1.gds build/lef/integrator1.lef

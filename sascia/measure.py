@@ -26,6 +26,20 @@ STARTUP_FILE = "startup.txt"
 STARTUP_COUNTS = ("cycles", "step_cycle")
 STARTUP_COLUMNS = ("outp", "outn", "inp", "inn", "vrefp", "vrefn", "vocm", "vdd", "d")
 CM_BAND_V = 0.1
+SNDR_NOISE_FILE = "sndr_noise.txt"
+SNDR_TRAN_FILE = "sndr_tran.txt"
+SNDR_FIGURES = ("gain_db", "gbw_hz", "unit_c_f")
+SNDR_COUNTS = ("cycles", "step_cycle")
+SNDR_COLUMNS = ("outp", "outn", "inp", "inn", "vdd", "d")
+NOISE_COLUMN = "input_v2_hz"
+# white noise well above the 1/f corner and below the lowest GBW; flicker at the log middle of the 1 kHz band
+WHITE_HZ = 500e3
+FLICKER_HZ = 100
+SYSTEM_FILE = Path("specs/pressure_sensor.toml")
+LOOP_SAMPLES = 16384
+LOOP_SETTLE_CYCLES = 256
+LOOP_SEED = 1
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 # D counts as held high from this fraction of VDD up
 D_HIGH = 0.9
 # the run must end this close to its last counted cycle, as a fraction of the period
@@ -192,8 +206,9 @@ def read_record(path, fields):
     return values
 
 
-def read_columns(path, names):
-    """Time and the named columns of a file that wrdata wrote with wr_singlescale and wr_vecnames."""
+def read_columns(path, names, scale="time"):
+    """The scale (time unless told) and the named columns of a file that wrdata wrote with wr_singlescale and
+    wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -202,12 +217,12 @@ def read_columns(path, names):
         raise MeasureError(f"{path} is empty")
 
     header = lines[0]
-    if header[0] != "time":
-        raise MeasureError(f"{path} does not begin with a time column")
+    if header[0] != scale:
+        raise MeasureError(f"{path} does not begin with a {scale} column")
     for name in names:
         if header.count(name) != 1:
             raise MeasureError(f"{path} has {header.count(name)} columns named {name}, not one")
-    indices = {name: header.index(name) for name in ("time", *names)}
+    indices = {name: header.index(name) for name in (scale, *names)}
 
     columns = {name: [] for name in indices}
     for number, fields in enumerate(lines[1:], start=2):
@@ -216,11 +231,11 @@ def read_columns(path, names):
         for name, index in indices.items():
             columns[name].append(_finite(fields[index], f"{path} line {number}"))
 
-    times = columns["time"]
+    times = columns[scale]
     if len(times) < 2:
         raise MeasureError(f"{path} holds {len(times)} points")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise MeasureError(f"{path}: the time does not rise from point to point")
+        raise MeasureError(f"{path}: the {scale} does not rise from point to point")
     return columns
 
 
@@ -334,6 +349,169 @@ def startup_figures(columns, period, nonoverlap, cycles, step_cycle, gain):
     }
 
 
+def log_value_at(frequencies, values, frequency):
+    """A spectrum at one frequency within it, interpolated on log scales between the simulator's points."""
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"{frequency:g} Hz lies outside the sweep ({frequencies[0]:g} to {frequencies[-1]:g} Hz)")
+    after = min(bisect.bisect_left(frequencies, frequency), len(frequencies) - 1)
+    if frequencies[after] == frequency:
+        return values[after]
+    before = after - 1
+    for index in (before, after):
+        if values[index] <= 0:
+            raise MeasureError(f"the noise density at {frequencies[index]:g} Hz is {values[index]:g}")
+    fraction = math.log(frequency / frequencies[before]) / math.log(frequencies[after] / frequencies[before])
+    return math.exp(math.log(values[before]) + fraction * math.log(values[after] / values[before]))
+
+
+def noise_figures(columns, white_hz=WHITE_HZ, flicker_hz=FLICKER_HZ):
+    """White density, and the 1/f coefficient that, added to it, gives the density at flicker_hz."""
+    frequencies, densities = columns["frequency"], columns[NOISE_COLUMN]
+    negative = [frequency for frequency, density in zip(frequencies, densities) if density <= 0]
+    if negative:
+        raise MeasureError(f"the input noise density is not positive at {negative[0]:g} Hz")
+    white = log_value_at(frequencies, densities, white_hz)
+    low = log_value_at(frequencies, densities, flicker_hz)
+    if low < white:
+        raise MeasureError(f"the input noise density at {flicker_hz:g} Hz ({low:.4g} V^2/Hz) lies below its white "
+                           f"level at {white_hz:g} Hz ({white:.4g} V^2/Hz)")
+    return {"noise_white_v2_hz": white, "noise_flicker_v2": (low - white) * flicker_hz}
+
+
+def step_ratio(columns, period, nonoverlap, cycles, step_cycle):
+    """Cs/Ci from the two last cycles, each with D held high and its own DC input: the difference of their output
+    steps over the difference of their sampled inputs, so that the DAC charge and any charge injection drop out."""
+    times = columns["time"]
+    run_end(times, period, cycles)
+    if step_cycle != cycles - 1 or step_cycle < 2:
+        raise MeasureError(f"step_cycle {step_cycle} is not the second last of {cycles} cycles after another")
+
+    def at(name, instant):
+        return value_at(times, columns[name], instant)
+
+    def output(cycle):
+        instant = cycle * period - nonoverlap / 2
+        return at("outp", instant) - at("outn", instant)
+
+    steps, inputs = [], []
+    for cycle in (step_cycle, step_cycle + 1):
+        start = (cycle - 1) * period
+        transfer = start + 3 * period / 4
+        if at("d", transfer) < D_HIGH * at("vdd", transfer):
+            raise MeasureError(f"D is not held high in phase 2 of cycle {cycle}")
+        sampled = start + period / 2 - nonoverlap / 2
+        inputs.append(at("inp", sampled) - at("inn", sampled))
+        steps.append(output(cycle) - output(cycle - 1))
+    if abs(inputs[0] - inputs[1]) < 1e-3:
+        raise MeasureError(f"the inputs of cycles {step_cycle} and {cycles} differ by "
+                           f"{inputs[0] - inputs[1]:.3g} V, too little to judge")
+    return (steps[0] - steps[1]) / (inputs[0] - inputs[1])
+
+
+def _netlist_lines(text):
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    return lines
+
+
+def mim_units(path, cell, top, bottom):
+    """Unit count of the MiM capacitors from top to bottom inside the cell's subcircuit, with the side of the
+    units, which must all be alike."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = _netlist_lines(path.read_text(errors="replace"))
+    starts = [index for index, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        raise MeasureError(f"{path} holds {len(starts)} subcircuits {cell}, not one")
+    count, sides = 0, set()
+    for line in lines[starts[0] + 1:]:
+        fields = line.split()
+        if fields[0].lower() == ".ends":
+            break
+        if not fields[0].lower().startswith("x") or MIM_MODEL not in fields or fields[1:3] != [top, bottom]:
+            continue
+        parameters = {}
+        for field in fields[fields.index(MIM_MODEL) + 1:]:
+            key, _, value = field.partition("=")
+            parameters[key.lower()] = value
+        try:
+            side = (float(parameters["w"]), float(parameters["l"]))
+            multiple = float(parameters.get("m", 1)) * float(parameters.get("mf", 1)) * float(parameters.get("mult", 1))
+        except (KeyError, ValueError):
+            raise MeasureError(f"{path}: a capacitor line without a readable size: {line}") from None
+        sides.add(side)
+        count += multiple
+    else:
+        raise MeasureError(f"{path}: subcircuit {cell} has no .ends")
+    if count <= 0:
+        raise MeasureError(f"{path}: no {MIM_MODEL} from {top} to {bottom} in {cell}")
+    if len(sides) != 1:
+        raise MeasureError(f"{path}: the capacitors from {top} to {bottom} come in {len(sides)} sizes")
+    return count, sides.pop()
+
+
+def sampling_capacitor(netlist, record, unit_c_f):
+    """Cs per side, the mean of both sides' unit counts in the netlist times the capacitance of one unit."""
+    unit_side = read_record(record, [("capacitor", "unit_side_um")])["capacitor.unit_side_um"]
+    try:
+        entries = json.loads(Path(record).read_text())
+        capacitors = {entry["name"]: entry for entry in entries["capacitors"]}
+        cell = entries["cell"]
+        nets = [(capacitors[name]["top"], capacitors[name]["bottom"]) for name in ("CSP", "CSN")]
+    except (KeyError, TypeError):
+        raise MeasureError(f"{record} lacks the cell or the nets of CSP and CSN") from None
+
+    counts = []
+    for top, bottom in nets:
+        count, side = mim_units(netlist, cell, top, bottom)
+        if any(abs(length - unit_side) > 1e-6 for length in side):
+            raise MeasureError(f"the capacitors from {top} to {bottom} are {side[0]:g} by {side[1]:g} um, not the "
+                               f"unit of {unit_side:g} um that the bench measured")
+        counts.append(count)
+    return unit_c_f * sum(counts) / len(counts)
+
+
+def positive(figures):
+    """Every figure the loop is built from must be a positive number, and the OTA must have some gain."""
+    for name, value in figures.items():
+        if value <= 0:
+            raise MeasureError(f"{name} = {value:.6g} is not positive")
+    return figures
+
+
+def sndr_figures(run_dir, record, netlist):
+    """The figures of the behavioural loop, measured by the deck and read from the cell's netlist."""
+    printed = read_log(run_dir, SNDR_FIGURES)
+    counts = read_counts(run_dir, SNDR_COUNTS)
+    numbers = read_record(record, [("clock", "fs_hz"), ("clock", "nonoverlap_ns")])
+    noise = noise_figures(read_columns(Path(run_dir) / SNDR_NOISE_FILE, (NOISE_COLUMN,), "frequency"))
+    columns = read_columns(Path(run_dir) / SNDR_TRAN_FILE, SNDR_COLUMNS)
+    period, nonoverlap = 1 / numbers["clock.fs_hz"], 1e-9 * numbers["clock.nonoverlap_ns"]
+    if printed["unit_c_f"] <= 0:
+        raise MeasureError(f"unit_c_f = {printed['unit_c_f']:.6g} is not positive")
+    figures = {
+        "gain_db": printed["gain_db"],
+        "gbw_hz": printed["gbw_hz"],
+        **noise,
+        "cs_ci": step_ratio(columns, period, nonoverlap, counts["cycles"], counts["step_cycle"]),
+        "cs_f": sampling_capacitor(netlist, record, printed["unit_c_f"]),
+    }
+    return positive(figures)
+
+
+def loop_temperature(environment):
+    if "SIGNOFF_TEMP" not in environment:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    return _finite(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+
+
 def ota_ac(run_dir):
     figures = read_log(run_dir, PHASE_MARGINS)
     return {"pm_deg": phase_margin(figures)}
@@ -369,7 +547,28 @@ def startup(run_dir, record=None):
                            counts["cycles"], counts["step_cycle"], gain)
 
 
-BENCHES = {"ota_ac": ota_ac, "ota_dc": ota_dc, "supply": supply, "startup": startup}
+def sndr(run_dir, record=None, environment=None, system_file=SYSTEM_FILE):
+    """The loop's figures, then the SNDR of the behavioural loop built from them. The loop needs numpy, so it is
+    imported here and the other benches keep to the standard library."""
+    record = RECORD if record is None else record
+    environment = os.environ if environment is None else environment
+    if not environment.get("SIGNOFF_NETLIST"):
+        raise MeasureError("SIGNOFF_NETLIST is not set")
+    temp_c = loop_temperature(environment)
+    figures = sndr_figures(run_dir, record, environment["SIGNOFF_NETLIST"])
+
+    from sascia import behavioural, spectrum, system
+    spec = system.load(system_file)
+    seed = int(environment["SIGNOFF_SEED"]) if environment.get("SIGNOFF_SEED") else LOOP_SEED
+    folder = Path(run_dir) / "loop"
+    folder.mkdir(exist_ok=True)
+    bits = behavioural.run(figures, spec, temp_c, folder, samples=LOOP_SAMPLES, settle_cycles=LOOP_SETTLE_CYCLES,
+                           seed=seed)
+    result = spectrum.sndr(bits, spec.fs_hz, spec.fs_hz / (2 * spec.osr))
+    return {"sndr_db": _finite(str(result["sndr_db"]), "sndr_db"), **figures}
+
+
+BENCHES = {"ota_ac": ota_ac, "ota_dc": ota_dc, "supply": supply, "startup": startup, "sndr": sndr}
 
 
 def main(argv=None):

@@ -20,25 +20,25 @@ UNIT_PITCH = 200
 CMFB_GAIN = 30
 
 
-def _load_side(load, side, x0, y0):
-    """MiM units of one output, a row per part of the load."""
+def _load_side(load, side, x0, y0, prefix=""):
+    """MiM units of one output, a row per part of the load, with prefix before every net and instance name."""
 
     def net(stem):
-        return stem if stem == "0" else f"{stem}{side}"
+        return stem if stem == "0" else f"{prefix}{stem}{side}"
 
     rows = []
     for row_index, (stem, count_key, side_key, top, bottom, switched_from) in enumerate(LOAD_PARTS):
         count = int(field(load, count_key, "load"))
         unit_side = number(field(load, side_key, "load"))
         y = y0 + row_index * LOAD_ROW_PITCH
-        units = [{"name": f"{stem}{side}{index + 1}", "x": x0 + index * UNIT_PITCH, "y": y,
+        units = [{"name": f"{prefix}{stem}{side}{index + 1}", "x": x0 + index * UNIT_PITCH, "y": y,
                   "side": unit_side, "top": net(top), "bottom": net(bottom)} for index in range(count)]
         switch = dc_path = None
         if switched_from:
-            switch = {"name": f"RSW{stem}{side}", "source": net(switched_from), "target": net(top)}
-            dc_path = {"name": f"RDC{stem}{side}", "node": net(top)}
+            switch = {"name": f"RSW{prefix}{stem}{side}", "source": net(switched_from), "target": net(top)}
+            dc_path = {"name": f"RDC{prefix}{stem}{side}", "node": net(top)}
         elif bottom != "0":
-            dc_path = {"name": f"RDC{stem}{side}", "node": net(bottom)}
+            dc_path = {"name": f"RDC{prefix}{stem}{side}", "node": net(bottom)}
         rows.append({"stem": stem, "y": y, "units": units, "switch": switch, "dc_path": dc_path})
     return rows
 
