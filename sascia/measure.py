@@ -372,9 +372,9 @@ def noise_figures(columns, white_hz=WHITE_HZ, flicker_hz=FLICKER_HZ):
         raise MeasureError(f"the input noise density is not positive at {negative[0]:g} Hz")
     white = log_value_at(frequencies, densities, white_hz)
     low = log_value_at(frequencies, densities, flicker_hz)
-    if low < white:
-        raise MeasureError(f"the input noise density at {flicker_hz:g} Hz ({low:.4g} V^2/Hz) lies below its white "
-                           f"level at {white_hz:g} Hz ({white:.4g} V^2/Hz)")
+    if low <= white:
+        raise MeasureError(f"the input noise density at {flicker_hz:g} Hz ({low:.4g} V^2/Hz) does not rise above "
+                           f"its white level at {white_hz:g} Hz ({white:.4g} V^2/Hz)")
     return {"noise_white_v2_hz": white, "noise_flicker_v2": (low - white) * flicker_hz}
 
 
@@ -420,8 +420,8 @@ def _netlist_lines(text):
 
 
 def mim_units(path, cell, top, bottom):
-    """Unit count of the MiM capacitors from top to bottom inside the cell's subcircuit, with the side of the
-    units, which must all be alike."""
+    """Unit count of the MiM capacitors between top and bottom, either way round, inside the cell's subcircuit,
+    with the side of the units, which must all be alike."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -435,7 +435,7 @@ def mim_units(path, cell, top, bottom):
         fields = line.split()
         if fields[0].lower() == ".ends":
             break
-        if not fields[0].lower().startswith("x") or MIM_MODEL not in fields or fields[1:3] != [top, bottom]:
+        if not fields[0].lower().startswith("x") or MIM_MODEL not in fields or sorted(fields[1:3]) != sorted([top, bottom]):
             continue
         parameters = {}
         for field in fields[fields.index(MIM_MODEL) + 1:]:
@@ -558,13 +558,15 @@ def sndr(run_dir, record=None, environment=None, system_file=SYSTEM_FILE):
     figures = sndr_figures(run_dir, record, environment["SIGNOFF_NETLIST"])
 
     from sascia import behavioural, spectrum, system
-    spec = system.load(system_file)
-    seed = int(environment["SIGNOFF_SEED"]) if environment.get("SIGNOFF_SEED") else LOOP_SEED
-    folder = Path(run_dir) / "loop"
-    folder.mkdir(exist_ok=True)
-    bits = behavioural.run(figures, spec, temp_c, folder, samples=LOOP_SAMPLES, settle_cycles=LOOP_SETTLE_CYCLES,
-                           seed=seed)
-    result = spectrum.sndr(bits, spec.fs_hz, spec.fs_hz / (2 * spec.osr))
+    try:
+        spec = system.load(system_file)
+        seed = int(environment["SIGNOFF_SEED"]) if environment.get("SIGNOFF_SEED") else LOOP_SEED
+        bits = behavioural.run(figures, spec, temp_c, Path(run_dir) / "loop", samples=LOOP_SAMPLES,
+                               settle_cycles=LOOP_SETTLE_CYCLES, seed=seed)
+        signal_hz = behavioural.signal_bin(LOOP_SAMPLES, spec) * spec.fs_hz / LOOP_SAMPLES
+        result = spectrum.sndr(bits, spec.fs_hz, spec.fs_hz / (2 * spec.osr), signal_hz)
+    except (system.SystemFileError, behavioural.LoopError, spectrum.SpectrumError, ValueError) as error:
+        raise MeasureError(f"the behavioural loop: {error}") from None
     return {"sndr_db": _finite(str(result["sndr_db"]), "sndr_db"), **figures}
 
 
