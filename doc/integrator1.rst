@@ -143,6 +143,102 @@ The sine rather than a DC keeps the charge drawn from the references right, sinc
 square. The references are bench sources, but on the chip their charge comes from the supply, so i_ref_ua counts in
 the total.
 
+The sndr bench feeds the behavioural loop. It holds both cells side by side and shares only ground between
+them. The OTA sits alone as in ota_ac, with its own constant supply and IREF, the bench CMFB, the DC servo and
+the phase 2 load, and the integrator runs from a cold start with bench clocks. The deck prints gain_db and gbw_hz
+from the open-loop AC (the gain at 0.1 Hz and the frequency where the differential gain falls through 0 dB), and
+writes the input-referred differential noise density of a ``.noise`` sweep from 1 Hz to 10 MHz. The post script
+takes noise_white_v2_hz at 500 kHz, where the 1/f part is about 1 percent at tt and which is below the GBW at
+every corner, and noise_flicker_v2 as (density at 100 Hz minus the white level) times 100 Hz, so that white plus
+flicker over f gives the density at 100 Hz.
+
+For Cs/Ci the integrator runs 8 cycles. D alternates for the first 6 with the input at its common mode, which
+keeps OUTP - OUTN near zero, and then it is held high for two cycles with INP - INN at +0.5 V and then -0.5 V.
+cs_ci is the difference of the two output steps over the difference of the two sampled inputs, so the DAC charge
+and any charge injection drop out. cs_f is not a transient figure. It is the number of MiM units from csp_t to
+csp_b (and from csn_t to csn_b) in the netlist that signoff simulated ($SIGNOFF_NETLIST), averaged over both
+sides, times the capacitance of one unit that the deck measures on a lone cap_mim_m3_1 by AC at the corner. It
+therefore leaves out the extracted wiring between the plates (about 45 fF a side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Taken from
+   * - gain_db, gbw_hz
+     - open-loop AC into the phase 2 load, with the servo
+   * - noise_white_v2_hz
+     - input-referred density at 500 kHz, V^2/Hz
+   * - noise_flicker_v2
+     - (density at 100 Hz - white) x 100 Hz, V^2
+   * - cs_ci
+     - two steps with D held high, difference over difference
+   * - cs_f
+     - MiM units in the simulated netlist times one unit's measured capacitance, F
+   * - sndr_db
+     - the behavioural loop (sascia.behavioural) over 16384 samples after 256 settling cycles, SNDR in the
+       1 kHz band (sascia.spectrum)
+
+The kit's flicker noise falls more slowly than 1/f. At tt the density times f is 1.1e-11 V^2 at 15.6 Hz,
+1.4e-11 V^2 at 100 Hz and 1.8e-11 V^2 at 1 kHz, so the coefficient taken at 100 Hz is about 20 percent low at the
+top of the band and 25 percent high at its bottom. The test of this is kept as a listed miss.
+
+The sndr figures below are from ``signoff sim signoff/modulator.toml sndr --corner C`` for each corner, on the
+extracted netlists, on branch sndr at commit d7c697f. Each run took 65 to 95 s, of which the deck is about 4 s
+and the rest is the behavioural loop. trnoise does not repeat, and three runs at tt gave 83.6, 81.8 and 81.1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db
+     - gain_db
+     - gbw_hz
+     - noise_white_v2_hz
+     - noise_flicker_v2
+     - cs_ci
+     - cs_f
+   * - tt
+     - 81.05
+     - 76.41
+     - 2.230e6
+     - 2.858e-15
+     - 1.431e-11
+     - 0.5006
+     - 6.998e-13
+   * - ss_cold
+     - 81.69
+     - 75.54
+     - 2.310e6
+     - 1.926e-15
+     - 1.224e-11
+     - 0.5006
+     - 8.014e-13
+   * - ss_hot
+     - 81.71
+     - 76.43
+     - 1.641e6
+     - 4.687e-15
+     - 1.985e-11
+     - 0.5006
+     - 8.014e-13
+   * - ff_cold
+     - 82.42
+     - 75.78
+     - 2.904e6
+     - 1.896e-15
+     - 1.128e-11
+     - 0.5006
+     - 6.062e-13
+   * - ff_hot
+     - 81.01
+     - 76.05
+     - 2.076e6
+     - 4.608e-15
+     - 1.799e-11
+     - 0.5006
+     - 6.062e-13
+
 i_rest_ua is read from the sizing record. The second integrator is projected at a third of the first's OTA current
 (2 uA, the current scaling 1, 1/3, 1/6 of High-Bandwidth Low-Pass ΣΔ A/D Converters, section "Amplifier"). The comparator is C V f of 0.6 pF at the
 corner's VDD and 256 kHz. The clock generator is C V f of 0.767 pF, which is the switch gates of both integrators
@@ -246,3 +342,11 @@ and missing or garbled files and fields, which must fail. i_total_ua is held equ
 and i_rest_ua to the same sum worked out by hand from the record. A second simulation holds i_int1_ua to the OTA's
 own supply current: tests/test_integrator_benches.py runs 6 cycles of the supply bench on the schematic at tt and
 compares i_int1_ua with the VDD current of the ota_dc bench at its operating point, within 3 percent.
+
+The sndr measure code is tested on a hand-written run folder (tests/cases/sndr), with missing and garbled files,
+figures that are zero or negative, a unit of another size, and both sides unequal in either order.
+tests/test_sndr_bench.py runs the deck at tt twice. With the integrator that ``signoff extract`` writes, cs_ci must
+lie within 2 percent of the Cs/Ci counted in that netlist (MiM units and the extracted coupling between the same
+two nets). On the schematic, noise_white_v2_hz must lie from 0.9 to 1.3 times the thermal noise by hand of the
+pair, the NMOS sinks and the PMOS top sources, each 8kT/(3 gm) with gm from the same run. The run at 0.5 V ahead of
+this note read 1.16 times that estimate, and 2.25 times the pair's alone.
