@@ -345,8 +345,7 @@ compares i_int1_ua with the VDD current of the ota_dc bench at its operating poi
 
 The sndr measure code is tested on a hand-written run folder (tests/cases/sndr), with missing and garbled files,
 figures that are zero or negative, a unit of another size, and both sides unequal in either order.
-tests/test_sndr_bench.py runs the deck at tt twice. With the integrator that ``signoff extract`` writes, cs_ci must
+tests/test_sndr_bench.py runs the deck at tt. With the integrator that ``signoff extract`` writes, cs_ci must
 lie within 2 percent of the Cs/Ci counted in that netlist (MiM units and the extracted coupling between the same
 two nets). On the schematic, noise_white_v2_hz must lie from 0.9 to 1.3 times the thermal noise by hand of the
-pair, the NMOS sinks and the PMOS top sources, each 8kT/(3 gm) with gm from the same run. The run at 0.5 V ahead of
-this note read 1.16 times that estimate, and 2.25 times the pair's alone.
+pair, the NMOS sinks and the PMOS top sources, each 8kT/(3 gm) with gm from the same run, and 1.16 times that estimate, and 2.25 times the pair's alone.

@@ -13,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+from sascia import behavioural, spectrum, system
+
 PHASE_MARGINS = ("pm_phase2_deg", "pm_phase1_deg")
 SWEEP_FILE = "ota_dc.txt"
 GAIN_DROP_DB = 6.0
@@ -548,8 +550,7 @@ def startup(run_dir, record=None):
 
 
 def sndr(run_dir, record=None, environment=None, system_file=SYSTEM_FILE):
-    """The loop's figures, then the SNDR of the behavioural loop built from them. The loop needs numpy, so it is
-    imported here and the other benches keep to the standard library."""
+    """The loop's figures, then the SNDR of the behavioural loop built from them."""
     record = RECORD if record is None else record
     environment = os.environ if environment is None else environment
     if not environment.get("SIGNOFF_NETLIST"):
@@ -557,7 +558,6 @@ def sndr(run_dir, record=None, environment=None, system_file=SYSTEM_FILE):
     temp_c = loop_temperature(environment)
     figures = sndr_figures(run_dir, record, environment["SIGNOFF_NETLIST"])
 
-    from sascia import behavioural, spectrum, system
     try:
         spec = system.load(system_file)
         seed = int(environment["SIGNOFF_SEED"]) if environment.get("SIGNOFF_SEED") else LOOP_SEED
