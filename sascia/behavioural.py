@@ -2,8 +2,9 @@
 
 Both integrators are fully differential switched-capacitor integrators with ideal switches and a single-pole
 amplifier of the measured gain and GBW. The first one carries the measured Cs/Ci, the kT/C of its Cs on each
-side in each phase and the OTA's input noise, all as trnoise sources. The second integrator, the feed-forward
-sum and the comparator are ideal. Like spectrum, the module uses the standard library only.
+side in each phase and the OTA's input noise, all as trnoise sources. The second one has the design's gain and
+no noise, and the feed-forward sum and the comparator are ideal. Like spectrum, the module uses the standard
+library only.
 """
 
 import math
@@ -24,8 +25,8 @@ GAP = 0.01
 EDGE = 2.5e-4
 SWITCH_ON_OHM = 1e3
 SWITCH_OFF_OHM = 1e12
-HOLD_F = 1e-12
-LATCH_ON_OHM = 1.0
+HOLD_F = 1e-9
+LATCH_ON_OHM = 0.01
 BIT_TOLERANCE = 1e-3
 # the amplifier's pole capacitor; gm and the output resistor follow from gain and GBW
 POLE_F = 1e-12
@@ -58,7 +59,13 @@ def _figures(figures):
 
 
 def coefficients(system):
-    """Feed-forward weights of input, first and second integrator output at the comparator."""
+    """Feed-forward weights of input, first and second integrator output at the comparator.
+
+    The standard loop sums v = x + 2 y1 + y2 for NTF (1 - z^-1)^2. With integrator gains k1 = k2 = k the
+    outputs are y1' = k y1 and y2' = k^2 y2, and the sum scaled by k^2 is k^2 x + 2k y1' + y2' (0.25, 1 and 1
+    at k = 0.5), which leaves every decision as it was. A linear quantiser in place of the comparator needs the
+    gain 1 / k^2 to give the same NTF.
+    """
     k1 = k2 = system.integrator_gain
     return {"input": k1 * k2, "first": 2 * k2, "second": 1.0, "linear_gain": 1 / (k1 * k2)}
 
@@ -115,7 +122,7 @@ def loop_deck(figures, system, temp_c, samples, settle_cycles, seed, noise_sourc
     cs2 = cs1
     ci2 = cs2 / system.integrator_gain
 
-    # input and references
+    # input sine
     peak = system.vref_diff * 10 ** (system.test_level_dbfs / 20) if signal else 0.0
     bin_number = signal_bin(samples, system)
     frequency = bin_number * system.fs_hz / samples
@@ -227,7 +234,12 @@ def loop_deck(figures, system, temp_c, samples, settle_cycles, seed, noise_sourc
 
 def run(figures, system, temp_c, folder, samples=SAMPLES, settle_cycles=SETTLE_CYCLES, seed=SEED,
         noise_sources=NOISE_SOURCES, linear_gain=None, signal=True):
-    """Runs the loop in ngspice (batch, one thread) in folder and returns the samples decisions after settling."""
+    """Runs the loop in ngspice (batch, one thread) in folder and returns the samples decisions after settling.
+
+    The decisions are +1 and -1, or with linear_gain the comparator's input times that gain in full-scale units.
+    The seed is written as rndseed, but ngspice 45 draws trnoise values apart from it, so two runs with one seed
+    differ (about 15 percent in in-band kT/C power at 16384 samples).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = loop_deck(figures, system, temp_c, samples, settle_cycles, seed, noise_sources, linear_gain, signal)
@@ -240,7 +252,7 @@ def run(figures, system, temp_c, folder, samples=SAMPLES, settle_cycles=SETTLE_C
     if result.returncode != 0 or "error" in log.lower() or "ouch" in log.lower():
         tail = "\n".join(log.splitlines()[-10:])
         raise LoopError(f"ngspice failed on {folder / 'loop.spice'}:\n{tail}")
-    decisions = read_decisions(folder / RESULT_FILE, 1 / system.fs_hz, settle_cycles, samples)
+    decisions = read_decisions(folder / RESULT_FILE, 1 / system.fs_hz, int(settle_cycles), int(samples))
     if linear_gain is not None:
         return decisions
     return [_bit(value, cycle) for cycle, value in enumerate(decisions, start=settle_cycles)]
