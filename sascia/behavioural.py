@@ -152,13 +152,24 @@ def loop_deck(figures, system, temp_c, samples, settle_cycles, seed, noise_sourc
         "",
     ]
 
-    # kT/C of Cs, a fresh value at every phase end
+    # kT/C of Cs. trnoise ramps between its points, and an amplifier of finite GBW would lag such a ramp at the
+    # end of phase 2, so each value is taken at a point and held through its phase.
     ktc = math.sqrt(noise.sampled_noise_power(cs1, temp_c))
     lines.append("* first integrator")
+    if "ktc" in noise_sources:
+        lines += [
+            f"Vtake1 take1 0 pulse(0 1 {period - 1.5 * edge:.9e} {edge:.6e} {edge:.6e} {edge:.6e} {period:.9e})",
+            f"Vtake2 take2 0 pulse(0 1 {half - 1.5 * edge:.9e} {edge:.6e} {edge:.6e} {edge:.6e} {period:.9e})",
+        ]
     for side, source, dac in (("p", "inp", "dacp"), ("n", "inn", "dacn")):
         if "ktc" in noise_sources:
-            lines += [f"Vktc1{side} {source} s1{side} dc 0 trnoise({ktc:.6e} {half:.9e} 0 0)",
-                      f"Vktc2{side} {dac} s2{side} dc 0 trnoise({ktc:.6e} {half:.9e} 0 0)"]
+            for phase, node in ((1, source), (2, dac)):
+                lines += [
+                    f"Vdraw{phase}{side} draw{phase}{side} 0 dc 0 trnoise({ktc:.6e} {half:.9e} 0 0)",
+                    f"Stake{phase}{side} draw{phase}{side} held{phase}{side} take{phase} 0 latchswitch",
+                    f"Cheld{phase}{side} held{phase}{side} 0 {HOLD_F:g}",
+                    f"Ektc{phase}{side} {node} s{phase}{side} held{phase}{side} 0 1",
+                ]
         else:
             lines += [f"Vktc1{side} {source} s1{side} 0", f"Vktc2{side} {dac} s2{side} 0"]
         lines += [

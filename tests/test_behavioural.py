@@ -86,7 +86,7 @@ def test_signal_bin_is_prime_and_in_the_lower_third(spec):
 
 def test_deck_injects_the_shared_kt_over_c(spec):
     deck = behavioural.loop_deck(PLAN, spec, HOT, 16384, 256, 1)
-    sources = re.findall(r"^Vktc\S+ \S+ \S+ dc 0 trnoise\((\S+) (\S+) 0 0\)$", deck, re.M)
+    sources = re.findall(r"^Vdraw\S+ \S+ 0 dc 0 trnoise\((\S+) (\S+) 0 0\)$", deck, re.M)
     assert len(sources) == 4
     for amplitude, step in sources:
         assert float(amplitude) ** 2 == pytest.approx(noise.sampled_noise_power(0.7e-12, HOT), rel=1e-5)
@@ -96,7 +96,7 @@ def test_deck_injects_the_shared_kt_over_c(spec):
 def test_kt_times_c_fault_leaves_the_loop_almost_silent(spec, monkeypatch):
     monkeypatch.setattr(noise, "sampled_noise_power", lambda c, t: 1.380649e-23 * (t + 273.15) * c)
     deck = behavioural.loop_deck(PLAN, spec, HOT, 16384, 256, 1)
-    amplitudes = re.findall(r"^Vktc\S+ \S+ \S+ dc 0 trnoise\((\S+) ", deck, re.M)
+    amplitudes = re.findall(r"^Vdraw\S+ \S+ 0 dc 0 trnoise\((\S+) ", deck, re.M)
     assert len(amplitudes) == 4
     assert all(float(amplitude) ** 2 < 1e-30 for amplitude in amplitudes)
 
@@ -260,3 +260,35 @@ def test_injected_kt_over_c_with_a_linear_quantiser(spec, tmp_path):
         ratios = list(pool.map(lambda seed: ktc_ratio(spec, tmp_path / f"run{seed}", seed), (1, 2)))
     mean = sum(ratios) / len(ratios)
     assert KTC_RATIO[0] < mean < KTC_RATIO[1], ratios
+
+
+def sampled_ratio(spec, folder, figures=PLAN, samples=2048, settle_cycles=64):
+    """Per-sample input noise of the linear loop with only kT/C on, over 4 kT/Cs of the plan's Cs.
+
+    With the comparator replaced by 1 / k^2 the output is (2 z^-1 - z^-2) times the input noise, which is
+    undone by n[k] = (y[k + 1] + n[k - 1]) / 2 (the start-up error halves every cycle)."""
+    gain = behavioural.coefficients(spec)["linear_gain"]
+    values = behavioural.run(figures, spec, HOT, folder, samples=samples, settle_cycles=settle_cycles,
+                             noise_sources=("ktc",), linear_gain=gain, signal=False)
+    inputs, previous = [], 0.0
+    for index in range(len(values) - 1):
+        previous = (values[index + 1] + previous) / 2
+        inputs.append(previous * spec.vref_diff)
+    inputs = inputs[32:]
+    variance = sum(value * value for value in inputs) / len(inputs)
+    return variance / (4 * noise.sampled_noise_power(PLAN["cs_f"], HOT))
+
+
+@pytest.mark.ngspice
+def test_injected_kt_over_c_per_sample(spec, tmp_path):
+    # two 2112-cycle runs side by side, about 4 s. The variance of 2000 samples spreads 3 percent (four
+    # 8192-sample runs read 0.99 to 1.03), so the band holds five sigma. Half the Cs at the same Cs/Ci
+    # doubles the injected noise and must land outside it
+    ngspice_present()
+    halved = dict(PLAN, cs_f=PLAN["cs_f"] / 2)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        plain, doubled = pool.map(lambda item: sampled_ratio(spec, tmp_path / item[0], item[1]),
+                                  (("plain", PLAN), ("halved", halved)))
+    assert 0.85 < plain < 1.15
+    assert not 0.85 < doubled < 1.15
+    assert doubled == pytest.approx(2, rel=0.15)
