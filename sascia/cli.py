@@ -25,6 +25,7 @@ def size(system_file, build):
     views.update(schematic.render_benches(record))
     views.update(schematic.render_integrator1(integrator_record, views["blocks/symbols/ota.sym"]))
     views.update(schematic.render_integrator_benches(integrator_record, spec))
+    views.update(schematic.render_ktc_bench(integrator_record, spec))
     layout_views, guard = layout.render_ota(record)
     views.update(layout_views)
     integrator_views, integrator_guard = layout.render_integrator1(integrator_record, record)

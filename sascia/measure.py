@@ -1,8 +1,9 @@
 """Post-processing of the OTA and integrator benches, run by signoff after each run of a deck.
 
 signoff starts it from the repository root without the project's environment, so it uses the standard library
-only. It reads the run's folder ($SIGNOFF_DIR) and, for the integrator benches, the sizing record, prints its
-figures as "name = number", and exits non-zero with no figure when the run left nothing it can trust.
+and the project's own modules that need nothing else (sascia.noise, sascia.system). It reads the run's folder
+($SIGNOFF_DIR) and, for the integrator benches, the sizing record, prints its figures as "name = number", and
+exits non-zero with no figure when the run left nothing it can trust.
 """
 
 import bisect
@@ -12,6 +13,8 @@ import os
 import re
 import sys
 from pathlib import Path
+
+from sascia import noise, system
 
 PHASE_MARGINS = ("pm_phase2_deg", "pm_phase1_deg")
 SWEEP_FILE = "ota_dc.txt"
@@ -26,10 +29,17 @@ STARTUP_FILE = "startup.txt"
 STARTUP_COUNTS = ("cycles", "step_cycle")
 STARTUP_COLUMNS = ("outp", "outn", "inp", "inn", "vrefp", "vrefn", "vocm", "vdd", "d")
 CM_BAND_V = 0.1
+KTC_NOISE = "noise_v2"
+KTC_UNIT = "cs_unit_ff"
 # D counts as held high from this fraction of VDD up
 D_HIGH = 0.9
 # the run must end this close to its last counted cycle, as a fraction of the period
 END_TOLERANCE = 1e-6
+
+CELLS_FILE = "cells.spice"
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+# a unit of the netlist counts as the record's unit when its W and L match within this fraction
+UNIT_TOLERANCE = 1e-6
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
@@ -369,7 +379,124 @@ def startup(run_dir, record=None):
                            counts["cycles"], counts["step_cycle"], gain)
 
 
-BENCHES = {"ota_ac": ota_ac, "ota_dc": ota_dc, "supply": supply, "startup": startup}
+def spice_lines(text):
+    """Lines of a SPICE netlist with continuations joined, comments and blank lines dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError("the netlist begins with a continuation line")
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    return lines
+
+
+def subcircuit(lines, cell):
+    """Body of the named subcircuit."""
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == cell]
+    if len(starts) != 1:
+        raise MeasureError(f"the netlist defines subcircuit {cell} {len(starts)} times, not once")
+    for index in range(starts[0] + 1, len(lines)):
+        if lines[index].split()[0].lower() == ".ends":
+            return lines[starts[0] + 1:index]
+    raise MeasureError(f"subcircuit {cell} has no .ends")
+
+
+def mim_units(body, top, bottom, side_um):
+    """Number of unit capacitors between the two nets, each m times, all of the unit's W and L."""
+    units = 0
+    for line in body:
+        fields = line.split()
+        if not fields[0].upper().startswith("X"):
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        if not positional or positional[-1] != MIM_MODEL:
+            continue
+        if len(positional) != 3:
+            raise MeasureError(f"{fields[0]}: a {MIM_MODEL} with {len(positional) - 1} nets")
+        if {positional[0], positional[1]} != {top, bottom}:
+            continue
+        parameters = {}
+        for field in fields[1:]:
+            if "=" in field:
+                key, _, value = field.partition("=")
+                parameters[key.lower()] = _finite(value, f"{fields[0]} {key}")
+        for key in ("w", "l"):
+            if key not in parameters:
+                raise MeasureError(f"{fields[0]} has no {key.upper()}")
+            if abs(parameters[key] - side_um) > UNIT_TOLERANCE * side_um:
+                raise MeasureError(f"{fields[0]}: {key.upper()} = {parameters[key]:g} um, not the unit's {side_um:g} um")
+        multiplier = parameters.get("m", 1.0)
+        if multiplier != int(multiplier) or multiplier < 1:
+            raise MeasureError(f"{fields[0]}: m = {multiplier:g}")
+        units += int(multiplier)
+    if units == 0:
+        raise MeasureError(f"no {MIM_MODEL} unit lies between {top} and {bottom}")
+    return units
+
+
+def sampling_capacitor(record):
+    """Cell name, Cs plates of side P and the unit's side, from the sizing record."""
+    path = Path(record)
+    numbers = read_record(path, [("capacitor", "unit_side_um")])
+    found = json.loads(path.read_text())
+    try:
+        (entry,) = [entry for entry in found["capacitors"] if entry["name"] == "CSP"]
+        return found["cell"], entry["top"], entry["bottom"], numbers["capacitor.unit_side_um"]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"{path} has no cell or no single capacitor CSP with a top and a bottom") from None
+
+
+def per_sample_budget(spec):
+    """Noise that the system file allows on each side's Cs in each sample, V^2: the in-band budget undone
+    through inband = 4 f (1 + alpha) / OSR, as sizing counts it."""
+    return spec.noise_power * spec.osr / (4 * (1 + spec.noise_excess))
+
+
+def ktc_figures(noise_v2, cs_f, temp_c, budget_v2):
+    """The model's kT/C and the system file's budget, both over the .noise power across Cs."""
+    if not noise_v2 > 0:
+        raise MeasureError(f"the noise across Cs is {noise_v2:g} V^2")
+    if not cs_f > 0:
+        raise MeasureError(f"Cs is {cs_f:g} F")
+    return {
+        "model_ratio": noise.sampled_noise_power(cs_f, temp_c) / noise_v2,
+        "budget_ratio": budget_v2 / noise_v2,
+        "cs_pf": cs_f * 1e12,
+    }
+
+
+def temperature(environment):
+    if "SIGNOFF_TEMP" not in environment:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    return _finite(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+
+
+def ktc(run_dir, record=None, environment=None):
+    record = RECORD if record is None else record
+    temp_c = temperature(os.environ if environment is None else environment)
+    printed = read_log(run_dir, (KTC_NOISE, KTC_UNIT))
+    cell, top, bottom, side_um = sampling_capacitor(record)
+
+    cells = Path(run_dir) / CELLS_FILE
+    if not cells.is_file():
+        raise MeasureError(f"{cells} is missing")
+    units = mim_units(subcircuit(spice_lines(cells.read_text(errors="replace")), cell), top, bottom, side_um)
+
+    system_file = json.loads(Path(record).read_text()).get("system")
+    if not isinstance(system_file, str):
+        raise MeasureError(f"{record} names no system file")
+    try:
+        spec = system.load(system_file)
+    except system.SystemFileError as error:
+        raise MeasureError(str(error)) from None
+    return ktc_figures(printed[KTC_NOISE], units * printed[KTC_UNIT] * 1e-15, temp_c, per_sample_budget(spec))
+
+
+BENCHES = {"ota_ac": ota_ac, "ota_dc": ota_dc, "supply": supply, "startup": startup, "ktc": ktc}
 
 
 def main(argv=None):
