@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sascia import measure, system
+from sascia import measure, noise, system
 from sascia.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -214,3 +214,18 @@ def test_bad_record_fails(monkeypatch, capsys, tmp_path, old, new, message):
     assert old in text
     record.write_text(text.replace(old, new))
     fails(monkeypatch, capsys, copy_case(tmp_path), message, record=record)
+
+
+# the kit's unit at the low-capacitance corners (ff_cold and ff_hot), as the ktc deck printed it
+LOW_UNIT_F = 86.598e-15
+
+
+@pytest.mark.xfail(strict=True, reason="sizing counts Cs at the nominal 100 fF unit; at 125 C with the kit's low unit "
+                                       "(86.6 fF) the physical kT/C of seven units is 9.07e-9 V^2, over the 8e-9 V^2 "
+                                       "per sample that the budget allows, and ktc_budget passes only because .noise "
+                                       "reads about 0.75 of kT/C")
+def test_physical_ktc_within_budget_at_low_capacitance():
+    spec = system.load("specs/pressure_sensor.toml")
+    physical = measure.ktc_figures(noise.sampled_noise_power(7 * LOW_UNIT_F, 125), 7 * LOW_UNIT_F, 125,
+                                   measure.per_sample_budget(spec))
+    assert physical["budget_ratio"] >= limits("signoff/modulator.toml", "ktc_budget")["min"]
