@@ -237,6 +237,139 @@ The common mode ends 7 to 30 mV above VOCM, well inside the 100 mV that the meas
 against the 2 Vpp row) can spare. At 3.3 V the projected rest is 3.155 uA, which is 2 uA + (0.6 + 0.767) pF x
 3.3 V x 256 kHz, the same as the bench prints.
 
+kT/C check
+----------
+
+The ktc bench holds side P's sampling path in phase 1 and runs ``.noise`` of the voltage across its Cs
+(v(xdut.csp_t, xdut.csp_b)) from 1 kHz to 10 GHz. Every clock is a DC level. PHI1 and PHI1E are low, so the nfets
+of phase 1 are off, PHI1B and PHI1EB are low, so its pfets are on, and phase 2 is off. INP, INN and VCMI sit at
+1.5 V, the references and IREF at their levels, D is low and VDD is {vdd}. We keep the nfets off because the kit's
+nfet_g5v0d10v5 reads too little thermal noise when it is fully on (see the transmission-gate case below).
+
+In phase 1 the summing nodes and the CMFB control node are reached only by capacitors, so the deck gives every node
+a DC path with ngspice's rshunt of 1e12 Ohm. Each of these nodes holds at least two MiM units (0.2 pF), which puts
+its corner below 0.8 Hz, three decades under the band's start. The sampling path's own corner is near 6 MHz at tt.
+On the schematic at tt the band reads 0.12 percent less noise than a band from 1 Hz to 100 GHz.
+
+The post script (``python3 -m sascia.measure ktc``) counts the cap_mim_m3_1 units between csp_t and csp_b in the
+netlist that signoff ran (cells.spice in the run folder). The deck measures one unit of the record's size alone,
+with a 1 MHz AC analysis under the corner's models, so Cs follows the kit's capacitor corner (99.97 fF a unit at tt,
+114.48 fF at ss, 86.60 fF at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - model_ratio
+     - sascia.noise.sampled_noise_power(Cs, SIGNOFF_TEMP) over the ``.noise`` power, locked row ktc_ratio, 1.0 to 2.0
+   * - budget_ratio
+     - Pn OSR / (4 (1 + alpha)) over the ``.noise`` power, own row ktc_budget, at least 1.0. For
+       specs/pressure_sensor.toml this is 5e-10 V^2 x 128 / 8 = 8e-9 V^2 per sample on each side
+   * - cs_pf
+     - the units' capacitance
+
+The figures below are from ``signoff sim signoff/modulator.toml ktc -j 2 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+on commit 6998806, on the extracted netlist and, with ``--schematic``, on the schematic. The five corners take
+3 s together. The fraction is the ``.noise`` power over the model's kT/C, the inverse of model_ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cs (pF)
+     - .noise (V^2)
+     - fraction
+     - model_ratio
+     - budget_ratio
+     - model_ratio, schematic
+   * - tt
+     - 0.6998
+     - 4.436e-9
+     - 0.749
+     - 1.335
+     - 1.803
+     - 1.228
+   * - ss_cold
+     - 0.8014
+     - 2.900e-9
+     - 0.722
+     - 1.385
+     - 2.759
+     - 1.286
+   * - ss_hot
+     - 0.8014
+     - 5.292e-9
+     - 0.772
+     - 1.296
+     - 1.512
+     - 1.206
+   * - ff_cold
+     - 0.6062
+     - 3.784e-9
+     - 0.713
+     - 1.403
+     - 2.114
+     - 1.274
+   * - ff_hot
+     - 0.6062
+     - 6.832e-9
+     - 0.753
+     - 1.327
+     - 1.171
+     - 1.207
+
+The schematic reads 0.78 to 0.83 of kT/C, as the plan expected. The extracted cell reads 7 to 9 percent less,
+because its wiring adds capacitance across Cs that the count of units leaves out. Most of it is 44.5 fF straight
+between csp_t and csp_b, and some more couples to side N's plates. With that 44.5 fF taken out of a copy of the tt
+run's cells.spice, the tt run reads model_ratio 1.257, and with the couplings to side N's plates also taken out,
+1.243. A loop model that takes Cs from a transient of the extracted cell sees this wiring too, so it injects about
+6 percent less noise than this row's model power.
+
+budget_ratio is smallest at ff_hot (1.171), where the unit is low and the temperature high. Note that it stands
+above 1.0 only because ``.noise`` reads low. The physical kT/C of seven 86.6 fF units at 125 C is 9.07e-9 V^2, over
+the 8e-9 V^2 that the budget allows, since sizing counts the nominal 100 fF unit. tests/test_measure_ktc.py keeps
+this as a strict xfail.
+
+With the kT times C fault (tests/faults/ktc_formula.patch), ``make`` sizes Cs at the two-unit minimum and Ci at four
+units and draws a cell of 158.5 by 96.36 um. In ``signoff run signoff/modulator.toml --only faults`` the fault was
+caught by ktc_ratio with model_ratio 4.2e-26 to 7.6e-26 over the five corners. On a patched copy, ``signoff sim``
+at tt gave budget_ratio 0.54 as well.
+
+Transmission gates at 1.0 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same deck with both devices of each phase-1 gate on and the sampled level at 1.0 V is the case that the kit's
+noise model gets wrong. It is run with ``signoff sim signoff/modulator.toml ktc -j 2 --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at phase1_nfets=1 --at vsample=1.0`` (and ``--schematic``), on commit 6998806.
+It is not a sign-off row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_ratio, extracted
+     - model_ratio, schematic
+   * - tt
+     - 3.192
+     - 2.858
+   * - ss_cold
+     - 2.609
+     - 2.387
+   * - ss_hot
+     - 1.553
+     - 1.447
+   * - ff_cold
+     - no value, ``.noise`` gave -6.61e-9 V^2
+     - no value, ``.noise`` gave -6.64e-9 V^2
+   * - ff_hot
+     - 2.714
+     - 2.429
+
+Four of the five corners fall outside 1.0 to 2.0, and ff_cold returns a negative noise power, which the post script
+refuses. tests/test_ktc_bench.py runs this case on the schematic at tt and asserts the band, as a strict xfail that
+lists the miss of the kit's model. The pfet-only path runs beside it and passes.
+
 Tests
 -----
 
@@ -246,3 +379,10 @@ and missing or garbled files and fields, which must fail. i_total_ua is held equ
 and i_rest_ua to the same sum worked out by hand from the record. A second simulation holds i_int1_ua to the OTA's
 own supply current: tests/test_integrator_benches.py runs 6 cycles of the supply bench on the schematic at tt and
 compares i_int1_ua with the VDD current of the ota_dc bench at its operating point, within 3 percent.
+
+The measure code of the ktc bench is tested on a hand-written run in tests/cases/ktc, with a noise power just past
+each limit of model_ratio and budget_ratio in both directions, a noise that is missing, printed twice, garbled, nan,
+zero or negative, and a missing or garbled unit capacitance, cells file, Cs, temperature or record, which must fail.
+model_ratio is compared with kT/C of 0.7 pF at 27 C worked out by hand, and the budget with Pn OSR / (4 (1 + alpha))
+at 125 C. tests/test_ktc_bench.py checks the deck's levels, band and rshunt corner against the record, and runs the
+pfet-only path and the transmission-gate case at tt on the schematic.
