@@ -258,13 +258,34 @@ def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
     assert out == ""
 
 
-def test_standard_library_only():
-    # signoff runs the post with the system python3, outside the project's environment
-    tree = ast.parse(Path(measure.__file__).read_text())
-    imported = set()
-    for node in ast.walk(tree):
+def imports(path):
+    """Modules that a source file imports, with "from sascia import noise" as sascia.noise."""
+    found = set()
+    for node in ast.walk(ast.parse(Path(path).read_text())):
         if isinstance(node, ast.Import):
-            imported.update(alias.name.split(".")[0] for alias in node.names)
+            found.update(alias.name for alias in node.names)
         elif isinstance(node, ast.ImportFrom):
-            imported.add(node.module.split(".")[0])
-    assert imported and imported <= set(sys.stdlib_module_names)
+            found.add(node.module)
+            if node.module == "sascia":
+                found.update(f"sascia.{alias.name}" for alias in node.names)
+    return found
+
+
+def test_standard_library_only():
+    # signoff runs the post with the system python3, outside the project's environment, so the post and every
+    # project module it imports may use the standard library only
+    package = Path(measure.__file__).parent
+    pending, seen, outside = [Path(measure.__file__)], set(), set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        for name in imports(path):
+            if name.split(".")[0] != "sascia":
+                outside.add(name.split(".")[0])
+            elif name != "sascia":
+                module = package.joinpath(*name.split(".")[1:]).with_suffix(".py")
+                assert module.is_file(), name
+                pending.append(module)
+    assert outside and outside <= set(sys.stdlib_module_names)
