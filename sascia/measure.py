@@ -1,8 +1,9 @@
 """Post-processing of the OTA and integrator benches, run by signoff after each run of a deck.
 
 signoff starts it from the repository root without the project's environment, so it uses the standard library
-only. It reads the run's folder ($SIGNOFF_DIR) and, for the integrator benches, the sizing record, prints its
-figures as "name = number", and exits non-zero with no figure when the run left nothing it can trust.
+and the project's own modules that need nothing else (sascia.noise, sascia.system). It reads the run's folder
+($SIGNOFF_DIR) and, for the integrator benches, the sizing record, prints its figures as "name = number", and
+exits non-zero with no figure when the run left nothing it can trust.
 """
 
 import bisect
@@ -13,7 +14,7 @@ import re
 import sys
 from pathlib import Path
 
-from sascia import behavioural, spectrum, system
+from sascia import behavioural, noise, spectrum, system
 
 PHASE_MARGINS = ("pm_phase2_deg", "pm_phase1_deg")
 SWEEP_FILE = "ota_dc.txt"
@@ -42,10 +43,16 @@ LOOP_SAMPLES = 16384
 LOOP_SETTLE_CYCLES = 256
 LOOP_SEED = 1
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+KTC_NOISE = "noise_v2"
+KTC_UNIT = "cs_unit_ff"
 # D counts as held high from this fraction of VDD up
 D_HIGH = 0.9
 # the run must end this close to its last counted cycle, as a fraction of the period
 END_TOLERANCE = 1e-6
+
+CELLS_FILE = "cells.spice"
+# a unit of the netlist counts as the record's unit when its W and L match within this fraction
+UNIT_TOLERANCE = 1e-6
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
@@ -410,73 +417,95 @@ def step_ratio(columns, period, nonoverlap, cycles, step_cycle):
     return (steps[0] - steps[1]) / (inputs[0] - inputs[1])
 
 
-def _netlist_lines(text):
+def spice_lines(text):
+    """Lines of a SPICE netlist with continuations joined, comments and blank lines dropped."""
     lines = []
     for line in text.splitlines():
         stripped = line.strip()
-        if stripped.startswith("+") and lines:
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError("the netlist begins with a continuation line")
             lines[-1] += " " + stripped[1:]
         elif stripped and not stripped.startswith("*"):
             lines.append(stripped)
     return lines
 
 
-def mim_units(path, cell, top, bottom):
-    """Unit count of the MiM capacitors between top and bottom, either way round, inside the cell's subcircuit,
-    with the side of the units, which must all be alike."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = _netlist_lines(path.read_text(errors="replace"))
+def subcircuit(lines, cell):
+    """Body of the named subcircuit."""
     starts = [index for index, line in enumerate(lines)
-              if line.lower().split()[:2] == [".subckt", cell.lower()]]
+              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == cell]
     if len(starts) != 1:
-        raise MeasureError(f"{path} holds {len(starts)} subcircuits {cell}, not one")
-    count, sides = 0, set()
-    for line in lines[starts[0] + 1:]:
+        raise MeasureError(f"the netlist defines subcircuit {cell} {len(starts)} times, not once")
+    for index in range(starts[0] + 1, len(lines)):
+        if lines[index].split()[0].lower() == ".ends":
+            return lines[starts[0] + 1:index]
+    raise MeasureError(f"subcircuit {cell} has no .ends")
+
+
+def mim_units(body, top, bottom, side_um):
+    """Number of unit capacitors between the two nets, each m times, all of the unit's W and L."""
+    units = 0
+    for line in body:
         fields = line.split()
-        if fields[0].lower() == ".ends":
-            break
-        if not fields[0].lower().startswith("x") or MIM_MODEL not in fields or sorted(fields[1:3]) != sorted([top, bottom]):
+        if not fields[0].upper().startswith("X"):
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        if not positional or positional[-1] != MIM_MODEL:
+            continue
+        if len(positional) != 3:
+            raise MeasureError(f"{fields[0]}: a {MIM_MODEL} with {len(positional) - 1} nets")
+        if {positional[0], positional[1]} != {top, bottom}:
             continue
         parameters = {}
-        for field in fields[fields.index(MIM_MODEL) + 1:]:
-            key, _, value = field.partition("=")
-            parameters[key.lower()] = value
-        try:
-            side = (float(parameters["w"]), float(parameters["l"]))
-            multiple = float(parameters.get("m", 1)) * float(parameters.get("mf", 1)) * float(parameters.get("mult", 1))
-        except (KeyError, ValueError):
-            raise MeasureError(f"{path}: a capacitor line without a readable size: {line}") from None
-        sides.add(side)
-        count += multiple
-    else:
-        raise MeasureError(f"{path}: subcircuit {cell} has no .ends")
-    if count <= 0:
-        raise MeasureError(f"{path}: no {MIM_MODEL} from {top} to {bottom} in {cell}")
-    if len(sides) != 1:
-        raise MeasureError(f"{path}: the capacitors from {top} to {bottom} come in {len(sides)} sizes")
-    return count, sides.pop()
+        for field in fields[1:]:
+            if "=" in field:
+                key, _, value = field.partition("=")
+                parameters[key.lower()] = _finite(value, f"{fields[0]} {key}")
+        for key in ("w", "l"):
+            if key not in parameters:
+                raise MeasureError(f"{fields[0]} has no {key.upper()}")
+            if abs(parameters[key] - side_um) > UNIT_TOLERANCE * side_um:
+                raise MeasureError(f"{fields[0]}: {key.upper()} = {parameters[key]:g} um, not the unit's {side_um:g} um")
+        multiplier = 1
+        for key in ("m", "mf", "mult"):
+            value = parameters.get(key, 1.0)
+            if value != int(value) or value < 1:
+                raise MeasureError(f"{fields[0]}: {key} = {value:g}")
+            multiplier *= int(value)
+        units += multiplier
+    if units == 0:
+        raise MeasureError(f"no {MIM_MODEL} unit lies between {top} and {bottom}")
+    return units
+
+
+def capacitor_nets(record, names):
+    """Cell name, the plates of each named capacitor group and the unit's side, from the sizing record."""
+    path = Path(record)
+    numbers = read_record(path, [("capacitor", "unit_side_um")])
+    found = json.loads(path.read_text())
+    try:
+        groups = {entry["name"]: entry for entry in found["capacitors"]}
+        return found["cell"], [(groups[name]["top"], groups[name]["bottom"]) for name in names], \
+            numbers["capacitor.unit_side_um"]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"{path} has no cell, or no capacitor {' or '.join(names)} with a top and a bottom") \
+            from None
+
+
+def capacitor_units(netlist, record, names):
+    """Unit count of each named capacitor group in the cell's subcircuit of a netlist."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist} is missing")
+    cell, plates, side_um = capacitor_nets(record, names)
+    body = subcircuit(spice_lines(netlist.read_text(errors="replace")), cell)
+    return [mim_units(body, top, bottom, side_um) for top, bottom in plates]
 
 
 def sampling_capacitor(netlist, record, unit_c_f):
     """Cs per side, the mean of both sides' unit counts in the netlist times the capacitance of one unit."""
-    unit_side = read_record(record, [("capacitor", "unit_side_um")])["capacitor.unit_side_um"]
-    try:
-        entries = json.loads(Path(record).read_text())
-        capacitors = {entry["name"]: entry for entry in entries["capacitors"]}
-        cell = entries["cell"]
-        nets = [(capacitors[name]["top"], capacitors[name]["bottom"]) for name in ("CSP", "CSN")]
-    except (KeyError, TypeError):
-        raise MeasureError(f"{record} lacks the cell or the nets of CSP and CSN") from None
-
-    counts = []
-    for top, bottom in nets:
-        count, side = mim_units(netlist, cell, top, bottom)
-        if any(abs(length - unit_side) > 1e-6 for length in side):
-            raise MeasureError(f"the capacitors from {top} to {bottom} are {side[0]:g} by {side[1]:g} um, not the "
-                               f"unit of {unit_side:g} um that the bench measured")
-        counts.append(count)
+    counts = capacitor_units(netlist, record, ("CSP", "CSN"))
     return unit_c_f * sum(counts) / len(counts)
 
 
@@ -508,7 +537,7 @@ def sndr_figures(run_dir, record, netlist):
     return positive(figures)
 
 
-def loop_temperature(environment):
+def temperature(environment):
     if "SIGNOFF_TEMP" not in environment:
         raise MeasureError("SIGNOFF_TEMP is not set")
     return _finite(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
@@ -555,7 +584,7 @@ def sndr(run_dir, record=None, environment=None, system_file=SYSTEM_FILE):
     environment = os.environ if environment is None else environment
     if not environment.get("SIGNOFF_NETLIST"):
         raise MeasureError("SIGNOFF_NETLIST is not set")
-    temp_c = loop_temperature(environment)
+    temp_c = temperature(environment)
     figures = sndr_figures(run_dir, record, environment["SIGNOFF_NETLIST"])
 
     try:
@@ -570,7 +599,43 @@ def sndr(run_dir, record=None, environment=None, system_file=SYSTEM_FILE):
     return {"sndr_db": _finite(str(result["sndr_db"]), "sndr_db"), **figures}
 
 
-BENCHES = {"ota_ac": ota_ac, "ota_dc": ota_dc, "supply": supply, "startup": startup, "sndr": sndr}
+def per_sample_budget(spec):
+    """Noise that the system file allows on each side's Cs in each sample, V^2: the in-band budget undone
+    through inband = 4 f (1 + alpha) / OSR, as sizing counts it."""
+    return spec.noise_power * spec.osr / (4 * (1 + spec.noise_excess))
+
+
+def ktc_figures(noise_v2, cs_f, temp_c, budget_v2):
+    """The model's kT/C and the system file's budget, both over the .noise power across Cs."""
+    if not noise_v2 > 0:
+        raise MeasureError(f"the noise across Cs is {noise_v2:g} V^2")
+    if not cs_f > 0:
+        raise MeasureError(f"Cs is {cs_f:g} F")
+    return {
+        "model_ratio": noise.sampled_noise_power(cs_f, temp_c) / noise_v2,
+        "budget_ratio": budget_v2 / noise_v2,
+        "cs_pf": cs_f * 1e12,
+    }
+
+
+def ktc(run_dir, record=None, environment=None):
+    record = RECORD if record is None else record
+    temp_c = temperature(os.environ if environment is None else environment)
+    printed = read_log(run_dir, (KTC_NOISE, KTC_UNIT))
+    (units,) = capacitor_units(Path(run_dir) / CELLS_FILE, record, ("CSP",))
+
+    system_file = json.loads(Path(record).read_text()).get("system")
+    if not isinstance(system_file, str):
+        raise MeasureError(f"{record} names no system file")
+    try:
+        spec = system.load(system_file)
+    except system.SystemFileError as error:
+        raise MeasureError(str(error)) from None
+    return ktc_figures(printed[KTC_NOISE], units * printed[KTC_UNIT] * 1e-15, temp_c, per_sample_budget(spec))
+
+
+BENCHES = {"ota_ac": ota_ac, "ota_dc": ota_dc, "supply": supply, "startup": startup, "sndr": sndr,
+           "ktc": ktc}
 
 
 def main(argv=None):

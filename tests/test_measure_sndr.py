@@ -181,14 +181,14 @@ def test_run_shorter_than_its_cycles_fails(tmp_path):
 # Cs from the netlist
 
 @pytest.mark.parametrize("old, new, message", [
-    (".subckt integrator1 ", ".subckt integrator2 ", "0 subcircuits integrator1"),
-    ("X7 VSS VSS", ".ends\n.subckt integrator1 A\nX7 VSS VSS", "2 subcircuits integrator1"),
+    (".subckt integrator1 ", ".subckt integrator2 ", "defines subcircuit integrator1 0 times"),
+    ("X7 VSS VSS", ".ends\n.subckt integrator1 A\nX7 VSS VSS", "defines subcircuit integrator1 2 times"),
     ("X5 csn_t csn_b sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92\n", "X5 csn_t csn_b sky130_fd_pr__cap_mim_m3_1 "
-     "l=4.85 w=4.85\n", "come in 2 sizes"),
+     "l=4.85 w=4.85\n", "X5: W = 4.85 um, not the unit's 6.92 um"),
     ("X4 csn_t csn_b sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92 m=2\nX5 csn_t csn_b "
-     "sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92\n", "", "no sky130_fd_pr__cap_mim_m3_1 from csn_t to csn_b"),
+     "sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92\n", "", "no sky130_fd_pr__cap_mim_m3_1 unit lies between csn_t and csn_b"),
     ("X4 csn_t csn_b sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92 m=2", "X4 csn_t csn_b sky130_fd_pr__cap_mim_m3_1 "
-     "l=6.92 m=2", "without a readable size"),
+     "l=6.92 m=2", "X4 has no W"),
     ("C1 csp_t csp_b 4.4e-14\n.ends\n", "C1 csp_t csp_b 4.4e-14\n", "has no .ends"),
 ])
 def test_garbled_netlist_fails(tmp_path, old, new, message):
@@ -202,7 +202,7 @@ def test_units_of_another_size_than_the_measured_one_fail(tmp_path):
     run_dir = copy_case(tmp_path)
     text = (run_dir / "cells.spice").read_text()
     (run_dir / "cells.spice").write_text(text.replace("l=6.92", "l=7").replace("L=6.92", "L=7"))
-    with pytest.raises(MeasureError, match="not the unit of 6.92 um"):
+    with pytest.raises(MeasureError, match="L = 7 um, not the unit's 6.92 um"):
         figures(run_dir)
 
 
