@@ -13,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+from sascia.spectrum import SpectrumError, sndr
+
 PHASE_MARGINS = ("pm_phase2_deg", "pm_phase1_deg")
 SWEEP_FILE = "ota_dc.txt"
 GAIN_DROP_DB = 6.0
@@ -26,8 +28,15 @@ STARTUP_FILE = "startup.txt"
 STARTUP_COUNTS = ("cycles", "step_cycle")
 STARTUP_COLUMNS = ("outp", "outn", "inp", "inn", "vrefp", "vrefn", "vocm", "vdd", "d")
 CM_BAND_V = 0.1
+SNDR_TL_FILE = "sndr_tl.txt"
+SNDR_TL_COUNTS = ("settle_cycles", "record_cycles", "signal_cycles")
+SNDR_TL_COLUMNS = ("d", "vdd")
 # D counts as held high from this fraction of VDD up
 D_HIGH = 0.9
+# each decision is read at this fraction of its cycle, in the middle of phase 2, within the tolerance (a fraction
+# of the period) that wrdata's nine digits leave
+DECISION_INSTANT = 0.75
+DECISION_TOLERANCE = 1e-3
 # the run must end this close to its last counted cycle, as a fraction of the period
 END_TOLERANCE = 1e-6
 
@@ -369,7 +378,52 @@ def startup(run_dir, record=None):
                            counts["cycles"], counts["step_cycle"], gain)
 
 
-BENCHES = {"ota_ac": ota_ac, "ota_dc": ota_dc, "supply": supply, "startup": startup}
+def read_decisions(path, period, settle_cycles, record_cycles):
+    """D of each cycle of the record, read in the middle of its phase 2, as +1 (high) and -1 (low)."""
+    columns = read_columns(path, SNDR_TL_COLUMNS)
+    times = columns["time"]
+    if len(times) != record_cycles:
+        raise MeasureError(f"{path} holds {len(times)} decisions, not the {record_cycles} of the record")
+
+    bits = []
+    for index, (time, level, vdd) in enumerate(zip(times, columns["d"], columns["vdd"])):
+        cycle = settle_cycles + index
+        instant = (cycle + DECISION_INSTANT) * period
+        if abs(time - instant) > DECISION_TOLERANCE * period:
+            raise MeasureError(f"{path}: decision {index} is read at {time:.9g} s, not in phase 2 of cycle {cycle} "
+                               f"at {instant:.9g} s")
+        if vdd <= 0:
+            raise MeasureError(f"{path}: VDD is {vdd:g} V at decision {index}")
+        if level >= D_HIGH * vdd:
+            bits.append(1)
+        elif level <= (1 - D_HIGH) * vdd:
+            bits.append(-1)
+        else:
+            raise MeasureError(f"{path}: D is {level:.4g} V at decision {index}, neither high nor low at VDD "
+                               f"{vdd:.4g} V")
+    return bits
+
+
+def sndr_tl_figures(bits, fs, band_hz, signal_cycles):
+    """SNDR of the record in the band, with the tone signal_cycles periods long in it, and the tone's level."""
+    try:
+        result = sndr(bits, fs, band_hz, signal_cycles * fs / len(bits))
+    except SpectrumError as error:
+        raise MeasureError(f"spectrum: {error}") from None
+    # a full-scale sine of the +1/-1 stream has a mean square of 0.5
+    return {"sndr_db": result["sndr_db"], "signal_dbfs": 10 * math.log10(2 * result["signal_power"])}
+
+
+def sndr_tl(run_dir, record=None):
+    record = RECORD if record is None else record
+    counts = read_counts(run_dir, SNDR_TL_COUNTS)
+    band_hz = read_log(run_dir, ("band_hz",))["band_hz"]
+    fs = read_record(record, [("clock", "fs_hz")])["clock.fs_hz"]
+    bits = read_decisions(Path(run_dir) / SNDR_TL_FILE, 1 / fs, counts["settle_cycles"], counts["record_cycles"])
+    return sndr_tl_figures(bits, fs, band_hz, counts["signal_cycles"])
+
+
+BENCHES = {"ota_ac": ota_ac, "ota_dc": ota_dc, "supply": supply, "startup": startup, "sndr_tl": sndr_tl}
 
 
 def main(argv=None):

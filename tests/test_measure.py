@@ -259,12 +259,28 @@ def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_standard_library_only():
-    # signoff runs the post with the system python3, outside the project's environment
-    tree = ast.parse(Path(measure.__file__).read_text())
-    imported = set()
-    for node in ast.walk(tree):
-        if isinstance(node, ast.Import):
-            imported.update(alias.name.split(".")[0] for alias in node.names)
-        elif isinstance(node, ast.ImportFrom):
-            imported.add(node.module.split(".")[0])
+    # signoff runs the post with the system python3, outside the project's environment, so the package's own
+    # modules that measure imports must keep to the standard library as well
+    package = Path(measure.__file__).parent
+    pending, read, imported = [Path(measure.__file__)], set(), set()
+    while pending:
+        path = pending.pop()
+        read.add(path)
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom) and node.module == "sascia":
+                names = [f"sascia.{alias.name}" for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                names = [node.module]
+            else:
+                continue
+            for name in names:
+                if name.split(".")[0] == "sascia":
+                    module = package.joinpath(*name.split(".")[1:]).with_suffix(".py")
+                    assert module.is_file(), name
+                    if module not in read:
+                        pending.append(module)
+                else:
+                    imported.add(name.split(".")[0])
     assert imported and imported <= set(sys.stdlib_module_names)
