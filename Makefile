@@ -29,7 +29,8 @@ $(VIEWS)/%: build/sascia/size.stamp ;
 
 # schematic netlists
 netlists: build/netlist/ota.spice build/netlist/integrator1.spice build/benches/ota/ota_ac.spice \
-	build/benches/ota/ota_dc.spice build/benches/integrator1/supply.spice build/benches/integrator1/startup.spice
+	build/benches/ota/ota_dc.spice build/benches/integrator1/supply.spice build/benches/integrator1/startup.spice \
+	build/benches/integrator1/sndr_tl.spice
 
 build/netlist/ota.spice: build/sascia/size.stamp
 	@mkdir -p $(dir $@)

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import pytest
 from conftest import netlist_lines, run_xschem
 
-from sascia import cli, gmid, measure, system
+from sascia import cli, gmid, measure, spectrum, system
 from sascia.schematic import integrator_benches
 
 SYSTEM = Path("specs/pressure_sensor.toml")
@@ -71,7 +72,7 @@ def source_value(lines, name):
 
 
 def test_generator_named_at_the_top(build):
-    for bench in BENCHES:
+    for bench in (*BENCHES, "sndr_tl"):
         lines = (build / "views" / "benches" / "integrator1" / f"{bench}.sch").read_text().splitlines()
         assert lines[0].startswith("v {xschem version=")
         assert lines[1] == "* " + integrator_benches.GENERATOR
@@ -173,6 +174,121 @@ def test_startup_steps_in_the_gap_before_the_last_cycle(tmp_path, build, record)
     # INP - INN = -0.5 V with D held high
     assert levels == {"VINP": -0.25, "VINN": 0.25, "VDHOLD": 1}
     assert "max(v(DHOLD), u(v(LATCH)))" in source_value(lines, "BD")
+
+
+def is_prime(number):
+    return number > 1 and all(number % divisor for divisor in range(2, int(number ** 0.5) + 1))
+
+
+def echoed(commands, names):
+    return measure.read_figures("\n".join(line.removeprefix("echo ") for line in commands if line.startswith("echo ")),
+                                names)
+
+
+@pytest.mark.xschem
+def test_sndr_tl_deck(tmp_path, build, record):
+    lines = netlist_lines(netlist(build, "sndr_tl", tmp_path))
+    supply = netlist_lines(netlist(build, "supply", tmp_path / "supply"))
+
+    assert [line.split() for line in lines if line.startswith("xdut ")] == [
+        ["xdut"] + ["GND" if port == "VSS" else port for port in record["ports"]] + [record["cell"]]]
+    # the supply bench's cold start and clocks
+    for name in ("VVDD", "VVREFP", "VVREFN", "VVCMI", "VVOCM", "IIREF", "VINCM"):
+        assert source_value(lines, name) == source_value(supply, name), name
+    assert pulses(lines) == pulses(supply)
+    assert not any(line.lower().startswith((".lib", ".include")) for line in lines)
+
+    commands = control_block(lines)
+    assert commands[0] == "set num_threads=1"
+    printed = echoed(commands, measure.SNDR_TL_COUNTS)
+    assert printed["settle_cycles"] == integrator_benches.SNDR_TL_SETTLE_CYCLES
+    assert printed["record_cycles"] == integrator_benches.SNDR_TL_SAMPLES
+
+    # tran with the period as print step: linearize then puts one point a cycle from the start of the saved
+    # part, floor((stop - start) / step + 1.5) of them, each in the middle of a phase 2
+    period = 1 / record["clock"]["fs_hz"]
+    tran = [line.split() for line in commands if line.startswith("tran ")]
+    assert len(tran) == 1 and len(tran[0]) == 6 and tran[0][5] == "uic"
+    step, stop, start, largest = map(float, tran[0][1:5])
+    assert step == pytest.approx(period, rel=1e-9)
+    assert stop == pytest.approx((printed["settle_cycles"] + printed["record_cycles"]) * period, rel=1e-9)
+    assert start == pytest.approx((printed["settle_cycles"] + measure.DECISION_INSTANT) * period, rel=1e-9)
+    assert largest == integrator_benches.TRAN_STEP
+    assert int((stop - start) / step + 1.5) == printed["record_cycles"]
+    assert start + (printed["record_cycles"] - 1) * step < stop
+
+    assert "let d = v(D)" in commands and "let vdd = v(VDD)" in commands
+    assert [line.split() for line in commands if line.startswith("linearize ")] == [["linearize", "d", "vdd"]]
+    assert [line.split() for line in commands if line.startswith("wrdata ")] == [
+        ["wrdata", measure.SNDR_TL_FILE, *measure.SNDR_TL_COLUMNS]]
+
+
+@pytest.mark.xschem
+def test_sndr_tl_input_is_coherent(tmp_path, build, record, spec):
+    lines = netlist_lines(netlist(build, "sndr_tl", tmp_path))
+    commands = control_block(lines)
+    printed = echoed(commands, (*measure.SNDR_TL_COUNTS, "band_hz"))
+    fs = record["clock"]["fs_hz"]
+    samples = printed["record_cycles"]
+    assert printed["band_hz"] == pytest.approx(fs / (2 * spec.osr), rel=1e-9)
+
+    peak = spec.vref_diff * 10 ** (spec.test_level_dbfs / 20)
+    frequencies = []
+    for name, sign in (("VINP", 1), ("VINN", -1)):
+        assert [line.split()[1:3] for line in lines if line.startswith(name + " ")] == [[name[1:], "INCM"]]
+        offset, amplitude, frequency, delay = map(float, re.fullmatch(r"sin\((\S+) (\S+) (\S+) (\S+)\)",
+                                                                      source_value(lines, name)).groups())
+        assert offset == 0 and delay == 0
+        assert amplitude == pytest.approx(sign * peak / 2, rel=1e-5)
+        frequencies.append(frequency)
+    assert frequencies[0] == frequencies[1]
+    assert source_value(lines, "VINCM").endswith(f" {spec.vcm_in:g})")
+
+    # a whole number of signal periods in the record, on a prime bin inside the band whose second harmonic is
+    # in the band too
+    periods = frequencies[0] * samples / fs
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+    signal_bin = round(periods)
+    assert signal_bin == printed["signal_cycles"]
+    assert is_prime(signal_bin)
+    last = int(printed["band_hz"] * samples / fs + 1e-9)
+    assert spectrum.FIRST_SIGNAL_BIN <= signal_bin and 2 * signal_bin <= last
+
+
+@pytest.mark.xschem
+def test_sndr_tl_loop_is_the_standard_ciff_loop(tmp_path, build, record, spec):
+    lines = netlist_lines(netlist(build, "sndr_tl", tmp_path))
+    weights = re.fullmatch(r"V = (\S+) \* \(v\(INP\) - v\(INN\)\) \+ (\S+) \* \(v\(OUTP\) - v\(OUTN\)\) \+ "
+                           r"(\S+) \* v\(X2\) m=1", source_value(lines, "BSUM"))
+    assert [line.split()[1:3] for line in lines if line.startswith("BSUM ")] == [["SUM", "GND"]]
+    to_input, to_first, to_second = map(float, weights.groups())
+    second_gain = float(re.fullmatch(r"I = 1m \* \(v\(X2\) \+ (\S+) \* \(v\(OUTP\) - v\(OUTN\)\) - "
+                                     r"v\(X2NEXT\)\) \* v\(PHI1\) / \{vdd\} m=1",
+                                     source_value(lines, "BX2NEXT")).group(1))
+    assert source_value(lines, "BX2") == "I = 1m * (v(X2NEXT) - v(X2)) * v(PHI2) / {vdd} m=1"
+    assert source_value(lines, "BTRACK") == "I = 1m * (v(SUM) - v(TRACK)) * v(PHI1) / {vdd} m=1"
+    assert source_value(lines, "BD") == "V = {vdd} * u(v(LATCH)) m=1"
+
+    # NTF (1 - 1/z)^2 with delaying integrators: first / input times a1 is 2, second / input times a1 a2 is 1
+    first_gain = record["capacitor"]["cs_units"] / record["capacitor"]["ci_units"]
+    assert first_gain == spec.integrator_gain
+    assert to_first / to_input * first_gain == pytest.approx(2, rel=1e-6)
+    assert to_second / to_input * first_gain * second_gain == pytest.approx(1, rel=1e-6)
+
+    # the same weights in the loop's difference equations, sampled at each phase-1 end, pass the 75 dB row
+    printed = echoed(control_block(lines), (*measure.SNDR_TL_COUNTS, "band_hz"))
+    fs = record["clock"]["fs_hz"]
+    frequency = printed["signal_cycles"] * fs / printed["record_cycles"]
+    amplitude = spec.vref_diff * 10 ** (spec.test_level_dbfs / 20)
+    first = second = 0.0
+    bits = []
+    for cycle in range(int(printed["settle_cycles"] + printed["record_cycles"])):
+        signal = amplitude * math.sin(2 * math.pi * frequency * (cycle + 0.5) / fs)
+        bit = 1 if to_input * signal + to_first * first + to_second * second >= 0 else -1
+        first, second = first + first_gain * (signal - spec.vref_diff * bit), second + second_gain * first
+        bits.append(bit)
+    result = spectrum.sndr(bits[int(printed["settle_cycles"]):], fs, printed["band_hz"], frequency)
+    assert result["sndr_db"] > 75
 
 
 def model_header(corner, temp, vdd):

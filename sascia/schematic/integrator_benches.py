@@ -1,11 +1,13 @@
-"""The first integrator's transient benches, supply and startup, around the cell's own symbol.
+"""The first integrator's transient benches, supply, startup and sndr_tl, around the cell's own symbol.
 
-Both start cold, with every supply, reference and the reference current ramped from 0 under uic, and run the
-cell's own SC CMFB. Bench clocks come from PULSE sources, and an ideal bench comparator latches the sign of
-OUTP - OUTN at the end of phase 1 into D, which closes a single-bit loop around the integrator.
+All start cold, with every supply, reference and the reference current ramped from 0 under uic, and run the
+cell's own SC CMFB. Bench clocks come from PULSE sources, and an ideal bench comparator latches a sign at the end
+of phase 1 into D. In supply and startup it is the sign of OUTP - OUTN, a first-order loop around the integrator;
+in sndr_tl it is the sign of the feed-forward sum of a second-order CIFF loop with a behavioural second integrator.
 """
 
-from sascia.measure import STARTUP_FILE, SUPPLY_FILE
+from sascia.behavioural import coefficients, signal_bin
+from sascia.measure import DECISION_INSTANT, SNDR_TL_FILE, STARTUP_FILE, SUPPLY_FILE
 from sascia.schematic.common import SchematicError, attribute_value, environment, field
 from sascia.schematic.integrator1 import ports, symbol_pins
 
@@ -30,6 +32,10 @@ EDGE_CAPACITOR = "1p"
 # Cs/Ci (-0.5 - 1) V = -0.75 V, and from a loop state within 0.5 V of zero the outputs end at most 0.63 V from
 # VOCM, well within their swing
 STEP_INPUT = -0.5
+
+# sndr_tl: cycles from the cold start to the record, and the coherent record
+SNDR_TL_SETTLE_CYCLES = 64
+SNDR_TL_SAMPLES = 2048
 
 
 def _time(seconds):
@@ -87,13 +93,13 @@ def _sources(record, system):
             for symbol, name, node, level in levels]
 
 
-def _comparator(decision):
+def _comparator(decision, sensed="v(OUTP) - v(OUTN)"):
     """Two holds in a row, so that D changes only as phase 1 ends, and D from the sign held in the second.
 
     D is either 0 or VDD, as from a regenerating latch. A smooth sign would leave D between the levels for an
     output near zero, and the cell's D inverter would then draw a crowbar current from VDD for a whole cycle.
     """
-    track = f"{HOLD_CONDUCTANCE} * (v(OUTP) - v(OUTN) - v(TRACK)) * v(PHI1) / {{vdd}}"
+    track = f"{HOLD_CONDUCTANCE} * ({sensed} - v(TRACK)) * v(PHI1) / {{vdd}}"
     latch = f"{HOLD_CONDUCTANCE} * (v(TRACK) - v(LATCH)) * (1 - v(PHI1) / {{vdd}})"
     hold = f"value={HOLD_CAPACITOR} m=1"
     return [
@@ -121,6 +127,9 @@ def _context(record, system, cycles):
         "clocks": _clocks(period, nonoverlap, early),
         "tran_step": _time(TRAN_STEP),
         "stop": _time(cycles * period),
+        "comparator_title": "bench comparator: the first hold tracks OUTP - OUTN in phase 1, the second takes it "
+                            "over when phase 1 ends",
+        "loop_parts": [],
     }, fs, period, nonoverlap
 
 
@@ -172,8 +181,71 @@ def render_startup(record, system, cycles=STARTUP_CYCLES):
     return environment().get_template("startup.sch.j2").render(context)
 
 
+def _second_integrator(gain, weights):
+    """The second integrator as two holds in a row, and the feed-forward sum, all in differential volts.
+
+    In phase 1 X2NEXT tracks X2 plus gain times OUTP - OUTN while X2 holds, and in phase 2 X2 takes X2NEXT over,
+    so X2 steps once a cycle by gain times the first integrator's phase-1 output, as an ideal SC integrator would.
+    """
+    following = f"{HOLD_CONDUCTANCE} * (v(X2) + {gain:.6g} * (v(OUTP) - v(OUTN)) - v(X2NEXT)) * v(PHI1) / {{vdd}}"
+    taking = f"{HOLD_CONDUCTANCE} * (v(X2NEXT) - v(X2)) * v(PHI2) / {{vdd}}"
+    total = (f"{weights['input']:.6g} * (v(INP) - v(INN)) + {weights['first']:.6g} * (v(OUTP) - v(OUTN)) + "
+             f"{weights['second']:.6g} * v(X2)")
+    hold = f"value={HOLD_CAPACITOR} m=1"
+    return [
+        {"symbol": "bsource.sym", "name": "BX2NEXT", "top": "0", "bottom": "X2NEXT",
+         "attributes": "VAR=I FUNC=" + attribute_value(following)},
+        {"symbol": "capa.sym", "name": "CX2NEXT", "top": "X2NEXT", "bottom": "0", "attributes": hold},
+        {"symbol": "bsource.sym", "name": "BX2", "top": "0", "bottom": "X2",
+         "attributes": "VAR=I FUNC=" + attribute_value(taking)},
+        {"symbol": "capa.sym", "name": "CX2", "top": "X2", "bottom": "0", "attributes": hold},
+        {"symbol": "bsource.sym", "name": "BSUM", "top": "SUM", "bottom": "0",
+         "attributes": "VAR=V FUNC=" + attribute_value(total)},
+    ]
+
+
+def render_sndr_tl(record, system, settle_cycles=SNDR_TL_SETTLE_CYCLES, samples=SNDR_TL_SAMPLES):
+    """A -6 dBFS sine on a prime bin of a coherent record, and the decisions of the record's cycles.
+
+    The loop is the standard second-order CIFF loop with the NTF (1 - 1/z)^2 at the first integrator's own gain,
+    and its weights come from sascia.behavioural, so that both SNDR benches run the same loop. At Cs/Ci = 0.5
+    they are 0.25 on the input, 1 on the first and 1 on the second integrator output, whose gain is also 0.5.
+    """
+    context, fs, period, _ = _context(record, system, settle_cycles + samples)
+    amplitude = system.vref_diff * 10 ** (system.test_level_dbfs / 20) / 2
+    signal_cycles = signal_bin(samples, system)
+    frequency = signal_cycles * fs / samples
+    weights = coefficients(system)
+    context.update({
+        "input_title": f"input: a {system.test_level_dbfs:g} dBFS sine, {signal_cycles} periods in the "
+                       f"{samples}-cycle record",
+        "inputs": [
+            {"name": "VINP", "node": "INP", "reference": "INCM",
+             "value": f"sin(0 {_volts(amplitude)} {_volts(frequency)} 0)"},
+            {"name": "VINN", "node": "INN", "reference": "INCM",
+             "value": f"sin(0 {_volts(-amplitude)} {_volts(frequency)} 0)"},
+        ],
+        "comparator": _comparator("{vdd} * u(v(LATCH))", "v(SUM)"),
+        "comparator_title": "bench comparator: the first hold tracks the feed-forward sum SUM in phase 1, the "
+                            "second takes it over when phase 1 ends",
+        "loop_parts": _second_integrator(system.integrator_gain, weights),
+        "loop_title": f"second integrator (gain {system.integrator_gain:g}) and feed-forward sum: "
+                      f"SUM = {weights['input']:g} (INP - INN) + {weights['first']:g} (OUTP - OUTN) + "
+                      f"{weights['second']:g} X2",
+        "period": _time(period),
+        "record_start": _time((settle_cycles + DECISION_INSTANT) * period),
+        "settle_cycles": settle_cycles,
+        "record_cycles": samples,
+        "signal_cycles": signal_cycles,
+        "band_hz": f"{system.fs_hz / (2 * system.osr):.9g}",
+        "data_file": SNDR_TL_FILE,
+    })
+    return environment().get_template("sndr_tl.sch.j2").render(context)
+
+
 def render_integrator_benches(record, system):
     return {
         "benches/integrator1/supply.sch": render_supply(record, system),
         "benches/integrator1/startup.sch": render_startup(record, system),
+        "benches/integrator1/sndr_tl.sch": render_sndr_tl(record, system),
     }

@@ -20,13 +20,19 @@ T {bench clocks} -1500 200 0 0 0.4 0.4 {}
 {% for clock in clocks %}
 {{ two_pin("vsource.sym", "V" ~ clock.name, -1440 + 160 * loop.index0, 320, clock.name, "0", "value=" ~ (clock.value | attr)) }}
 {% endfor %}
-T {bench comparator: the first hold tracks OUTP - OUTN in phase 1, the second takes it over when phase 1 ends} -1500 520 0 0 0.4 0.4 {}
+T {{ "{" }}{{ comparator_title }}{{ "}" }} -1500 520 0 0 0.4 0.4 {}
 {% for part in comparator %}
 {{ two_pin(part.symbol, part.name, -1440 + 160 * loop.index0, 640, part.top, part.bottom, part.attributes) }}
 {% endfor %}
+{% if loop_parts %}
+T {{ "{" }}{{ loop_title }}{{ "}" }} -1500 740 0 0 0.4 0.4 {}
+{% for part in loop_parts %}
+{{ two_pin(part.symbol, part.name, -1440 + 160 * loop.index0, 860, part.top, part.bottom, part.attributes) }}
+{% endfor %}
+{% endif %}
 T {{ "{" }}{{ cell }}{{ "}" }} 240 -300 0 0 0.4 0.4 {}
 C {blocks/symbols/{{ cell }}.sym} 400 0 0 0 {name=xdut}
 {% for pin in pins %}
 {{ label("xdut", pin.name, 400 + pin.x, pin.y, "0" if pin.name == "VSS" else pin.name, {"top": "up", "bottom": "down"}.get(pin.side, pin.side)) }}
 {% endfor %}
-C {code_shown.sym} -1500 860 0 0 {name=commands only_toplevel=false value={% filter attr %}{% block commands %}{% endblock %}{% endfilter %}}
+C {code_shown.sym} -1500 {{ 1080 if loop_parts else 860 }} 0 0 {name=commands only_toplevel=false value={% filter attr %}{% block commands %}{% endblock %}{% endfilter %}}
