@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from conftest import netlist_lines, run_xschem
 
-from sascia import cli, gmid, measure, spectrum, system
+from sascia import behavioural, cli, gmid, measure, spectrum, system
 from sascia.schematic import integrator_benches
 
 SYSTEM = Path("specs/pressure_sensor.toml")
@@ -289,6 +289,54 @@ def test_sndr_tl_loop_is_the_standard_ciff_loop(tmp_path, build, record, spec):
         bits.append(bit)
     result = spectrum.sndr(bits[int(printed["settle_cycles"]):], fs, printed["band_hz"], frequency)
     assert result["sndr_db"] > 75
+
+
+@pytest.mark.ngspice
+@pytest.mark.xschem
+def test_sndr_tl_loop_parts_follow_their_difference_equations(tmp_path, build, record, spec):
+    # the bench's second integrator, sum and comparator around a stand-in for xdut, whose OUTP - OUTN takes the
+    # next of these levels in the middle of each phase 2. In cycles 2 and 8 X2 outweighs the level, so the
+    # decision follows the sum rather than OUTP - OUTN
+    levels = [0.4, 0.4, -0.1, 0.3, -0.6, -0.5, 0.2, 0.5, -0.2, 0.1, -0.4, 0.6]
+    lines = netlist_lines(netlist(build, "sndr_tl", tmp_path))
+    period = 1 / record["clock"]["fs_hz"]
+    edge = integrator_benches.EDGE
+    times = [0.0]
+    first = [f"{spec.vocm + levels[0] / 2:g}"]
+    second = [f"{spec.vocm - levels[0] / 2:g}"]
+    for cycle, level in enumerate(levels[1:]):
+        start = (cycle + measure.DECISION_INSTANT) * period
+        times += [start, start + edge]
+        first += [first[-1], f"{spec.vocm + level / 2:g}"]
+        second += [second[-1], f"{spec.vocm - level / 2:g}"]
+    def pwl(values):
+        return "pwl(" + " ".join(f"{time:.9g} {value}" for time, value in zip(times, values)) + ")"
+
+    deck = ["* sndr_tl loop parts around a stand-in for the integrator", ".param vdd=3.3"]
+    deck += [line for line in lines[:lines.index(".control")] if not line.startswith("xdut ")]
+    deck += [f"VOUTP OUTP 0 {pwl(first)}", f"VOUTN OUTN 0 {pwl(second)}", ".control",
+             f"tran {period:.9g} {len(levels) * period:.9g} {measure.DECISION_INSTANT * period:.9g} 10n uic",
+             "let x2 = v(X2)", "let d = v(D)", "linearize x2 d", "set wr_singlescale", "set wr_vecnames",
+             "wrdata parts.txt x2 d", ".endc", ".end"]
+    gmid.run_ngspice("\n".join(deck) + "\n", tmp_path)
+    columns = measure.read_columns(tmp_path / "parts.txt", ("x2", "d"))
+    assert len(columns["time"]) == len(levels)
+
+    # the comparator holds the sum as phase 1 ends, and X2 has taken its next value by the middle of phase 2
+    _, _, delay, rise, _, width, _ = pulses(lines)["PHI1"]
+    amplitude = spec.vref_diff * 10 ** (spec.test_level_dbfs / 20)
+    frequency = float(source_value(lines, "VINP").split()[2])
+    weights = behavioural.coefficients(spec)
+    state = 0.0
+    for cycle, level in enumerate(levels):
+        signal = amplitude * math.sin(2 * math.pi * frequency * (cycle * period + delay + rise + width))
+        total = weights["input"] * signal + weights["first"] * level + weights["second"] * state
+        assert abs(total) > 0.05, "a level too close to the comparator's threshold"
+        assert (total > 0) != (level > 0) or cycle not in (2, 8)
+        assert (columns["d"][cycle] > 3.0) == (total > 0), f"decision of cycle {cycle}"
+        assert (columns["d"][cycle] < 0.3) == (total < 0), f"decision of cycle {cycle}"
+        state += spec.integrator_gain * level
+        assert columns["x2"][cycle] == pytest.approx(state, abs=1e-4), f"X2 after cycle {cycle}"
 
 
 def model_header(corner, temp, vdd):
