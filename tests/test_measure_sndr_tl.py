@@ -213,7 +213,7 @@ def test_sndr_of_an_ideal_loop(tmp_path, monkeypatch, capsys):
     assert printed["signal_dbfs"] == pytest.approx(20 * math.log10(0.5), abs=0.05)
 
 
-def test_sndr_falls_with_flipped_decisions(tmp_path):
+def test_sndr_falls_with_flipped_decisions():
     bits = ideal_loop(SAMPLES, SETTLE_CYCLES, SIGNAL_CYCLES)
     clean = measure.sndr_tl_figures(bits, FS, BAND_HZ, SIGNAL_CYCLES)["sndr_db"]
     for index in range(100, SAMPLES, 200):

@@ -237,7 +237,7 @@ def render_sndr_tl(record, system, settle_cycles=SNDR_TL_SETTLE_CYCLES, samples=
         "settle_cycles": settle_cycles,
         "record_cycles": samples,
         "signal_cycles": signal_cycles,
-        "band_hz": f"{system.fs_hz / (2 * system.osr):.9g}",
+        "band_hz": f"{fs / (2 * system.osr):.9g}",
         "data_file": SNDR_TL_FILE,
     })
     return environment().get_template("sndr_tl.sch.j2").render(context)
