@@ -137,11 +137,14 @@ def sndr(bits, fs, band_hz, signal_hz=None):
     signal_power, noise_power   in full-scale units squared (times VREF^2 for V^2)
     window, samples, bin_hz, signal_hz
 
-    A missing, empty, non-finite or non-binary bitstream, a band outside 0 to fs/2 or too few bins for a tone
+    A missing, empty, non-finite, non-binary or stuck bitstream, a band outside 0 to fs/2 or too few bins for a tone
     and one noise bin, and a signal outside bins 3 to the band edge raise SpectrumError.
     """
     record = _record(bits, "bitstream")
     for index, value in enumerate(record):
         if value not in (1.0, -1.0):
             raise SpectrumError(f"bitstream sample {index} is {value:g}, not +1 or -1")
+    # a stuck stream has nothing but round-off in its bins, which would read as some SNDR
+    if len(set(record)) < 2:
+        raise SpectrumError(f"the bitstream stays at {record[0]:+g} for all {len(record)} samples")
     return analyse(record, fs, band_hz, signal_hz)

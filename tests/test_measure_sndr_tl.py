@@ -228,8 +228,6 @@ def test_tone_outside_the_signal_bins_fails(tmp_path, monkeypatch, capsys, signa
     main_fails(monkeypatch, capsys, run_dir, "outside bins")
 
 
-@pytest.mark.xfail(strict=True, reason="spectrum.sndr reads round-off in a stream that never changes (about "
-                   "1e-31 in its bins) and gives 8.7 dB instead of refusing it; such a stream still misses the 75 dB row")
 def test_stuck_decisions_fail(tmp_path, monkeypatch, capsys):
     run_dir = make_run(tmp_path / "run", [1] * SAMPLES)
     main_fails(monkeypatch, capsys, run_dir, "spectrum:")

@@ -112,6 +112,12 @@ def test_missing_or_garbled_bitstream_fails(bits):
         spectrum.sndr(bits, FS, BAND)
 
 
+@pytest.mark.parametrize("level", [1, -1])
+def test_stuck_bitstream_fails(level):
+    with pytest.raises(SpectrumError, match="stays at"):
+        spectrum.sndr([level] * SAMPLES, FS, BAND)
+
+
 @pytest.mark.parametrize("band", [0, -1e3, FS / 2 * 1.001, math.nan, None, "1e3"])
 def test_band_outside_zero_to_half_fs_fails(band):
     with pytest.raises(SpectrumError):

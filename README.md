@@ -104,7 +104,6 @@ Four test cases are listed misses that do not fail CI:
 | tests/test_gmid.py | the gm/ID tables, swept at a width of 10 um, read the gm/ID of a 1 um wide nfet 8.5 percent high and its gds/ID 44 percent low, because the kit's model shifts with narrow widths. The sizing reads the tables only for the 40/4 input pair, where they agree with a direct simulation within 1 percent, and for the switches' on-resistance bound |
 | tests/test_ota_sheet.py | the OTA schematic writer refuses a bias net that reaches the bottom row only as a gate, with no diode there (CMBIAS with its replica removed), although the circuit is valid |
 | tests/test_layout_integrator1.py | eleven met3 channel tracks of the integrator layout are longer than 16 um (up to 61 um for sump), where the layout's rule puts long runs on met4. They run from the switch row's terminals to the riser fields and cannot move to met4 without crossing the risers |
-| tests/test_measure_sndr_tl.py | a bitstream that never changes reads 8.7 dB from sascia.spectrum, from round-off of about 1e-31 in its bins, instead of being refused. Such a stream still misses the 75 dB sndr_transistor row, but the figure means nothing |
 
 Other known limits: the guard-ring rule does not follow the ring's tie, so the net in the box file is read but
 not compared with the layout. The startup bench samples the common mode once a cycle, so settle_cycles bounds the
