@@ -415,7 +415,7 @@ on commit 6998806, on the extracted netlist and, with ``--schematic``, on the sc
      - 1.171
      - 1.207
 
-The schematic reads 0.78 to 0.83 of kT/C, as the plan expected. The extracted cell reads 7 to 9 percent less,
+The schematic reads 0.78 to 0.83 of kT/C, as SASCIA architecture (section "Noise budget") expected. The extracted cell reads 7 to 9 percent less,
 because its wiring adds capacitance across Cs that the count of units leaves out. Most of it is 44.5 fF straight
 between csp_t and csp_b, and some more couples to side N's plates. With that 44.5 fF taken out of a copy of the tt
 run's cells.spice, the tt run reads model_ratio 1.257, and with the couplings to side N's plates also taken out,
@@ -481,7 +481,8 @@ figures that are zero or negative, a unit of another size, and both sides unequa
 tests/test_sndr_bench.py runs the deck at tt. With the integrator that ``signoff extract`` writes, cs_ci must
 lie within 2 percent of the Cs/Ci counted in that netlist (MiM units and the extracted coupling between the same
 two nets). On the schematic, noise_white_v2_hz must lie from 0.9 to 1.3 times the thermal noise worked out for the
-pair, the NMOS sinks and the PMOS top sources, each 8kT/(3 gm) with gm from the same run, and 1.16 times that estimate, and 2.25 times the pair's alone.
+pair, the NMOS sinks and the PMOS top sources, each 8kT/(3 gm) with gm from the same run. When the test was
+written the white level read 1.16 times that estimate, and 2.25 times the pair's alone.
 
 The measure code of the ktc bench is tested on a hand-written run in tests/cases/ktc, with a noise power just past
 each limit of model_ratio and budget_ratio in both directions, a noise that is missing, printed twice, garbled, nan,
