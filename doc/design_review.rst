@@ -24,8 +24,13 @@ First review
        fully on.
      - The ktc bench holds the sampling path in phase 1 with its pfets on and nfets off at 1.5 V. The
        transmission-gate case at 1.0 V stays in the study as a listed miss of the kit's noise model.
-     - Not built yet: the ktc bench comes with the kT/C work (pending rows ``modulator:spec:ktc_ratio`` and
-       ``sascia:bench:ktc``).
+     - The ktc bench at every corner, on row ktc_ratio and our own ktc_budget. In the CI run of commit 9ead5e6
+       model_ratio was 1.30 to 1.40 and budget_ratio 1.17 to 2.76 on the extracted cell, and 1.21 to 1.29 on the
+       schematic (``signoff sim``), where the extracted wiring across Cs accounts for the difference. The
+       transmission-gate case at 1.0 V read 1.55 to 3.19, and a negative noise power at ff_cold, and stays as a
+       strict xfail in tests/test_ktc_bench.py. So does the finding that budget_ratio stands above 1.0 only
+       because ``.noise`` reads low: seven low-corner units (86.6 fF) at 125 C hold 9.07e-9 V^2 of physical kT/C
+       against the 8e-9 V^2 that the budget allows (tests/test_measure_ktc.py).
    * - S2
      - serious
      - With model and ``.noise`` both taken on the built Cs, the ratio does not depend on Cs, so the kT times C
@@ -33,8 +38,9 @@ First review
      - sascia.noise has one kT/C function for sizing and the loop model. Cs is the smallest whole number of
        100 fF units from the two-unit minimum up, bounded by the array, with a clear error past it.
      - ``tests/test_noise.py``: Cs against the hand value (7 units), the kT times C formula landing on the
-       two-unit minimum, and a specification just past the array's 72 units failing. The fault itself and the
-       budget_ratio row come with the kT/C work (``sascia:fault:ktc_formula``).
+       two-unit minimum, and a specification just past the array's 72 units failing. The [[fault]] ktc_formula
+       patches sascia.noise, and ``make`` then draws a two-unit Cs without crashing. In ``signoff run
+       --only faults`` it was caught by ktc_ratio with model_ratio 4.2e-26 to 7.6e-26.
    * - S3
      - serious
      - ota_ac is open loop at DC. The pair's offset (about 1.3 mV sigma) times 60 dB drives the outputs to a
@@ -48,21 +54,22 @@ First review
        whose CMFB node has no DC path.
      - sndr is a deck that instantiates both extracted cells, with a post script that runs the behavioural loop.
        The OTA keeps its CMFB control input as a port for this reason.
-     - Not built yet (``modulator:spec:sndr``, ``sascia:bench:sndr``).
+     - The sndr bench at every corner. In the CI run of commit 9ead5e6, sndr_db was 82.2 to 83.7 dB.
    * - S5
      - serious
      - Quantisation noise was booked at 0.5e-10 V^2, while the loop gives 4e-10 V^2 (median) and up to 1e-9 V^2
        in a bad tone bin, and the kT/C term is below the scatter of the quantisation noise.
      - The budget was rewritten (81.4 dB, 78.9 dB in a bad bin). The injected kT/C is checked with the
        comparator replaced by a linear gain.
-     - Not built yet (``modulator:spec:sndr``).
+     - The sndr row, and tests/test_behavioural.py: the noiseless loop gives 81 to 90 dB, and with a linear
+       quantiser the injected in-band kT/C is held within 0.65 to 1.35 of 4 kT/(Cs OSR).
    * - S6
      - serious
      - The transistor-level SNDR stretch row at five corners would take CI to 53 to 59 minutes on two cores.
      - The stretch row runs at the typical corner only, and its first run is timed before the budget relies
        on it.
-     - Not built yet (``sascia:bench:sndr_tl``). The CI wall time is given in the closing note of each piece of
-       work.
+     - sndr_tl runs at tt only. Its first run took 3.4 minutes at the default tolerance and 9.0 minutes at the
+       reltol of 1e-5 that the deck now uses. The CI run of commit 9ead5e6 took 1030 s in all on two cores.
    * - M1
      - minor
      - The first sizing chain (gm/ID 16, 1.1 pF) gave 1.10 to 1.25 MHz at ss_hot.
@@ -95,7 +102,9 @@ First review
      - minor
      - trnoise does not repeat, so in-band power moves by about 13 percent between runs.
      - Test tolerances are set from that spread.
-     - Not built yet (the behavioural loop's tests).
+     - tests/test_behavioural.py sets its kT/C band from about 15 percent of spread a run, and averages two
+       runs. trnoise in ngspice 45 ignores every seed that we tried, so the sndr row also scatters by a few dB
+       from run to run.
 
 Second review
 -------------

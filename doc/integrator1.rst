@@ -183,9 +183,29 @@ The kit's flicker noise falls more slowly than 1/f. At tt the density times f is
 1.4e-11 V^2 at 100 Hz and 1.8e-11 V^2 at 1 kHz, so the coefficient taken at 100 Hz is about 20 percent low at the
 top of the band and 25 percent high at its bottom. The test of this is kept as a listed miss.
 
-The sndr figures below are from ``signoff sim signoff/modulator.toml sndr --corner C`` for each corner, on the
-extracted netlists, on branch sndr at commit d7c697f. Each run took 65 to 95 s, of which the deck is about 4 s
-and the rest is the behavioural loop. trnoise does not repeat, and three runs at tt gave 83.6, 81.8 and 81.1 dB.
+The behavioural loop (sascia.behavioural) is a fully differential second-order single-bit feed-forward loop in
+ngspice. Its switches are ideal (1 kOhm on, 1e12 Ohm off), and its first integrator has Cs = cs_f and Ci = Cs/cs_ci
+around a single-pole amplifier with the measured gain and GBW. The second integrator uses the same amplifier model
+with the design gain of 0.5 and no noise. The comparator input is the ideal sum 0.25 x + y1 + y2, which gives the
+NTF (1 - 1/z)^2 at integrator gains of 0.5 (the usual x + 2 y1 + y2, scaled). The input is a -6 dBFS sine on the
+largest prime bin at or below a third of the band (bin 19 of 16384). Four trnoise sources add the kT/C of each
+side's Cs in each phase, with the variance of sascia.noise.sampled_noise_power(cs_f, SIGNOFF_TEMP), each value held
+through its phase. One differential source at the amplifier's input adds the OTA's white and 1/f noise. kT/C of the
+second integrator and of the feed-forward sampling are not modelled. sascia.spectrum takes the SNDR with a periodic
+Hann window. The signal is bins k - 1 to k + 1 around the tone's bin k, and noise and distortion are bins 2 to the
+band edge (floor(1 kHz N / fs)) less the signal bins.
+
+trnoise in ngspice 45 does not repeat from run to run, whatever seed is set, so sndr_db scatters by a few dB. Runs
+at tt on the same netlist gave 83.6, 81.8, 81.1 and 83.4 dB, and the CI run below 82.2 dB. One run of the loop
+with the numbers of the noise budget in SASCIA architecture (section "Noise budget") gave 80.8 dB, and one without
+noise and with an ideal amplifier 82.5 dB. With the comparator replaced by a gain of 4 and only the kT/C sources
+on, the in-band noise over 4 kT/(Cs OSR) read 0.82 to 1.27 over ten runs (about 15 percent a run).
+tests/test_behavioural.py takes the mean of two such runs and holds it within 0.65 to 1.35, which a factor of two
+falls far outside.
+
+The sndr figures below are from ``signoff run signoff/modulator.toml`` in .ci/run on a clean clone of commit
+9ead5e6, with an empty HOME and two cores. A run of the bench took 65 to 95 s, of which the deck is about 4 s and
+the rest is the behavioural loop.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +219,7 @@ and the rest is the behavioural loop. trnoise does not repeat, and three runs at
      - cs_ci
      - cs_f
    * - tt
-     - 81.05
+     - 82.22
      - 76.41
      - 2.230e6
      - 2.858e-15
@@ -207,7 +227,7 @@ and the rest is the behavioural loop. trnoise does not repeat, and three runs at
      - 0.5006
      - 6.998e-13
    * - ss_cold
-     - 81.69
+     - 83.67
      - 75.54
      - 2.310e6
      - 1.926e-15
@@ -215,7 +235,7 @@ and the rest is the behavioural loop. trnoise does not repeat, and three runs at
      - 0.5006
      - 8.014e-13
    * - ss_hot
-     - 81.71
+     - 82.16
      - 76.43
      - 1.641e6
      - 4.687e-15
@@ -223,21 +243,32 @@ and the rest is the behavioural loop. trnoise does not repeat, and three runs at
      - 0.5006
      - 8.014e-13
    * - ff_cold
-     - 82.42
+     - 83.09
      - 75.78
      - 2.904e6
      - 1.896e-15
-     - 1.128e-11
+     - 1.127e-11
      - 0.5006
      - 6.062e-13
    * - ff_hot
-     - 81.01
+     - 82.45
      - 76.05
      - 2.076e6
      - 4.608e-15
-     - 1.799e-11
+     - 1.798e-11
      - 0.5006
      - 6.062e-13
+
+The transistor-level loop (sndr_tl, a stretch row at tt) puts the extracted integrator1 itself into the same loop,
+with a behavioural second integrator (two B-source holds, stepping once a cycle by 0.5 (OUTP - OUTN)), the ideal
+sum and an ideal bench comparator driving D. A -6 dBFS sine on bin 3 of a coherent 2048-cycle record follows 64
+settling cycles, and one decision a cycle is read in the middle of phase 2. The deck has no noise sources, so it
+repeats exactly. With a Hann window only bins 5 to 8 are noise bins, so the figure also moves by a few dB with the
+sine's phase (the ideal difference equations give 83 to 91 dB). The figure still depends on the simulator's
+tolerance. ``signoff sim signoff/modulator.toml sndr_tl --corner tt`` read 73.4 dB at the default reltol (3.4
+minutes), 75.6 dB at 1e-4 (5.1 minutes) and 77.6 dB at 1e-5 (9.0 minutes), against 81.2 dB on the schematic and
+84.1 dB from the loop's difference equations. The deck runs at 1e-5. The spectrum of the extracted run holds a DC
+term 50 dB above the schematic's, which points to a P/N asymmetry of about 0.5 mV. Its cause was not looked for.
 
 i_rest_ua is read from the sizing record. The second integrator is projected at a third of the first's OTA current
 (2 uA, the current scaling 1, 1/3, 1/6 of High-Bandwidth Low-Pass ΣΔ A/D Converters, section "Amplifier"). The comparator is C V f of 0.6 pF at the
@@ -251,7 +282,8 @@ Figures
 The figures below are from ``signoff run signoff/modulator.toml`` in .ci/run on a clean clone of commit a9f5fdc,
 with an empty HOME and the run held to two cores (taskset). That run passed drc (the kit's KLayout deck and Magic's
 full rules), lvs, pex, lef, rebuilt and faults for both cells, and the benches ran on the extracted netlists.
-signoff's pex of both cells, with capacitances only, took 1.2 s, and the whole CI run 496 s.
+signoff's pex of both cells, with capacitances only, took 1.2 s, and the whole CI run 496 s. The CI run of
+commit 9ead5e6, with the kT/C and SNDR benches added (1030 s on two cores), read the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +399,7 @@ with a 1 MHz AC analysis under the corner's models, so Cs follows the kit's capa
 
 The figures below are from ``signoff sim signoff/modulator.toml ktc -j 2 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
 on commit 6998806, on the extracted netlist and, with ``--schematic``, on the schematic. The five corners take
-3 s together. The fraction is the ``.noise`` power over the model's kT/C, the inverse of model_ratio.
+3 s together. The CI run of commit 9ead5e6 read the same model_ratio and budget_ratio at every corner. The fraction is the ``.noise`` power over the model's kT/C, the inverse of model_ratio.
 
 .. list-table::
    :header-rows: 1
