@@ -135,6 +135,79 @@ def _phase1_load(ci_units, unit, cgg, mim_corner):
     return _mim(CMFB_SENSE_C, mim_corner) + _mim(CMFB_REFRESH_C, mim_corner) + series(ci, cp) + WIRING_C
 
 
+def _top_current(table, vdd, vcmi):
+    """Largest current in one pair side for which the table holds the pair's own bias."""
+    vgs_top = float(max(table.columns["vgs"]))
+    tops = [table.lookup("id_w", "vgs", vgs_top, l=PAIR_L, vsb=vsb) for vsb in table.vsb]
+
+    # a pair whose vsb lies just above one grid value is read against the next as well, whose sweep may end at a
+    # lower density
+    top = tops[0]
+    for index, (lower, upper_top) in enumerate(zip(table.vsb, tops[1:])):
+        vsg = vdd - (vcmi + lower)
+        if vsg <= 0:
+            break
+        densest = tops[index] if vsg >= vgs_top else table.lookup("id_w", "vgs", vsg, l=PAIR_L, vsb=lower)
+        if densest > upper_top:
+            top = min(top, upper_top)
+    return top * PAIR_W
+
+
+def _peak(gbw_of, low, high, points=200):
+    """Current between low and high at which the pair's GBW into its own load is greatest, and that GBW."""
+    ratio = (high / low) ** (1 / (points - 1)) if high > low else 1.0
+    currents = [min(high, low * ratio**index) for index in range(points)]
+    best = max(range(points), key=lambda index: gbw_of(currents[index]))
+
+    # golden-section search between the best sample's neighbours
+    left, right = currents[max(0, best - 1)], currents[min(points - 1, best + 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        inner_left = right - golden * (right - left)
+        inner_right = left + golden * (right - left)
+        if gbw_of(inner_left) < gbw_of(inner_right):
+            left = inner_left
+        else:
+            right = inner_right
+    current = max((left, currents[best], high), key=gbw_of)
+    return current, gbw_of(current)
+
+
+def _tail_units(current, unit_current):
+    """Even number of unit mirrors whose half carries at least this pair current."""
+    units = math.ceil(2 * current / unit_current - 1e-9)
+    return units + units % 2
+
+
+def _shortfall(system, gbw, load, current, more=False):
+    corner, mim_corner = SIZING_CORNER
+    return (f"{system.path}: the GBW target of {gbw / 1e6:.5g} MHz ({system.gbw_per_fs:g} fs) into the phase-2 "
+            f"load of {load * 1e12:.4g} pF at {corner}, {system.temp_max_c:g} C and {mim_corner} MiM needs "
+            f"{'more than ' if more else ''}{current * 1e6:.4g} uA in each side of the input pair")
+
+
+def _check_budget(system, gbw, load, current, more=False):
+    """Tail units for this pair current, or SizingError where the OTA would draw more than the supply budget
+    leaves."""
+    tail_units = _tail_units(current, system.iref_ua * 1e-6)
+    # IREF itself, the tail, both output branches and three bias branches
+    total_ua = (1 + tail_units + tail_units + 3) * system.iref_ua
+    allowed_ua = system.current_max_ua - system.current_rest_ua
+    if total_ua > allowed_ua:
+        raise SizingError(
+            f"{_shortfall(system, gbw, load, current, more)}, and the OTA would draw "
+            f"{'more than ' if more else ''}{total_ua:.6g} uA (tail {tail_units} units of "
+            f"{system.iref_ua:g} uA), more than the {allowed_ua:.6g} uA that the supply budget leaves")
+    return tail_units
+
+
+def _past_table(system, gbw, load, current, top, table, more=False):
+    return SizingError(
+        f"{_shortfall(system, gbw, load, current, more)}, past the table's largest current density of "
+        f"{top / PAIR_W:.4g} A/um at L = {PAIR_L:g} um ({top * 1e6:.4g} uA in a {PAIR_W:g} um side, "
+        f"{table.path})")
+
+
 def size(system, tables=None):
     tables = tables or {}
     slow = tables.get("slow") or gmid.table(PFET, SIZING_CORNER[0], int(system.temp_max_c))
@@ -147,6 +220,28 @@ def size(system, tables=None):
     gbw = system.gbw_per_fs * system.fs_hz
     unit_current = system.iref_ua * 1e-6
 
+    def load_at(current):
+        _, cgg, _ = _pair_point(slow, current, system.vdd_min, system.vcmi)
+        return _phase2_load(capacitor.units, ci_units, capacitor.unit_f, cgg, SIZING_CORNER[1])
+
+    def gbw_at(current):
+        gm_id, _, _ = _pair_point(slow, current, system.vdd_min, system.vcmi)
+        return gm_id * current / (2 * math.pi * load_at(current))
+
+    # gm/ID falls faster than the current rises near the top of the table, so the pair's GBW has a peak that no
+    # current can pass; the current budget is named first where it would stop the run anyway
+    top = _top_current(slow, system.vdd_min, system.vcmi)
+    peak_current, peak_gbw = _peak(gbw_at, min(unit_current, top), top)
+    if gbw > peak_gbw:
+        peak_load = load_at(peak_current)
+        _check_budget(system, gbw, peak_load, peak_current, more=True)
+        if math.isclose(peak_current, top):
+            raise _past_table(system, gbw, peak_load, top, top, slow, more=True)
+        raise SizingError(
+            f"{_shortfall(system, gbw, peak_load, peak_current, more=True)}, where the pair's GBW peaks at "
+            f"{peak_gbw / 1e6:.5g} MHz and falls at higher currents (gm/ID and Cgg at L = {PAIR_L:g} um from "
+            f"{slow.path})")
+
     # pair current at the slow corner, iterated with its own load
     current = unit_current
     for iteration in range(1, 51):
@@ -156,24 +251,26 @@ def size(system, tables=None):
         if abs(new_current - current) < 1e-4 * current:
             current = new_current
             break
-        current = new_current
+        current = min(new_current, peak_current)
     else:
-        raise SizingError("the pair current did not settle in 50 iterations")
+        # close below the peak the iteration creeps, so the current is bisected between it and the peak
+        low, high = current, peak_current
+        if gbw_at(low) > gbw:
+            raise SizingError("the pair current did not settle in 50 iterations")
+        for iteration in range(51, 111):
+            middle = (low + high) / 2
+            if gbw_at(middle) < gbw:
+                low = middle
+            else:
+                high = middle
+        current = high
+        load = load_at(current)
 
-    tail_units = math.ceil(2 * current / unit_current - 1e-9)
-    if tail_units % 2:
-        tail_units += 1
+    tail_units = _check_budget(system, gbw, load, current)
     top_units = tail_units // 2
     sink_units = tail_units // 2 + top_units
-    # IREF itself, the tail, both output branches and three bias branches
-    total_units = 1 + tail_units + 2 * top_units + 3
-    total_ua = total_units * system.iref_ua
-    allowed_ua = system.current_max_ua - system.current_rest_ua
-    if total_ua > allowed_ua:
-        raise SizingError(
-            f"{system.path}: the OTA needs {total_ua:.3g} uA (tail {tail_units} units of "
-            f"{system.iref_ua:g} uA), more than the {allowed_ua:.3g} uA that the supply budget leaves")
-
+    if tail_units * unit_current / 2 > top:
+        raise _past_table(system, gbw, load, tail_units * unit_current / 2, top, slow)
     pair_current = tail_units * unit_current / 2
     gm_id, cgg, vsb = _pair_point(slow, pair_current, system.vdd_min, system.vcmi)
     load2 = _phase2_load(capacitor.units, ci_units, capacitor.unit_f, cgg, SIZING_CORNER[1])
