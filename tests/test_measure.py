@@ -104,6 +104,15 @@ def test_offset_of_shifted_curve(shift):
     assert measure.swing(inputs, outputs) == pytest.approx(3.0, rel=1e-4)
 
 
+def test_offset_between_points_of_coarse_grid():
+    # 1.5 tanh(500 (vid - 0.3 mV)) on a 1 mV grid crosses zero between 0 and 1 mV, where it reads
+    # -1.5 tanh(0.15) = -0.223328 V and 1.5 tanh(0.35) = 0.504563 V, so the chord crosses at
+    # 1 mV * 0.223328 / 0.727891 = 0.306815 mV. A step to the point after next would double this.
+    inputs = [index * 1e-3 for index in range(-3, 4)]
+    outputs = [1.5 * math.tanh(500 * (vid - 0.3e-3)) for vid in inputs]
+    assert measure.offset(inputs, outputs) == pytest.approx(0.306815e-3, abs=1e-9)
+
+
 def test_offset_without_zero_crossing_fails():
     inputs, outputs = tanh_curve(3.0)
     with pytest.raises(MeasureError, match="never crosses zero"):
@@ -236,6 +245,18 @@ def test_ota_dc_input_out_of_order_fails(tmp_path):
     write_sweep(path, inputs, outputs)
     with pytest.raises(MeasureError, match="does not rise"):
         measure.read_sweep(path)
+
+
+def test_ota_dc_repeated_input_fails(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "ota_dc.txt"
+    inputs, outputs = tanh_curve(2.9)
+    inputs[10000] = inputs[9999]
+    write_sweep(path, inputs, outputs)
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.read_sweep(path)
+    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_dc")
+    assert code == 1
+    assert out == ""
 
 
 def test_ota_dc_no_zero_crossing_fails(tmp_path, monkeypatch, capsys):
