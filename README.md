@@ -26,7 +26,9 @@ benches/ and layout/ for committing), `make doc/ota_schematic.png` and `make doc
 the schematics' pictures for doc/), `make gmid` (sweeps the kit's devices again and rewrites data/gmid/) and
 `make clean`. Another system file can be sized with `make SYSTEM=specs/other.toml`. A missing, garbled or
 out-of-range number in a system file stops the run with a message naming the key and the file, and nothing built
-earlier is overwritten.
+earlier is overwritten. With the default load and current budget, the OTA sizes for GBW targets up to 4.08 MHz
+(a clock of up to 680 kHz at gbw_per_fs = 6), where the 15.5 uA left for it allows a tail of 12 units, and a larger
+budget lifts this to the 40/4 pair's GBW peak of 25.6 MHz at ss and 125 C.
 
 ## Tools
 
