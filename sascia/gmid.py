@@ -3,6 +3,10 @@
 `sweep` runs ngspice once per device and corner, with one transistor per channel length and nested DC sweeps of
 Vgs and Vsb at each temperature, and writes one CSV per device, corner and temperature into data/gmid.
 `table` reads one of them back, and `Table.lookup` interpolates one column against another at a given L and Vsb.
+Between two swept temperatures `table` blends the two neighbouring tables at equal current density (ID/W), each
+column linearly in T, into a table of the same form. Along a line of constant ID/W, Vgs drifts almost linearly with
+T and gm/ID, Cgg/W and gds/ID change slowly, whereas at a fixed Vgs the current near threshold moves exponentially
+and a blend in T there misses it by tens of percent.
 """
 
 import argparse
@@ -191,7 +195,63 @@ class Table:
                 + weight * self._at_vsb(y, x, value, l, high))
 
 
+def _blend(low, high, weight, path):
+    """Table at a fraction weight of the way from low to high, both read at the same ID/W."""
+    if low.lengths != high.lengths or low.vsb != high.vsb:
+        raise TableError(f"{path}: the two tables have different L or vsb grids")
+    names = [name for name in COLUMNS if name not in ("l_um", "vsb", "id_w")]
+    rows = []
+    for length in low.lengths:
+        for vsb in low.vsb:
+            curves = [{name: table._curve(name, "id_w", length, vsb) for name in names} for table in (low, high)]
+            densities = [curve["vgs"][0] for curve in curves]
+            if min(len(densities[0]), len(densities[1])) < 2:
+                continue
+
+            # every ln(ID/W) of either table inside the span that both reach
+            bottom = max(densities[0][0], densities[1][0])
+            top = min(densities[0][-1], densities[1][-1])
+            points = np.unique(np.concatenate(densities))
+            points = points[(points >= bottom) & (points <= top)]
+            curve = {name: (1 - weight) * np.interp(points, *curves[0][name])
+                     + weight * np.interp(points, *curves[1][name]) for name in names}
+            for index, point in enumerate(points):
+                rows.append([length, vsb, math.exp(point)] + [curve[name][index] for name in names])
+
+            # The two tables reach different currents at the top of the sweep, so the equal-ID/W curve stops
+            # 0.1 to 0.3 V short of it. It is closed with one point blended at the top Vgs itself, where the
+            # device is in strong inversion and a blend at equal Vgs stays within a few percent.
+            ends = [{name: table._curve(name, "vgs", length, vsb) for name in names + ["id_w"]}
+                    for table in (low, high)]
+            vgs = ends[0]["id_w"][0][-1]
+            if vgs != ends[1]["id_w"][0][-1]:
+                raise TableError(f"{path}: the two tables end at different Vgs")
+            end = {name: (1 - weight) * ends[0][name][1][-1] + weight * ends[1][name][1][-1]
+                   for name in names + ["id_w"]}
+            if end["id_w"] > points[-1] and vgs > curve["vgs"][-1]:
+                rows.append([length, vsb, math.exp(end["id_w"])] + [end[name] for name in names])
+    if not rows:
+        raise TableError(f"{path}: the two tables share no ID/W")
+    matrix = np.array(rows)
+    order = ["l_um", "vsb", "id_w"] + names
+    return Table(path, {name: matrix[:, order.index(name)] for name in COLUMNS})
+
+
 def table(device, corner, temp, folder=FOLDER):
+    for swept in TEMPS:
+        if math.isclose(temp, swept, abs_tol=1e-9):
+            return _read(device, corner, swept, folder)
+    if not TEMPS[0] < temp < TEMPS[-1]:
+        raise TableError(f"{Path(folder) / f'{device}_{corner}_*.csv'}: {temp:g} C is outside the swept span, "
+                         f"{TEMPS[0]} to {TEMPS[-1]} C")
+    upper = bisect.bisect(TEMPS, temp)
+    low, high = TEMPS[upper - 1], TEMPS[upper]
+    path = f"{Path(folder) / f'{device}_{corner}_{low}.csv'} and _{high}.csv at {temp:g} C"
+    return _blend(_read(device, corner, low, folder), _read(device, corner, high, folder),
+                  (temp - low) / (high - low), path)
+
+
+def _read(device, corner, temp, folder):
     path = Path(folder) / f"{device}_{corner}_{temp}.csv"
     try:
         lines = path.read_text().splitlines()
