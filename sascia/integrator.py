@@ -117,7 +117,7 @@ def _conductance(table, w, l, vgs, vsb):
 
 def on_resistance(system, corner="ss", temps=None):
     """Largest on-resistance of a transmission gate over the signal range, at the lowest supply, ohms."""
-    temps = temps or (int(system.temp_min_c), int(system.temp_max_c))
+    temps = temps or (system.temp_min_c, system.temp_max_c)
     vdd = system.vdd_min
     worst = (0.0, None, None)
     steps = round((SIGNAL_HIGH - SIGNAL_LOW) / SIGNAL_STEP)
@@ -130,7 +130,7 @@ def on_resistance(system, corner="ss", temps=None):
                            + _conductance(pfet, *SWITCH_PFET, vgs=signal, vsb=vdd - signal))
             if conductance <= 0:
                 raise SizingError(f"{system.path}: a {SWITCH_NFET[0]:g}/{SWITCH_PFET[0]:g} um transmission gate "
-                                  f"is off at {signal:.2f} V with VDD = {vdd:g} V ({corner}, {temp} C)")
+                                  f"is off at {signal:.2f} V with VDD = {vdd:g} V ({corner}, {temp:g} C)")
             if 1 / conductance > worst[0]:
                 worst = (1 / conductance, signal, temp)
     return worst
@@ -138,7 +138,7 @@ def on_resistance(system, corner="ss", temps=None):
 
 def gate_capacitance(system, corner="tt"):
     """Gate capacitance of every switch device and the inverter at full drive, farads."""
-    temp = 27 if system.temp_min_c <= 27 <= system.temp_max_c else int(system.temp_max_c)
+    temp = 27 if system.temp_min_c <= 27 <= system.temp_max_c else system.temp_max_c
     total = 0.0
     for kind, (w, l), count in ((ota.NFET, SWITCH_NFET, len(switches())), (ota.PFET, SWITCH_PFET, len(switches())),
                                 (ota.NFET, INVERTER_NFET, 1), (ota.PFET, INVERTER_PFET, 1)):

@@ -137,8 +137,8 @@ def _phase1_load(ci_units, unit, cgg, mim_corner):
 
 def size(system, tables=None):
     tables = tables or {}
-    slow = tables.get("slow") or gmid.table(PFET, SIZING_CORNER[0], int(system.temp_max_c))
-    light = tables.get("light") or gmid.table(PFET, LIGHT_CORNER[0], int(system.temp_min_c))
+    slow = tables.get("slow") or gmid.table(PFET, SIZING_CORNER[0], system.temp_max_c)
+    light = tables.get("light") or gmid.table(PFET, LIGHT_CORNER[0], system.temp_min_c)
 
     capacitor = size_sampling_capacitor(system)
     cs = capacitor.farads

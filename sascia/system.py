@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from sascia import gmid
+
 
 class SystemFileError(ValueError):
     pass
@@ -26,8 +28,9 @@ FIELDS = [
     ("supply", "vdd_max", 2.5, 3.6),
     ("supply", "current_max_ua", 0.1, 10000),
     ("supply", "current_rest_ua", 0, 10000),
-    ("temperature", "min_c", -55, 150),
-    ("temperature", "max_c", -55, 150),
+    # the span of the gm/ID tables' sweep, which sizing interpolates inside
+    ("temperature", "min_c", gmid.TEMPS[0], gmid.TEMPS[-1]),
+    ("temperature", "max_c", gmid.TEMPS[0], gmid.TEMPS[-1]),
     ("signal", "vref_diff", 0.1, 3.0),
     ("signal", "test_level_dbfs", -60, 0),
     ("signal", "vcm_in", 0.5, 2.5),
@@ -112,8 +115,9 @@ def load(path):
     for section, key, lowest, highest in FIELDS:
         value = _number(table, section, key, path)
         if not lowest <= value <= highest:
+            span = " C, the span of the gm/ID tables" if section == "temperature" else ""
             raise SystemFileError(
-                f"{section}.{key} in {path} is {value:g}, outside {lowest:g} to {highest:g}")
+                f"{section}.{key} in {path} is {value:g}, outside {lowest:g} to {highest:g}{span}")
         values[(section, key)] = value
 
     for section, key in [("loop", "osr"), ("loop", "order"), ("loop", "quantizer_bits"),
