@@ -1,3 +1,4 @@
+import math
 import os
 import re
 
@@ -34,7 +35,7 @@ def operating_point(device, corner, temp, l, w, current, vsb, tmp_path):
             "eservo g 0 ref d 10000",
             f"x1 d g s 0 sky130_fd_pr__{device} w={w} l={l} nf=1",
         ]
-    names = ("gm", "id", "cgg", "cgso", "cgdo", "cgbo")
+    names = ("gm", "id", "gds", "cgg", "cgso", "cgdo", "cgbo")
     deck = "\n".join([
         "* gm/ID table check",
         f".lib {library} {corner}",
@@ -42,7 +43,7 @@ def operating_point(device, corner, temp, l, w, current, vsb, tmp_path):
         *circuit,
         ".control",
         "op",
-        "print v(s) v(d) " + " ".join(f"{instance}[{name}]" for name in names),
+        "print v(s) v(d) v(g) " + " ".join(f"{instance}[{name}]" for name in names),
         ".endc",
         ".end",
     ]) + "\n"
@@ -56,6 +57,8 @@ def operating_point(device, corner, temp, l, w, current, vsb, tmp_path):
     return {
         "gm_id": values["gm"] / abs(values["id"]),
         "cgg_w": (values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]) / w,
+        "gds_id": values["gds"] / abs(values["id"]),
+        "vgs": abs(values["v(g)"] - values["v(s)"]),
     }
 
 
@@ -64,7 +67,21 @@ def test_input_pair_point_matches_simulation(tmp_path):
     simulated = operating_point(PFET, "ss", 125, 4, 40, 1e-6, 0.8, tmp_path)
     data = gmid.table(PFET, "ss", 125)
     for column in ("gm_id", "cgg_w"):
-        assert data.lookup(column, "id_w", 1e-6 / 40, l=4, vsb=0.8) == pytest.approx(simulated[column], rel=0.05)
+        value = data.lookup(column, "id_w", 1e-6 / 40, l=4, vsb=0.8)
+        assert value == pytest.approx(simulated[column], rel=0.05, abs=0)
+
+
+@pytest.mark.ngspice
+def test_input_pair_point_between_temperatures_matches_simulation(tmp_path):
+    # the default pair's 25 nA/um at 85 C, between the 27 and 125 C tables; 2 percent catches a 5 percent error
+    simulated = operating_point(PFET, "ss", 85, 4, 40, 1e-6, 0.8, tmp_path)
+    data = gmid.table(PFET, "ss", 85)
+    for column in ("gm_id", "cgg_w", "gds_id"):
+        value = data.lookup(column, "id_w", 1e-6 / 40, l=4, vsb=0.8)
+        assert value == pytest.approx(simulated[column], rel=0.02, abs=0)
+        for error in (0.95, 1.05):
+            assert value * error != pytest.approx(simulated[column], rel=0.02, abs=0)
+    assert data.lookup("vgs", "id_w", 1e-6 / 40, l=4, vsb=0.8) == pytest.approx(simulated["vgs"], abs=0.01)
 
 
 @pytest.mark.ngspice
@@ -194,3 +211,71 @@ def test_gm_id_above_the_hump(tmp_path):
     with pytest.raises(gmid.TableError):
         data.lookup("vgs", "gm_id", 18.01, l=4)
     assert data.lookup("gm_id", "vgs", 0.2, l=4) == 30
+
+
+# blends between two swept temperatures
+
+def write_temperature(tmp_path, temp, rows):
+    path = tmp_path / f"{PFET}_tt_{temp}.csv"
+    path.write_text("\n".join([gmid.GENERATOR, f"# corner tt, temperature {temp} C", HEADER, *rows]) + "\n")
+
+
+COLD_ROWS = ["4,0,0.5,20,1e-9,3e-15,0.05", "4,0,1,15,1e-8,4e-15,0.04", "4,0,1.5,5,1e-6,5e-15,0.03"]
+HOT_ROWS = ["4,0,0.5,18,1e-8,3.5e-15,0.06", "4,0,1,12,1e-7,4.5e-15,0.05", "4,0,1.5,6,5e-7,5.5e-15,0.04"]
+
+
+@pytest.fixture
+def halfway(tmp_path):
+    # 76 C is halfway from 27 to 125 C
+    write_temperature(tmp_path, 27, COLD_ROWS)
+    write_temperature(tmp_path, 125, HOT_ROWS)
+    return gmid.table(PFET, "tt", 76, folder=tmp_path)
+
+
+def test_blend_at_equal_current_density(halfway):
+    # at 1e-8 A/um the cold table is at 1.0 V and gm/ID 15, the hot one at 0.5 V and 18
+    assert halfway.lookup("vgs", "id_w", 1e-8, l=4) == pytest.approx(0.75)
+    assert halfway.lookup("gm_id", "id_w", 1e-8, l=4) == pytest.approx(16.5)
+    assert halfway.lookup("cgg_w", "id_w", 1e-8, l=4) == pytest.approx(3.75e-15, rel=1e-9)
+    assert halfway.lookup("gds_id", "id_w", 1e-8, l=4) == pytest.approx(0.05)
+
+    # 1e-7 A/um is halfway in ln(ID/W) along the cold curve, 1.25 V and gm/ID 10, and a hot row, 1.0 V and 12
+    assert halfway.lookup("vgs", "id_w", 1e-7, l=4) == pytest.approx(1.125)
+    assert halfway.lookup("gm_id", "id_w", 1e-7, l=4) == pytest.approx(11)
+    assert halfway.lookup("id_w", "vgs", 1.125, l=4) == pytest.approx(1e-7, rel=1e-9)
+    assert halfway.lookup("id_w", "gm_id", 11, l=4) == pytest.approx(1e-7, rel=1e-9)
+
+
+def test_blend_ends_at_the_top_of_the_sweep(halfway):
+    # both tables end at 1.5 V, with 1e-6 and 5e-7 A/um, blended there at equal Vgs
+    assert halfway.lookup("gm_id", "vgs", 1.5, l=4) == pytest.approx(5.5)
+    assert halfway.lookup("id_w", "vgs", 1.5, l=4) == pytest.approx(math.sqrt(1e-6 * 5e-7), rel=1e-9)
+    with pytest.raises(gmid.TableError):
+        halfway.lookup("gm_id", "vgs", 1.51, l=4)
+
+
+def test_blend_needs_both_tables(halfway):
+    # below 1e-8 A/um only the cold table has rows, above 7.07e-7 A/um neither
+    with pytest.raises(gmid.TableError, match="_27.csv and _125.csv at 76 C"):
+        halfway.lookup("gm_id", "id_w", 0.99e-8, l=4)
+    with pytest.raises(gmid.TableError):
+        halfway.lookup("gm_id", "id_w", 7.1e-7, l=4)
+
+
+def test_swept_temperature_given_as_float_reads_its_table(tmp_path):
+    write_temperature(tmp_path, 27, COLD_ROWS)
+    assert gmid.table(PFET, "tt", 27.0, folder=tmp_path).lookup("gm_id", "vgs", 1.0, l=4) == 15
+
+
+def test_blend_without_its_upper_table(tmp_path):
+    write_temperature(tmp_path, 27, COLD_ROWS)
+    with pytest.raises(gmid.TableError, match=f"{PFET}_tt_125.csv: cannot read"):
+        gmid.table(PFET, "tt", 76, folder=tmp_path)
+
+
+def test_temperature_outside_the_sweep(tmp_path):
+    write_temperature(tmp_path, 27, COLD_ROWS)
+    write_temperature(tmp_path, 125, HOT_ROWS)
+    for temp in (125.5, -40.5):
+        with pytest.raises(gmid.TableError, match=f"{temp:g} C is outside the swept span, -40 to 125 C"):
+            gmid.table(PFET, "tt", temp, folder=tmp_path)
