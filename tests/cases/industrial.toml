@@ -1,0 +1,42 @@
+# Pressure sensor front end over the industrial range, -40 to 85 C; otherwise as specs/pressure_sensor.toml
+
+[clock]
+fs_hz = 256e3
+
+[loop]
+osr = 128
+order = 2
+quantizer_bits = 1
+target_snr_db = 84
+
+[supply]
+vdd_min = 3.0
+vdd_nom = 3.3
+vdd_max = 3.6
+# microamps the whole modulator may draw, and the projected part outside the first integrator
+current_max_ua = 20
+current_rest_ua = 4.5
+
+[temperature]
+min_c = -40
+max_c = 85
+
+[signal]
+vref_diff = 1.0
+test_level_dbfs = -6
+vcm_in = 1.5
+
+[bias]
+vcmi = 1.0
+vocm = 1.5
+iref_ua = 0.5
+
+[ota]
+gbw_per_fs = 6
+noise_excess = 1.0
+
+[capacitor]
+unit_ff = 100
+min_units = 2
+array_units = 72
+integrator_gain = 0.5
