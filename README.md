@@ -27,6 +27,9 @@ the schematics' pictures for doc/), `make gmid` (sweeps the kit's devices again 
 `make clean`. Another system file can be sized with `make SYSTEM=specs/other.toml`. A missing, garbled or
 out-of-range number in a system file stops the run with a message naming the key and the file, and nothing built
 earlier is overwritten.
+The temperature range can lie anywhere from -40 to 125 C, the span of the gm/ID tables (swept at -40, 27 and
+125 C). An end between two swept temperatures, such as 85 C of the industrial range, is read from the two
+neighbouring tables blended at equal current density.
 
 ## Tools
 
