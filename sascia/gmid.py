@@ -3,10 +3,9 @@
 `sweep` runs ngspice once per device and corner, with one transistor per channel length and nested DC sweeps of
 Vgs and Vsb at each temperature, and writes one CSV per device, corner and temperature into data/gmid.
 `table` reads one of them back, and `Table.lookup` interpolates one column against another at a given L and Vsb.
-Between two swept temperatures `table` blends the two neighbouring tables at equal current density (ID/W), each
-column linearly in T, into a table of the same form. Along a line of constant ID/W, Vgs drifts almost linearly with
-T and gm/ID, Cgg/W and gds/ID change slowly, whereas at a fixed Vgs the current near threshold moves exponentially
-and a blend in T there misses it by tens of percent.
+Between two swept temperatures `table` blends the neighbouring tables into one of the same form, at equal current
+density (ID/W) and each column linearly in T, because at a fixed ID/W every column drifts slowly and almost
+linearly with T, whereas at a fixed Vgs the current near threshold moves exponentially.
 """
 
 import argparse
@@ -219,8 +218,8 @@ def _blend(low, high, weight, path):
                 rows.append([length, vsb, math.exp(point)] + [curve[name][index] for name in names])
 
             # The two tables reach different currents at the top of the sweep, so the equal-ID/W curve stops
-            # 0.1 to 0.3 V short of it. It is closed with one point blended at the top Vgs itself, where the
-            # device is in strong inversion and a blend at equal Vgs stays within a few percent.
+            # short of it. It is closed with one point blended at the top Vgs itself, where the device is in
+            # strong inversion and a blend at equal Vgs is close.
             ends = [{name: table._curve(name, "vgs", length, vsb) for name in names + ["id_w"]}
                     for table in (low, high)]
             vgs = ends[0]["id_w"][0][-1]

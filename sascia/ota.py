@@ -279,7 +279,7 @@ def record(sizing):
                  "current_ua": sizing.pair_current * 1e6, "gm_us": sizing.pair_gm * 1e6,
                  "gm_id": sizing.pair_gm_id, "vsb": sizing.pair_vsb,
                  "cgg_pf": sizing.pair_cgg * 1e12, "cgg_light_pf": sizing.pair_cgg_light * 1e12,
-                 "sizing_corner": "ss_%d" % system.temp_max_c},
+                 "sizing_corner": "ss_%g" % system.temp_max_c},
         "gbw": {"target_mhz": sizing.gbw_target / 1e6, "predicted_mhz": sizing.gbw_predicted / 1e6,
                 "iterations": sizing.iterations},
         "load": {

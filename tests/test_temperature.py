@@ -81,6 +81,12 @@ def test_span_ends_size(tmp_path, old, new):
     assert record["load"]["cs_units"] >= 7
 
 
+def test_fractional_end_is_read_as_given(tmp_path, industrial):
+    record = sized(edited(tmp_path, r"^max_c = 85$", "max_c = 85.5"), tmp_path / "build")
+    assert record["pair"]["sizing_corner"] == "ss_85.5"
+    assert record["pair"]["gm_id"] < industrial["pair"]["gm_id"]
+
+
 @pytest.mark.parametrize("old, new, key", [(r"^max_c = 85$", "max_c = 125.5", "max_c"),
                                            (r"^min_c = -40$", "min_c = -40.5", "min_c")])
 def test_past_the_span_stops(tmp_path, capsys, old, new, key):
