@@ -9,8 +9,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from sascia import gmid
-
 
 class SystemFileError(ValueError):
     pass
@@ -28,9 +26,10 @@ FIELDS = [
     ("supply", "vdd_max", 2.5, 3.6),
     ("supply", "current_max_ua", 0.1, 10000),
     ("supply", "current_rest_ua", 0, 10000),
-    # the span of the gm/ID tables' sweep, which sizing interpolates inside
-    ("temperature", "min_c", gmid.TEMPS[0], gmid.TEMPS[-1]),
-    ("temperature", "max_c", gmid.TEMPS[0], gmid.TEMPS[-1]),
+    # the span of the gm/ID tables' sweep, which sizing interpolates inside; written out here because signoff's
+    # post imports this module with the standard library only, and sascia.gmid needs numpy
+    ("temperature", "min_c", -40, 125),
+    ("temperature", "max_c", -40, 125),
     ("signal", "vref_diff", 0.1, 3.0),
     ("signal", "test_level_dbfs", -60, 0),
     ("signal", "vcm_in", 0.5, 2.5),

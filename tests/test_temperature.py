@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from sascia import cli, gmid
+from sascia import cli, gmid, system
 
 INDUSTRIAL = "tests/cases/industrial.toml"
 PFET = "pfet_g5v0d10v5"
@@ -73,6 +73,11 @@ def test_industrial_gbw_against_hand_calculation(industrial):
     assert industrial["bias"]["tail_units"] == 4
     assert industrial["pair"]["current_ua"] == pytest.approx(1.0)
     assert industrial["pair"]["sizing_corner"] == "ss_85"
+
+
+def test_system_file_span_is_the_tables_span():
+    spans = {(lowest, highest) for section, _, lowest, highest in system.FIELDS if section == "temperature"}
+    assert spans == {(gmid.TEMPS[0], gmid.TEMPS[-1])}
 
 
 @pytest.mark.parametrize("old, new", [(r"^max_c = 85$", "max_c = 125"), (r"^min_c = -40$", "min_c = -40")])
