@@ -210,8 +210,8 @@ def _past_table(system, gbw, load, current, top, table, more=False):
 
 def size(system, tables=None):
     tables = tables or {}
-    slow = tables.get("slow") or gmid.table(PFET, SIZING_CORNER[0], int(system.temp_max_c))
-    light = tables.get("light") or gmid.table(PFET, LIGHT_CORNER[0], int(system.temp_min_c))
+    slow = tables.get("slow") or gmid.table(PFET, SIZING_CORNER[0], system.temp_max_c)
+    light = tables.get("light") or gmid.table(PFET, LIGHT_CORNER[0], system.temp_min_c)
 
     capacitor = size_sampling_capacitor(system)
     cs = capacitor.farads
@@ -376,7 +376,7 @@ def record(sizing):
                  "current_ua": sizing.pair_current * 1e6, "gm_us": sizing.pair_gm * 1e6,
                  "gm_id": sizing.pair_gm_id, "vsb": sizing.pair_vsb,
                  "cgg_pf": sizing.pair_cgg * 1e12, "cgg_light_pf": sizing.pair_cgg_light * 1e12,
-                 "sizing_corner": "ss_%d" % system.temp_max_c},
+                 "sizing_corner": "ss_%g" % system.temp_max_c},
         "gbw": {"target_mhz": sizing.gbw_target / 1e6, "predicted_mhz": sizing.gbw_predicted / 1e6,
                 "iterations": sizing.iterations},
         "load": {
