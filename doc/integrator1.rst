@@ -267,7 +267,8 @@ repeats exactly. With a Hann window only bins 5 to 8 are noise bins, so the figu
 sine's phase (the ideal difference equations give 83 to 91 dB). The figure still depends on the simulator's
 tolerance. ``signoff sim signoff/modulator.toml sndr_tl --corner tt`` read 73.4 dB at the default reltol (3.4
 minutes), 75.6 dB at 1e-4 (5.1 minutes) and 77.6 dB at 1e-5 (9.0 minutes), against 81.2 dB on the schematic and
-84.1 dB from the loop's difference equations. The deck runs at 1e-5. The spectrum of the extracted run holds a DC
+84.1 dB from the loop's difference equations. The deck runs at 1e-5, and .ci/run on a clean clone of commit
+4b5be6f read 77.6 dB, which meets the stretch row. The spectrum of the extracted run holds a DC
 term 50 dB above the schematic's, which points to a P/N asymmetry of about 0.5 mV. Its cause was not looked for.
 
 i_rest_ua is read from the sizing record. The second integrator is projected at a third of the first's OTA current

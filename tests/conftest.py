@@ -77,3 +77,12 @@ def run_xschem(tmp_path, views, source, netlist=None, top_subckt=False, script=N
     subprocess.run(command + [str(tmp_path / "views" / source)], env=environment, check=check,
                    capture_output=True, timeout=120)
     return (tmp_path / netlist).read_text() if netlist else None
+
+
+def edited_file(tmp_path, source, old, new):
+    """A copy of a system file with the first match of the pattern old replaced by new."""
+    text = open(source).read()
+    assert re.search(old, text, flags=re.M), old
+    path = tmp_path / "edited.toml"
+    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
+    return path

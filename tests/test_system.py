@@ -1,7 +1,7 @@
-import re
 import shutil
 
 import pytest
+from conftest import edited_file
 
 from sascia import system
 from sascia.system import SystemFileError
@@ -10,11 +10,7 @@ DEFAULT = "specs/pressure_sensor.toml"
 
 
 def edited(tmp_path, old, new):
-    text = open(DEFAULT).read()
-    assert re.search(old, text, flags=re.M), old
-    path = tmp_path / "edited.toml"
-    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
-    return path
+    return edited_file(tmp_path, DEFAULT, old, new)
 
 
 def test_default_file_reads():

@@ -1,8 +1,8 @@
 import json
 import math
-import re
 
 import pytest
+from conftest import edited_file
 
 from sascia import cli, gmid, system
 
@@ -11,11 +11,7 @@ PFET = "pfet_g5v0d10v5"
 
 
 def edited(tmp_path, old, new):
-    text = open(INDUSTRIAL).read()
-    assert re.search(old, text, flags=re.M), old
-    path = tmp_path / "edited.toml"
-    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
-    return path
+    return edited_file(tmp_path, INDUSTRIAL, old, new)
 
 
 def sized(path, build):

@@ -98,7 +98,7 @@ Stretch rows are printed by signoff but gate nothing:
 | Row | Result |
 |---|---|
 | offset | missed: 5.96 mV (mean plus three sigma of 40 samples) against 5 mV, in the run above |
-| sndr_transistor | missed in the run above: 73.4 dB at the default reltol. The deck now runs at reltol 1e-5, and `signoff sim signoff/modulator.toml sndr_tl --corner tt` at commit 4b5be6f read 77.6 dB there |
+| sndr_transistor | met: 77.6 dB in .ci/run on a clean clone of commit 4b5be6f (two cores, 1398 s in all), where the deck runs at reltol 1e-5. The run above, at the default reltol, read 73.4 dB |
 | kickback | not measured: needs the comparator |
 
 Six test cases are listed misses that do not fail CI:
