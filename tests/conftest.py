@@ -5,10 +5,11 @@ import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
-from sascia import integrator, ota, system
+from sascia import cli, integrator, ota, system
 
 SYSTEM = "specs/pressure_sensor.toml"
 
@@ -86,3 +87,18 @@ def edited_file(tmp_path, source, old, new):
     path = tmp_path / "edited.toml"
     path.write_text(re.sub(old, new, text, count=1, flags=re.M))
     return path
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    """A build folder with the sizing records and every view of the default system file, as sascia size writes
+    them."""
+    folder = tmp_path_factory.mktemp("build")
+    cli.size(Path("specs/pressure_sensor.toml"), folder)
+    return folder
+
+
+def rendered(build):
+    """Every rendered view of a build folder, by its path under views/."""
+    views = build / "views"
+    return {str(path.relative_to(views)): path.read_text() for path in views.rglob("*") if path.is_file()}

@@ -5,9 +5,9 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import netlist_lines, run_xschem
+from conftest import netlist_lines, rendered, run_xschem
 
-from sascia import behavioural, cli, gmid, measure, spectrum, system
+from sascia import behavioural, gmid, measure, spectrum, system
 from sascia.schematic import integrator_benches
 
 SYSTEM = Path("specs/pressure_sensor.toml")
@@ -21,14 +21,6 @@ CURRENT_TOLERANCE = 0.03
 
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    """A build folder with the sizing records and every view, as sascia size writes them."""
-    folder = tmp_path_factory.mktemp("build")
-    cli.size(SYSTEM, folder)
-    return folder
-
-
-@pytest.fixture(scope="module")
 def record(build):
     return json.loads((build / "sascia" / "integrator.json").read_text())
 
@@ -36,11 +28,6 @@ def record(build):
 @pytest.fixture(scope="module")
 def spec():
     return system.load(SYSTEM)
-
-
-def rendered(build):
-    views = build / "views"
-    return {str(path.relative_to(views)): path.read_text() for path in views.rglob("*") if path.is_file()}
 
 
 def netlist(build, bench, folder):

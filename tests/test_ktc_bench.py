@@ -6,32 +6,19 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import netlist_lines, run_xschem
+from conftest import netlist_lines, rendered, run_xschem
 
-from sascia import cli, gmid, measure
+from sascia import gmid, measure
 from sascia.schematic import integrator_benches, ktc_bench
 
-SYSTEM = Path("specs/pressure_sensor.toml")
 (RATIO_ROW,) = [row for row in tomllib.loads(Path("signoff/modulator.limits.toml").read_text())["spec"]
                  if row["name"] == "ktc_ratio"]
 PARAMETERS = ".param phase1_nfets=0 vsample=1.5"
 
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    cli.size(SYSTEM, folder)
-    return folder
-
-
-@pytest.fixture(scope="module")
 def record(build):
     return json.loads((build / "sascia" / "integrator.json").read_text())
-
-
-def rendered(build):
-    views = build / "views"
-    return {str(path.relative_to(views)): path.read_text() for path in views.rglob("*") if path.is_file()}
 
 
 def netlist(build, folder):

@@ -5,13 +5,12 @@ import subprocess
 from pathlib import Path
 
 import pytest
-from conftest import netlist_lines, run_xschem
-from test_integrator_benches import rendered, run_deck
+from conftest import netlist_lines, rendered, run_xschem
+from test_integrator_benches import run_deck
 
-from sascia import cli, measure
+from sascia import measure
 from sascia.schematic import sndr as sndr_bench
 
-SYSTEM = Path("specs/pressure_sensor.toml")
 CONFIG = "signoff/modulator.toml"
 EXTRACTED = Path("build/extracted/integrator1.spice")
 BOLTZMANN = 1.380649e-23
@@ -25,13 +24,6 @@ RATIO_TOLERANCE = 0.02
 # through at high frequency, and the kit's excess over 2/3 in moderate inversion come on top, so the run may
 # lie above the estimate by up to 30 percent, and below it by no more than 10
 NOISE_LOW, NOISE_HIGH = 0.9, 1.3
-
-
-@pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    cli.size(SYSTEM, folder)
-    return folder
 
 
 @pytest.fixture(scope="module")

@@ -93,6 +93,16 @@ def _sources(record, system):
             for symbol, name, node, level in levels]
 
 
+def _hold(node, current):
+    """A bench hold: a B-source current into a capacitor to ground, which sets the rate the node follows at."""
+    return [
+        {"symbol": "bsource.sym", "name": f"B{node}", "top": "0", "bottom": node,
+         "attributes": "VAR=I FUNC=" + attribute_value(current)},
+        {"symbol": "capa.sym", "name": f"C{node}", "top": node, "bottom": "0",
+         "attributes": f"value={HOLD_CAPACITOR} m=1"},
+    ]
+
+
 def _comparator(decision, sensed="v(OUTP) - v(OUTN)"):
     """Two holds in a row, so that D changes only as phase 1 ends, and D from the sign held in the second.
 
@@ -101,14 +111,7 @@ def _comparator(decision, sensed="v(OUTP) - v(OUTN)"):
     """
     track = f"{HOLD_CONDUCTANCE} * ({sensed} - v(TRACK)) * v(PHI1) / {{vdd}}"
     latch = f"{HOLD_CONDUCTANCE} * (v(TRACK) - v(LATCH)) * (1 - v(PHI1) / {{vdd}})"
-    hold = f"value={HOLD_CAPACITOR} m=1"
-    return [
-        {"symbol": "bsource.sym", "name": "BTRACK", "top": "0", "bottom": "TRACK",
-         "attributes": "VAR=I FUNC=" + attribute_value(track)},
-        {"symbol": "capa.sym", "name": "CTRACK", "top": "TRACK", "bottom": "0", "attributes": hold},
-        {"symbol": "bsource.sym", "name": "BLATCH", "top": "0", "bottom": "LATCH",
-         "attributes": "VAR=I FUNC=" + attribute_value(latch)},
-        {"symbol": "capa.sym", "name": "CLATCH", "top": "LATCH", "bottom": "0", "attributes": hold},
+    return _hold("TRACK", track) + _hold("LATCH", latch) + [
         {"symbol": "bsource.sym", "name": "BD", "top": "DSIGN", "bottom": "0",
          "attributes": "VAR=V FUNC=" + attribute_value(decision)},
         {"symbol": "res.sym", "name": "RD", "top": "DSIGN", "bottom": "D", "attributes": f"value={EDGE_RESISTOR} m=1"},
@@ -191,14 +194,7 @@ def _second_integrator(gain, weights):
     taking = f"{HOLD_CONDUCTANCE} * (v(X2NEXT) - v(X2)) * v(PHI2) / {{vdd}}"
     total = (f"{weights['input']:.6g} * (v(INP) - v(INN)) + {weights['first']:.6g} * (v(OUTP) - v(OUTN)) + "
              f"{weights['second']:.6g} * v(X2)")
-    hold = f"value={HOLD_CAPACITOR} m=1"
-    return [
-        {"symbol": "bsource.sym", "name": "BX2NEXT", "top": "0", "bottom": "X2NEXT",
-         "attributes": "VAR=I FUNC=" + attribute_value(following)},
-        {"symbol": "capa.sym", "name": "CX2NEXT", "top": "X2NEXT", "bottom": "0", "attributes": hold},
-        {"symbol": "bsource.sym", "name": "BX2", "top": "0", "bottom": "X2",
-         "attributes": "VAR=I FUNC=" + attribute_value(taking)},
-        {"symbol": "capa.sym", "name": "CX2", "top": "X2", "bottom": "0", "attributes": hold},
+    return _hold("X2NEXT", following) + _hold("X2", taking) + [
         {"symbol": "bsource.sym", "name": "BSUM", "top": "SUM", "bottom": "0",
          "attributes": "VAR=V FUNC=" + attribute_value(total)},
     ]
