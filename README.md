@@ -86,19 +86,19 @@ that is not in the GDS all fail the check.
 The OTA and the whole first integrator around it (switched-capacitor network, SC CMFB, MiM array and switch row)
 are sized, drawn and laid out by SASCIA, with the supply, startup, kT/C and SNDR benches of the first release.
 Their notes are "OTA of the first integrator" and "First integrator" in doc/. In .ci/run on a clean clone of commit
-9ead5e6, with an empty HOME and held to two cores, `signoff run signoff/modulator.toml` ended in SIGNOFF PASS. It
-passed drc, lvs, pex, lef, rebuilt and faults (4 of 4) for both cells and met all 19 rows on the extracted layouts.
+c92bc21, with an empty HOME and held to two cores, `signoff run signoff/modulator.toml` ended in SIGNOFF PASS. It
+passed drc, lvs, pex, lef, rebuilt and faults (6 of 6) for both cells and met all 19 rows on the extracted layouts.
 These include gain, ugf, pm and swing at five corners and over 40 samples, i_total (at most 9.44 uA) and i_total_mc
-(at most 9.55 uA), sndr (82.2 to 83.7 dB), ktc_ratio (1.30 to 1.40), and the rows of our own cm_shift,
-settle_cycles, cm_error, step_error and ktc_budget. The whole CI run took 1030 s, of which the spec check took
-843 s. signoff/pending still lists the comparator and its kickback bench, which come with the next release.
+(at most 9.55 uA), sndr (80.2 to 82.9 dB in that run, 82.2 to 83.7 dB in the run of 9ead5e6), ktc_ratio (1.30 to
+1.40), and the rows of our own cm_shift, settle_cycles, cm_error, step_error and ktc_budget. The whole CI run took
+2119 s, of which the spec check took 1787 s. signoff/pending still lists the comparator and its kickback bench, which come with the next release.
 
 Stretch rows are printed by signoff but gate nothing:
 
 | Row | Result |
 |---|---|
 | offset | missed: 5.96 mV (mean plus three sigma of 40 samples) against 5 mV, in the run above |
-| sndr_transistor | met: 77.6 dB in .ci/run on a clean clone of commit 4b5be6f (two cores, 1398 s in all), where the deck runs at reltol 1e-5. The run above, at the default reltol, read 73.4 dB |
+| sndr_transistor | met: 77.6 dB in the run above and in the CI run of 4b5be6f, where the deck runs at reltol 1e-5. The CI run of 9ead5e6, at the default reltol, read 73.4 dB |
 | kickback | not measured: needs the comparator |
 
 Six test cases are listed misses that do not fail CI:
