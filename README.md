@@ -91,7 +91,9 @@ passed drc, lvs, pex, lef, rebuilt and faults (6 of 6) for both cells and met al
 These include gain, ugf, pm and swing at five corners and over 40 samples, i_total (at most 9.44 uA) and i_total_mc
 (at most 9.55 uA), sndr (80.2 to 82.9 dB in that run, 82.2 to 83.7 dB in the run of 9ead5e6), ktc_ratio (1.30 to
 1.40), and the rows of our own cm_shift, settle_cycles, cm_error, step_error and ktc_budget. The whole CI run took
-2119 s, of which the spec check took 1787 s. signoff/pending still lists the comparator and its kickback bench, which come with the next release.
+2119 s, of which the spec check took 1787 s. signoff/pending still lists every part that is not built: the
+comparator and its kickback bench, the cells and benches of the next release, the CACE datasheets, the loop study
+and the jitter test.
 
 Stretch rows are printed by signoff but gate nothing:
 
