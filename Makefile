@@ -7,9 +7,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-SOURCES := $(filter-out sascia/guard.py,$(wildcard sascia/*.py sascia/*/*.py sascia/templates/*)) $(wildcard data/gmid/*.csv)
+SOURCES := $(filter-out sascia/guard.py sascia/crossings.py,$(wildcard sascia/*.py sascia/*/*.py sascia/templates/*)) $(wildcard data/gmid/*.csv)
 
-.PHONY: all netlists layouts check-guard test gmid views pictures clean
+.PHONY: all netlists layouts check-guard test gmid views pictures crossings clean
 
 all: netlists layouts
 
@@ -116,6 +116,28 @@ test: all
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory check-guard || status=1; \
 	signoff run signoff/modulator.toml || status=1; \
+	exit $$status
+
+# corner crossings study, outside CI: the OTA's two benches and integrator1's ktc and supply benches at every
+# corner of signoff/crossings.toml, the locked ones included. It writes doc/crossings_table.rst even when a row
+# is missed, and fails then.
+CROSSINGS_BENCHES := ota_ac ota_dc ktc supply
+CROSSINGS_JOBS ?= 2
+crossings:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory all || exit 1; \
+	mkdir -p build/crossings; \
+	commit=$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes'); \
+	corners=$$($(PYTHON) -m sascia.crossings corners signoff/crossings.toml) || exit 1; \
+	status=0; \
+	signoff sim signoff/crossings.toml $(CROSSINGS_BENCHES) --corner $$corners --samples 0 -j $(CROSSINGS_JOBS) \
+		--out build/crossings/sim > build/crossings/sim.log 2>&1 || status=1; \
+	cat build/crossings/sim.log; \
+	{ echo "commit=$$commit"; echo "date=$$(date -u +%F)"; \
+	  echo "machine=$$(sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -1) with $$(nproc) cores"; \
+	  echo "jobs=$(CROSSINGS_JOBS)"; echo "seconds=$$(( $$(date +%s) - start ))"; } > build/crossings/run.txt; \
+	$(PYTHON) -m sascia.crossings table signoff/crossings.toml build/crossings/sim.log build/crossings/run.txt \
+		doc/crossings_table.rst --benches $(CROSSINGS_BENCHES) || status=1; \
 	exit $$status
 
 clean:
