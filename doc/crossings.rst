@@ -1,0 +1,67 @@
+Corner crossings
+================
+
+The five locked corners pair each process with one side of the other variables. Slow transistors see the low
+supply and high-value passives, and fast ones see the high supply and low-value passives, which is where settling
+and current are expected to be worst. The crossings study runs the corners that the specification's supply and
+temperature range also allows, to find a row that is worse off those pairings. It runs outside CI with
+``make crossings``.
+
+The configuration is signoff/crossings.toml. It includes signoff/modulator.toml and adds nine corners and nothing
+else, so the cells, benches and rows are exactly those of the sign-off, the locked limits and our own rows alike.
+The include brings the locked corners along as well, since signoff lets no file drop a corner that another one
+sets. ``signoff sim --corner`` runs only the corners it is given, and we give it all fourteen, so the locked ones
+serve as the reference that every crossing is compared with.
+
+The crossings
+-------------
+
+We run ff at the low supply, hot and cold, and ss at the high supply, cold. These keep the passives of their
+process's pairing and move only the supply.
+
+The two passive crossings need a supply and a temperature, and we picked the side that stresses a row:
+
+* ss with low-value passives runs at the low supply and hot. Low-value MiM gives the smallest Cs, whose kT/C
+  noise is largest when hot, so ktc_budget is pushed. The same light load on slow devices moves the OTA's unity-gain
+  frequency up towards its non-dominant poles, which costs phase margin.
+* ff with high-value passives runs at the high supply and hot. High-value capacitors take the most charge from the
+  references every cycle, and the high supply and heat add to that, so this is the corner for i_total, the budget
+  row. The heavier load also lowers the fast OTA's unity-gain frequency when hot.
+
+The skewed processes run at the low supply, hot and cold, with nominal passives, because the point there is the
+mismatch between the two device types. Note that in this kit's parameters for the 5 V devices, sf is a fast nfet
+with a slow pfet, and fs is the reverse.
+
+Benches
+-------
+
+Each block runs its shortest benches. The OTA runs ota_ac and ota_dc. The integrator runs ktc, a ``.noise``
+analysis and the shortest of its benches, and supply, because i_total is the budget row. Start-up, the SNDR loops
+and the mismatch rows are not run here (``--samples 0``). Four benches at fourteen corners make 56 ngspice runs,
+two at a time by default (``make crossings CROSSINGS_JOBS=N`` changes that).
+
+``make crossings`` writes the printed figures to build/crossings/sim.log and the run's commit, date, machine and
+wall time to build/crossings/run.txt. ``python -m sascia.crossings`` then writes crossings_table.rst from those
+two files, judging every figure against the rows of the configuration. It fails when a row is missed or a run
+printed no figures, and so does the target. The table reads figures that signoff printed to five significant
+digits, so a figure rounded onto its limit would show as met there while signoff's own verdict, and so the exit
+status, says missed.
+
+Results
+-------
+
+In the run that the tables below come from, every row is met at every crossing. Five rows are worse at a crossing than at any
+locked corner, though none comes close to its limit:
+
+* i_total is highest at ff_high_hot, a little above ff_hot, because the reference current grows with the
+  high-value capacitors.
+* gain is lowest at sf_cold, about 1.5 dB below the worst locked corner (ss_cold).
+* ktc_budget is lowest at ff_3v0_hot, just under ff_hot. It follows Cs and temperature, and the supply hardly
+  moves it. It has the least margin of all rows in the study.
+* cm_shift is largest at ff_3v0_hot, and the low side of ktc_ratio is at ff_high_hot, both by a small amount.
+
+The lightest load at ss_low_hot takes about a degree of phase margin from ss_hot, but ff_hot stays the worst
+corner for phase margin, and the swing at ss_low_hot equals that of ss_hot since the DC bench has no capacitors.
+No corner needs to be added to signoff/modulator.toml.
+
+.. include:: crossings_table.rst
