@@ -127,7 +127,7 @@ crossings:
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory all || exit 1; \
 	mkdir -p build/crossings; \
-	commit=$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes'); \
+	commit=$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- . ':!doc/crossings_table.rst')" || echo ' with uncommitted changes'); \
 	corners=$$($(PYTHON) -m sascia.crossings corners signoff/crossings.toml) || exit 1; \
 	status=0; \
 	signoff sim signoff/crossings.toml $(CROSSINGS_BENCHES) --corner $$corners --samples 0 -j $(CROSSINGS_JOBS) \
