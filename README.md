@@ -23,10 +23,10 @@ On a fresh machine with the tools below, two commands build and check everything
 
 Other targets are `make views` (copies the freshly generated schematics, benches and layout scripts into blocks/,
 benches/ and layout/ for committing), `make doc/ota_schematic.png` and `make doc/integrator1_schematic.png` (draw
-the schematics' pictures for doc/), `make gmid` (sweeps the kit's devices again and rewrites data/gmid/) and
-`make clean`. Another system file can be sized with `make SYSTEM=specs/other.toml`. A missing, garbled or
-out-of-range number in a system file stops the run with a message naming the key and the file, and nothing built
-earlier is overwritten. The temperature range can lie anywhere from -40 to 125 C, the span of the gm/ID tables
+the schematics' pictures for doc/), `make gmid` (sweeps the kit's devices again and rewrites data/gmid/),
+`make crossings` (the corner crossings study of doc/crossings.rst, run outside CI) and `make clean`. Another system
+file can be sized with `make SYSTEM=specs/other.toml`. A missing, garbled or out-of-range number in a system file
+stops the run with a message naming the key and the file, and nothing built earlier is overwritten. The temperature range can lie anywhere from -40 to 125 C, the span of the gm/ID tables
 (swept at -40, 27 and 125 C). An end between two swept temperatures, such as 85 C of the industrial range, is read
 from the two neighbouring tables blended at equal current density. With the default load and current budget, the
 OTA sizes for GBW targets up to 4.08 MHz (a clock of up to 680 kHz at gbw_per_fs = 6), where the 15.5 uA left for
@@ -52,7 +52,7 @@ All the Python packages named above are served by PyPI and are installed as name
 | blocks/ | generated xschem schematics (symbols in blocks/symbols/) |
 | layout/ | generated Magic Tcl |
 | benches/ | generated xschem testbenches, netlisted into the decks that signoff runs |
-| signoff/ | modulator.toml, the copy of the locked modulator.limits.toml, and pending |
+| signoff/ | modulator.toml, the copy of the locked modulator.limits.toml, pending, and crossings.toml for the corner crossings study |
 | tests/ | pytest, with tests/cases/ for inputs we write and tests/faults/ for planted bugs |
 | doc/ | datasheets and the design review table |
 
