@@ -16,7 +16,7 @@ all: netlists layouts
 # Python environment
 .venv/stamp: pyproject.toml
 	python3.11 -m venv .venv
-	$(PYTHON) -m pip install -q numpy scipy sympy jinja2 pytest cace klayout
+	$(PYTHON) -m pip install -q numpy scipy sympy jinja2 pytest cace klayout pydsm==0.15.2
 	$(PYTHON) -m pip install -q --no-deps -e .
 	touch $@
 

@@ -1,0 +1,263 @@
+"""Loop topology study: the slides' third-order feedback (CIFB) and feed-forward (CIFF) loops, and the current
+scaling of our own second-order CIFF loop.
+
+The NTFs are derived exactly with sympy from the block diagrams of doc/loop.rst (delaying integrators
+z^-1/(1 - z^-1), a quantiser of gain 1) and checked against a state-space simulation of the same diagrams. The
+second integrator of our loop is sized from the swing of its noiseless difference equations and from its noise
+referred through the first integrator.
+"""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import sympy
+from scipy import integrate, signal
+
+from sascia import integrator, noise, ota, system
+from sascia.behavioural import coefficients as ciff_weights, signal_bin
+from sascia.noise import SizingError
+
+# High-Bandwidth Low-Pass ΣΔ A/D Converters, sections "Feedback Filter Topology" and "Feed-Forward Filter Topology"
+SLIDES = {
+    "feedback": {"a1": 0.3, "a2": 0.8, "a3": 2.3, "c1": 0.8, "c2": 2.3},
+    "feed-forward": {"a1": 1.0, "a2": 1.0, "a3": 1.0, "b1": 2.3, "c1": 0.8, "c2": 0.3},
+}
+DIAGRAM = "delaying integrators z^-1/(1 - z^-1), quantiser gain 1"
+
+Z = sympy.symbols("z")
+
+# peak search grid on the upper half of the unit circle
+PEAK_POINTS = 1 << 14
+
+# state-space comparison: a 17-level quantiser with steps of 2 (levels -16 to 16), a -6 dBFS sine
+COMPARE_LEVELS = 17
+COMPARE_SAMPLES = 1 << 18
+COMPARE_LEVEL_DBFS = -6.0
+COMPARE_KAISER_BETA = 20.0
+# bins left out at DC and on each side of the tone, past the Kaiser window's main lobe
+COMPARE_GUARD_BINS = 8
+# simulated over predicted in-band noise must lie within this band; six tone bins at 2^18 samples gave 0.89 to 1.24
+COMPARE_RATIO = (0.7, 1.4)
+
+# slides' jitter examples, sections "Continuous-Time Loop-Filter" and "Discrete-Time Loop-Filter"
+JITTER_EXAMPLE = {"fb_hz": 1e6, "osr": 32, "amax_vref": 0.7, "snr_db": 86.0}
+
+# second integrator: record for the swing, its share of the noise budget
+SWING_SAMPLES = 16384
+SECOND_NOISE_SHARE = 0.1
+
+RECORD_NAME = "loop.json"
+
+
+class LoopStudyError(ValueError):
+    pass
+
+
+def check_coefficients(kind, values):
+    """The coefficient set of one topology as exact rationals, or LoopStudyError naming what is wrong."""
+    if kind not in SLIDES:
+        raise LoopStudyError(f"unknown topology {kind!r}, expected one of {sorted(SLIDES)}")
+    if not isinstance(values, dict):
+        raise LoopStudyError(f"{kind}: coefficients must be a table of names and numbers, got {values!r}")
+    expected = set(SLIDES[kind])
+    missing, unknown = sorted(expected - set(values)), sorted(set(values) - expected)
+    if missing or unknown:
+        raise LoopStudyError(f"{kind}: coefficients {', '.join(missing)} missing" if missing else
+                             f"{kind}: unknown coefficients {', '.join(unknown)}")
+    exact = {}
+    for name in sorted(expected):
+        value = values[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LoopStudyError(f"{kind}: coefficient {name} is not a finite number: {value!r}")
+        if value <= 0:
+            raise LoopStudyError(f"{kind}: coefficient {name} must be positive, got {value:g}")
+        exact[name] = sympy.Rational(repr(float(value)))
+    return exact
+
+
+def loop_filter(kind, values):
+    """Loop filter from the quantiser's output to its input, sign taken out, in z."""
+    k = check_coefficients(kind, values)
+    delaying = 1 / (Z - 1)
+    if kind == "feedback":
+        return k["a1"] * k["c1"] * k["c2"] * delaying**3 + k["a2"] * k["c2"] * delaying**2 + k["a3"] * delaying
+    return (k["b1"] * k["a1"] * delaying + k["b1"] * k["c1"] * k["a2"] * delaying**2
+            + k["b1"] * k["c1"] * k["c2"] * k["a3"] * delaying**3)
+
+
+def ntf(kind, values):
+    """NTF = 1 / (1 + L(z)) as numerator and denominator polynomials in z, the denominator monic."""
+    numerator, denominator = sympy.fraction(sympy.cancel(1 / (1 + loop_filter(kind, values))))
+    numerator, denominator = sympy.Poly(numerator, Z), sympy.Poly(denominator, Z)
+    lead = denominator.LC()
+    return sympy.Poly(numerator.as_expr() / lead, Z), sympy.Poly(denominator.as_expr() / lead, Z)
+
+
+def roots(polynomial):
+    """Roots with their multiplicity repeated, exact where sympy finds them, ordered by real then imaginary part."""
+    found = sympy.roots(polynomial)
+    if sum(found.values()) != polynomial.degree():
+        found = {root: 1 for root in polynomial.nroots()}
+    values = [complex(sympy.N(root, 15)) for root, count in found.items() for _ in range(count)]
+    return sorted(values, key=lambda root: (round(root.real, 12), round(root.imag, 12)))
+
+
+def response(numerator, denominator, omega):
+    """NTF on the unit circle at the angles omega (numpy array)."""
+    points = numpy.exp(1j * numpy.asarray(omega, dtype=float))
+    top = numpy.polyval([float(c) for c in numerator.all_coeffs()], points)
+    bottom = numpy.polyval([float(c) for c in denominator.all_coeffs()], points)
+    return top / bottom
+
+
+def inband_gain(numerator, denominator, osr):
+    """Share of white quantisation noise left in the band: (1/pi) of the integral of |NTF|^2 to pi/OSR."""
+    value, _ = integrate.quad(lambda omega: abs(response(numerator, denominator, [omega])[0]) ** 2,
+                              0, math.pi / osr, epsabs=0, epsrel=1e-10, limit=200)
+    return value / math.pi
+
+
+def study(kind, values, osr):
+    """Poles, zeros, peak of |NTF| on the unit circle and in-band suppression of one topology."""
+    numerator, denominator = ntf(kind, values)
+    omega = numpy.linspace(0, math.pi, PEAK_POINTS + 1)
+    magnitude = numpy.abs(response(numerator, denominator, omega))
+    peak = int(numpy.argmax(magnitude))
+    gain = inband_gain(numerator, denominator, osr)
+    return {
+        "topology": kind,
+        "diagram": DIAGRAM,
+        "numerator": [float(c) for c in numerator.all_coeffs()],
+        "denominator": [float(c) for c in denominator.all_coeffs()],
+        "zeros": roots(numerator),
+        "poles": roots(denominator),
+        "peak": float(magnitude[peak]),
+        "peak_omega_over_pi": float(omega[peak] / math.pi),
+        "inband_gain": gain,
+        "suppression_db": -10 * math.log10(gain),
+    }
+
+
+def same_ntf(first_kind, first_values, second_kind, second_values):
+    """True where the two NTFs are one rational function exactly."""
+    first = ntf(first_kind, first_values)
+    second = ntf(second_kind, second_values)
+    return sympy.simplify(first[0].as_expr() / first[1].as_expr()
+                          - second[0].as_expr() / second[1].as_expr()) == 0
+
+
+def jitter_continuous(fb_hz, osr, amax_vref, snr_db):
+    """Jitter bound of a continuous-time loop, s <= (Amax/Vref) / (2 sqrt(2) fb sqrt(OSR SNR)), seconds."""
+    return amax_vref / (2 * math.sqrt(2) * fb_hz * math.sqrt(osr * 10 ** (snr_db / 10)))
+
+
+def jitter_discrete(fb_hz, osr, snr_db):
+    """Jitter bound of a discrete-time loop, s <= 1/(2 pi fb) sqrt(OSR/SNR), seconds."""
+    return math.sqrt(osr / 10 ** (snr_db / 10)) / (2 * math.pi * fb_hz)
+
+
+def abcd(kind, values):
+    """State-space matrix [[A, B], [C, D]] of the diagram, in the form of Schreier's toolbox: the states are the
+    three integrator outputs, B and D have an input column and a feedback column, and y = C x + D u."""
+    k = {name: float(value) for name, value in check_coefficients(kind, values).items()}
+    if kind == "feedback":
+        # input enters with the first DAC's weight, so the STF is 1 at DC
+        return numpy.array([
+            [1, 0, 0, k["a1"], -k["a1"]],
+            [k["c1"], 1, 0, 0, -k["a2"]],
+            [0, k["c2"], 1, 0, -k["a3"]],
+            [0, 0, 1, 0, 0],
+        ])
+    return numpy.array([
+        [1, 0, 0, k["b1"], -k["b1"]],
+        [k["c1"], 1, 0, 0, 0],
+        [0, k["c2"], 1, 0, 0],
+        [k["a1"], k["a2"], k["a3"], 0, 0],
+    ])
+
+
+def quantise(value, levels):
+    """Mid-tread (odd levels) or mid-rise (even levels) quantiser with steps of 2, as Schreier's toolbox."""
+    if levels % 2:
+        step = 2 * math.floor(0.5 * (value + 1))
+    else:
+        step = 2 * math.floor(0.5 * value) + 1
+    top = levels - 1
+    return max(-top, min(top, step))
+
+
+def simulate_numpy(matrix, samples, levels):
+    """The state-space loop in plain Python: output levels and the largest quantiser input."""
+    a, b = matrix[:-1, :-2], matrix[:-1, -2:]
+    c, d = matrix[-1, :-2], matrix[-1, -2]
+    state = numpy.zeros(a.shape[0])
+    output = numpy.empty(len(samples))
+    largest = 0.0
+    for index, value in enumerate(samples):
+        y = float(c @ state + d * value)
+        largest = max(largest, abs(y))
+        output[index] = quantise(y, levels)
+        state = a @ state + b @ numpy.array([value, output[index]])
+    return output, largest
+
+
+def simulate_pydsm(matrix, samples, levels):
+    """The same loop through pydsm's simulateDSM."""
+    from pydsm.delsig import simulateDSM
+
+    output, _, _, y = simulateDSM(numpy.asarray(samples, dtype=float), matrix, levels, store_y=True)
+    return numpy.asarray(output).ravel(), float(numpy.max(numpy.abs(y)))
+
+
+def measured_inband(output, osr, tone_bin):
+    """In-band noise power of the output over a Kaiser window, and the bins it was summed over.
+
+    The tone sits on a bin, so it and the DC level are fitted and taken out first. Left in, the tone's leakage
+    through the window would stand far above the third-order noise floor in the lower band.
+    """
+    count = len(output)
+    phase = 2 * math.pi * tone_bin * numpy.arange(count) / count
+    basis = numpy.column_stack([numpy.ones(count), numpy.sin(phase), numpy.cos(phase)])
+    fit, *_ = numpy.linalg.lstsq(basis, output, rcond=None)
+    window = signal.windows.kaiser(count, COMPARE_KAISER_BETA, sym=False)
+    spectrum = numpy.abs(numpy.fft.rfft((output - basis @ fit) * window)) ** 2 / numpy.sum(window**2)
+    band = count // (2 * osr)
+    bins = [k for k in range(COMPARE_GUARD_BINS + 1, band + 1) if abs(k - tone_bin) > COMPARE_GUARD_BINS]
+    return 2 * float(numpy.sum(spectrum[bins])) / count, bins
+
+
+def predicted_inband(numerator, denominator, count, bins, levels):
+    """In-band noise the NTF predicts over the same bins, for white quantisation noise of step 2 (1/3 of a
+    level squared)."""
+    magnitude = numpy.abs(response(numerator, denominator, 2 * math.pi * numpy.asarray(bins) / count)) ** 2
+    return 2 * float(numpy.sum(magnitude)) / count * (4 / 12)
+
+
+def compare(kind, values, osr, engine="pydsm", predicted_values=None, samples=COMPARE_SAMPLES,
+            levels=COMPARE_LEVELS, level_dbfs=COMPARE_LEVEL_DBFS):
+    """Simulated against predicted in-band quantisation noise of one topology.
+
+    predicted_values, where given, is the coefficient set the prediction is made from (the simulation always runs
+    values), so that a wrong prediction can be shown to fail.
+    """
+    simulate = {"pydsm": simulate_pydsm, "numpy": simulate_numpy}.get(engine)
+    if simulate is None:
+        raise LoopStudyError(f"unknown simulation engine {engine!r}")
+    amplitude = (levels - 1) * 10 ** (level_dbfs / 20)
+    band = samples // (2 * osr)
+    tone_bin = band // 3 | 1
+    sine = amplitude * numpy.sin(2 * math.pi * tone_bin * numpy.arange(samples) / samples)
+    output, largest = simulate(abcd(kind, values), sine, levels)
+    if largest > levels:
+        raise LoopStudyError(f"{kind}: the quantiser input reaches {largest:.3g}, past the {levels}-level "
+                             f"quantiser's range of {levels}")
+    simulated, bins = measured_inband(output, osr, tone_bin)
+    numerator, denominator = ntf(kind, values if predicted_values is None else predicted_values)
+    predicted = predicted_inband(numerator, denominator, samples, bins, levels)
+    ratio = simulated / predicted
+    return {"topology": kind, "engine": engine, "levels": levels, "level_dbfs": level_dbfs, "samples": samples,
+            "tone_bin": tone_bin, "bins": len(bins), "largest_input": largest, "simulated": simulated,
+            "predicted": predicted, "ratio": ratio, "agrees": COMPARE_RATIO[0] <= ratio <= COMPARE_RATIO[1]}
