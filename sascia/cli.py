@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from sascia import integrator, layout, ota, schematic, system
+from sascia import integrator, layout, loop, ota, schematic, system
 from sascia.gmid import TableError
 from sascia.layout import LayoutError
 from sascia.noise import SizingError
@@ -18,7 +18,9 @@ def size(system_file, build):
     spec = system.load(system_file)
     ota_sizing = ota.size(spec)
     record = ota.record(ota_sizing)
-    integrator_record = integrator.record(integrator.size(spec, ota_sizing), record, spec)
+    loop_record = loop.scale(spec)
+    integrator_sizing = integrator.size(spec, ota_sizing, loop_record["integrator2"]["supply_ua"])
+    integrator_record = integrator.record(integrator_sizing, record, spec)
 
     views = {}
     views.update(schematic.render_ota(record))
@@ -37,6 +39,7 @@ def size(system_file, build):
         build / "sascia" / "ota.guard.json": json.dumps(guard, indent=1) + "\n",
         build / "sascia" / "integrator.json": json.dumps(integrator_record, indent=1) + "\n",
         build / "sascia" / "integrator1.guard.json": json.dumps(integrator_guard, indent=1) + "\n",
+        build / "sascia" / loop.RECORD_NAME: json.dumps(loop_record, indent=1) + "\n",
     }
     for name, text in views.items():
         outputs[build / "views" / name] = text
@@ -58,7 +61,7 @@ def main(argv=None):
 
     try:
         record = size(Path(args.system_file), Path(args.build))
-    except (SystemFileError, SizingError, TableError, LayoutError, SchematicError) as error:
+    except (SystemFileError, SizingError, TableError, LayoutError, SchematicError, loop.LoopStudyError) as error:
         print(f"sascia: {error}", file=sys.stderr)
         return 2
     load = record["load"]

@@ -32,9 +32,7 @@ SIGNAL_LOW = 0.5
 SIGNAL_HIGH = 2.5
 SIGNAL_STEP = 0.05
 
-# projected blocks: the slides' current scaling for the second integrator (section "Amplifier"), and the
-# switched capacitance of a dynamic latch with its SR latch and output driver
-SECOND_INTEGRATOR_SCALE = 1 / 3
+# projected blocks: the switched capacitance of a dynamic latch with its SR latch and output driver
 COMPARATOR_C = 0.6e-12
 # the clock generator drives the switch gates of both integrators (the second is drawn by the same generator
 # until the loop study sizes it), and its own gates and wiring switch about as much again
@@ -147,7 +145,14 @@ def gate_capacitance(system, corner="tt"):
     return total
 
 
-def size(system, ota_sizing):
+def size(system, ota_sizing, integrator2_ua=None):
+    """integrator2_ua is the second integrator's supply current from the loop study (sascia.loop.scale, written
+    to loop.json), computed here where not given."""
+    if integrator2_ua is None:
+        # sascia.loop imports this module for the switches' signal range
+        from sascia import loop
+
+        integrator2_ua = loop.scale(system)["integrator2"]["supply_ua"]
     unit_f = system.unit_ff * 1e-15
     cs = ota_sizing.cs_units * unit_f
     ci = ota_sizing.ci_units * unit_f
@@ -166,7 +171,6 @@ def size(system, ota_sizing):
                           f"sampling in a phase of {phase * 1e9:.0f} ns, fewer than 10")
 
     gates = gate_capacitance(system)
-    supply_ota = ota_sizing.system.iref_ua * (2 * ota_sizing.tail_units + 4)
     return {
         "cs_units": ota_sizing.cs_units, "ci_units": ota_sizing.ci_units, "gain": gain,
         "switches": switch_list, "devices": devices(switch_list),
@@ -174,7 +178,7 @@ def size(system, ota_sizing):
         "switch": {"ron_max_kohm": resistance / 1e3, "ron_signal_v": worst_signal, "ron_temp_c": worst_temp,
                    "phase_ns": phase * 1e9, "sampling_tau_ns": sampling_tau * 1e9,
                    "sampling_time_constants": phase / sampling_tau},
-        "projected": {"integrator2_ua": SECOND_INTEGRATOR_SCALE * supply_ota,
+        "projected": {"integrator2_ua": integrator2_ua,
                       "comparator_c_pf": COMPARATOR_C * 1e12,
                       "clock_c_pf": CLOCK_OVERHEAD * CLOCKED_INTEGRATORS * gates * 1e12,
                       "switch_gates_pf": gates * 1e12},

@@ -261,3 +261,96 @@ def compare(kind, values, osr, engine="pydsm", predicted_values=None, samples=CO
     return {"topology": kind, "engine": engine, "levels": levels, "level_dbfs": level_dbfs, "samples": samples,
             "tone_bin": tone_bin, "bins": len(bins), "largest_input": largest, "simulated": simulated,
             "predicted": predicted, "ratio": ratio, "agrees": COMPARE_RATIO[0] <= ratio <= COMPARE_RATIO[1]}
+
+
+# current scaling of our own second-order CIFF loop
+
+def largest(values):
+    """Index and magnitude of the sample of largest magnitude (the first of equal ones)."""
+    if len(values) == 0:
+        raise LoopStudyError("no samples to take a swing from")
+    index = max(range(len(values)), key=lambda position: abs(values[position]))
+    return index, abs(values[index])
+
+
+def swing(spec, samples=SWING_SAMPLES):
+    """Both integrator outputs of the noiseless single-bit loop at the test level, from reset, in differential
+    volts, with the largest step of the second one."""
+    if samples != int(samples) or samples < 1:
+        raise LoopStudyError(f"samples ({samples!r}) must be a whole positive count")
+    k1 = k2 = spec.integrator_gain
+    weights = ciff_weights(spec)
+    amplitude = 10 ** (spec.test_level_dbfs / 20)
+    tone = signal_bin(samples, spec)
+    first, second, steps = [], [], []
+    y1 = y2 = 0.0
+    for index in range(samples):
+        u = amplitude * math.sin(2 * math.pi * tone * index / samples)
+        v = 1.0 if weights["input"] * u + weights["first"] * y1 + weights["second"] * y2 >= 0 else -1.0
+        y1, y2 = y1 + k1 * (u - v), y2 + k2 * y1
+        first.append(y1 * spec.vref_diff)
+        second.append(y2 * spec.vref_diff)
+        steps.append(k2 * (first[-2] if index else 0.0))
+    return {"samples": samples, "tone_bin": tone, "level_dbfs": spec.test_level_dbfs,
+            "integrator1_peak_v": largest(first)[1], "integrator2_peak_v": largest(second)[1],
+            "integrator2_step_v": largest(steps)[1]}
+
+
+def output_limit(spec):
+    """Largest differential output that an integrator swings to, around VOCM within the switches' signal range."""
+    return 2 * min(integrator.SIGNAL_HIGH - spec.vocm, spec.vocm - integrator.SIGNAL_LOW)
+
+
+def first_stage_shaping(spec):
+    """In-band noise at the second integrator's input, referred to the modulator input over a flat band:
+    |1/H1|^2 = 4 sin^2(w/2) / k1^2 averaged to pi/OSR, which is 2 (wb - sin wb) / (wb k1^2)."""
+    band = math.pi / spec.osr
+    return 2 * (band - math.sin(band)) / (band * spec.integrator_gain**2)
+
+
+def second_capacitor(spec):
+    """Cs2 in whole units, from the array's minimum up, whose referred noise fits the second integrator's share of
+    the noise budget, with Ci2 from the integrator gain."""
+    unit = spec.unit_ff * 1e-15
+    budget = SECOND_NOISE_SHARE * spec.noise_power
+    shaping = first_stage_shaping(spec)
+    units = spec.min_units
+    while noise.array_units_needed(units, spec.integrator_gain) <= spec.array_units:
+        referred = noise.inband_noise(units * unit, spec.temp_max_c, spec.osr, spec.noise_excess) * shaping
+        if referred <= budget:
+            capacitor = noise.SamplingCapacitor(units, unit, spec.temp_max_c, referred, budget)
+            return capacitor, round(units / spec.integrator_gain)
+        units += 1
+    raise SizingError(
+        f"{spec.path}: the second integrator's share of the noise budget, {budget:.3g} V^2, needs more than "
+        f"{units - 1} units of {spec.unit_ff:g} fF for Cs2, and the array holds {spec.array_units} units for "
+        f"Cs2 and Ci2 of both sides")
+
+
+def scale(spec, samples=SWING_SAMPLES):
+    """Sizing of the second integrator: swing, Cs2 and Ci2, and its OTA for the second stage's load."""
+    swings = swing(spec, samples)
+    limit = output_limit(spec)
+    for name in ("integrator1_peak_v", "integrator2_peak_v"):
+        if swings[name] > limit:
+            raise SizingError(f"{spec.path}: {name.split('_')[0]} swings to {swings[name]:.3g} V differential at "
+                              f"{spec.test_level_dbfs:g} dBFS, past the {limit:.3g} V that the output reaches")
+    capacitor, ci_units = second_capacitor(spec)
+    # the second stage drives its feed-forward capacitor and the CMFB, and no further integrator
+    second = ota.size(spec, capacitor=capacitor, ci_units=ci_units,
+                      others=(ota.FEED_FORWARD_C, ota.CMFB_SENSE_C, ota.CMFB_REFRESH_C))
+    supply = spec.iref_ua * (2 * second.tail_units + 4)
+    return {
+        "generator": "sascia.loop",
+        "system": spec.path,
+        "loop": {"order": 2, "k1": spec.integrator_gain, "k2": spec.integrator_gain, "weights": ciff_weights(spec)},
+        "swing": {**swings, "limit_v": limit},
+        "noise": {"budget_v2": capacitor.budget, "share": SECOND_NOISE_SHARE,
+                  "first_stage_shaping": first_stage_shaping(spec), "referred_v2": capacitor.noise_power},
+        "integrator2": {"cs_units": capacitor.units, "ci_units": ci_units,
+                        "array_units": noise.array_units_needed(capacitor.units, spec.integrator_gain),
+                        "tail_units": second.tail_units, "pair_current_ua": second.pair_current * 1e6,
+                        "load_phase2_pf": second.load_phase2 * 1e12,
+                        "gbw_target_mhz": second.gbw_target / 1e6,
+                        "gbw_predicted_mhz": second.gbw_predicted / 1e6, "supply_ua": supply},
+    }

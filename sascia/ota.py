@@ -37,6 +37,8 @@ CMFB_SENSE_C = 0.1e-12
 CMFB_REFRESH_C = 0.05e-12
 WIRING_C = 0.15e-12
 INPUT_WIRING_C = 0.04e-12
+# the first integrator's output in phase 2 also drives the next stage's Cs and its feed-forward capacitor
+PHASE2_OTHERS = (NEXT_STAGE_CS, FEED_FORWARD_C, CMFB_SENSE_C, CMFB_REFRESH_C)
 
 # MiM area capacitance and edge growth from the kit's cap_mim_m3_1 parameters, by capacitor corner
 MIM = {"nom": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
@@ -119,13 +121,12 @@ def _mim(capacitance, mim_corner):
     return mim_value(mim_side(capacitance), mim_corner)
 
 
-def _phase2_load(cs_units, ci_units, unit, cgg, mim_corner):
+def _phase2_load(cs_units, ci_units, unit, cgg, mim_corner, others=PHASE2_OTHERS):
     """Load on each output while Ci integrates Cs's charge, at one capacitor corner."""
     cs = cs_units * _mim(unit, mim_corner)
     ci = ci_units * _mim(unit, mim_corner)
     cp = cgg + INPUT_WIRING_C
-    others = sum(_mim(c, mim_corner) for c in (NEXT_STAGE_CS, FEED_FORWARD_C, CMFB_SENSE_C, CMFB_REFRESH_C))
-    return others + series(ci, cs + cp) + WIRING_C
+    return sum(_mim(c, mim_corner) for c in others) + series(ci, cs + cp) + WIRING_C
 
 
 def _phase1_load(ci_units, unit, cgg, mim_corner):
@@ -208,21 +209,23 @@ def _past_table(system, gbw, load, current, top, table, more=False):
         f"{table.path})")
 
 
-def size(system, tables=None):
+def size(system, tables=None, capacitor=None, ci_units=None, others=PHASE2_OTHERS):
+    """OTA of the first integrator, or of another stage given its Cs (a SamplingCapacitor), Ci units and the
+    other capacitors on its output in phase 2."""
     tables = tables or {}
     slow = tables.get("slow") or gmid.table(PFET, SIZING_CORNER[0], system.temp_max_c)
     light = tables.get("light") or gmid.table(PFET, LIGHT_CORNER[0], system.temp_min_c)
 
-    capacitor = size_sampling_capacitor(system)
+    capacitor = capacitor or size_sampling_capacitor(system)
     cs = capacitor.farads
-    ci_units = round(capacitor.units / system.integrator_gain)
+    ci_units = ci_units or round(capacitor.units / system.integrator_gain)
     ci = ci_units * capacitor.unit_f
     gbw = system.gbw_per_fs * system.fs_hz
     unit_current = system.iref_ua * 1e-6
 
     def load_at(current):
         _, cgg, _ = _pair_point(slow, current, system.vdd_min, system.vcmi)
-        return _phase2_load(capacitor.units, ci_units, capacitor.unit_f, cgg, SIZING_CORNER[1])
+        return _phase2_load(capacitor.units, ci_units, capacitor.unit_f, cgg, SIZING_CORNER[1], others)
 
     def gbw_at(current):
         gm_id, _, _ = _pair_point(slow, current, system.vdd_min, system.vcmi)
@@ -246,7 +249,7 @@ def size(system, tables=None):
     current = unit_current
     for iteration in range(1, 51):
         gm_id, cgg, vsb = _pair_point(slow, current, system.vdd_min, system.vcmi)
-        load = _phase2_load(capacitor.units, ci_units, capacitor.unit_f, cgg, SIZING_CORNER[1])
+        load = _phase2_load(capacitor.units, ci_units, capacitor.unit_f, cgg, SIZING_CORNER[1], others)
         new_current = 2 * math.pi * gbw * load / gm_id
         if abs(new_current - current) < 1e-4 * current:
             current = new_current
@@ -273,7 +276,7 @@ def size(system, tables=None):
         raise _past_table(system, gbw, load, tail_units * unit_current / 2, top, slow)
     pair_current = tail_units * unit_current / 2
     gm_id, cgg, vsb = _pair_point(slow, pair_current, system.vdd_min, system.vcmi)
-    load2 = _phase2_load(capacitor.units, ci_units, capacitor.unit_f, cgg, SIZING_CORNER[1])
+    load2 = _phase2_load(capacitor.units, ci_units, capacitor.unit_f, cgg, SIZING_CORNER[1], others)
     gm = gm_id * pair_current
     _, cgg_light, _ = _pair_point(light, pair_current, system.vdd_max, system.vcmi)
     cp_light = cgg_light + INPUT_WIRING_C

@@ -1,9 +1,13 @@
+import dataclasses
+import json
 import math
+from pathlib import Path
 
 import pytest
 
-from sascia import loop, system
+from sascia import cli, loop, measure, noise, system
 from sascia.loop import LoopStudyError
+from sascia.noise import SizingError
 
 SYSTEM = "specs/pressure_sensor.toml"
 
@@ -154,3 +158,88 @@ def test_jitter_bounds_move_the_slides_way():
     # the continuous-time bound tightens with OSR and the discrete-time bound loosens
     assert loop.jitter_continuous(1e6, 64, 0.7, 86) < loop.jitter_continuous(1e6, 32, 0.7, 86)
     assert loop.jitter_discrete(1e6, 64, 86) > loop.jitter_discrete(1e6, 32, 86)
+
+
+# current scaling of our own loop
+
+@pytest.fixture(scope="module")
+def scaling(spec):
+    return loop.scale(spec)
+
+
+def test_second_integrator_sizing(scaling, spec):
+    second = scaling["integrator2"]
+    # noise needs well under one unit, so the array's minimum of two sets Cs2, and Ci2 = Cs2 / k2
+    assert (second["cs_units"], second["ci_units"]) == (spec.min_units, 4)
+    assert second["tail_units"] == 2
+    # IREF, the tail and both output branches, and three bias branches, each 0.5 uA
+    assert second["supply_ua"] == pytest.approx(0.5 * (2 * 2 + 4))
+    assert second["gbw_predicted_mhz"] >= second["gbw_target_mhz"]
+
+
+def test_first_stage_shaping_by_hand(spec):
+    # (1/pi) integral of 4 sin^2(w/2) / k1^2 to pi/OSR over the flat band's pi/OSR, about wb^2 / (3 k1^2)
+    band = math.pi / spec.osr
+    assert loop.first_stage_shaping(spec) == pytest.approx(band**2 / (3 * 0.25), rel=1e-4)
+
+
+def test_swing_of_the_noiseless_loop(scaling, spec):
+    swings = scaling["swing"]
+    assert swings["samples"] == loop.SWING_SAMPLES
+    # the first integrator moves k1 (u - v) a cycle, at most 0.5 (1 + 0.5) V
+    assert swings["integrator2_step_v"] <= 0.5 * swings["integrator1_peak_v"] + 1e-12
+    assert 0.5 < swings["integrator1_peak_v"] < swings["limit_v"]
+    assert 0.3 < swings["integrator2_peak_v"] < swings["limit_v"]
+
+
+@pytest.mark.parametrize("values, index", [([0.3, -0.7, 0.5], 1), ([-0.7, 0.3, 0.5], 0), ([0.5, 0.3, -0.7], 2),
+                                           ([0.7, -0.7], 0), ([-0.7, 0.7], 0)])
+def test_largest_swing_in_either_order(values, index):
+    assert loop.largest(values) == (index, 0.7)
+
+
+def test_largest_of_nothing_stops():
+    with pytest.raises(LoopStudyError, match="no samples"):
+        loop.largest([])
+
+
+def test_swing_past_the_output_stops(spec):
+    # a gain of 2 lets the first integrator run past 2 V differential
+    with pytest.raises(SizingError, match="integrator1 swings to"):
+        loop.scale(dataclasses.replace(spec, integrator_gain=2.0), samples=4096)
+
+
+def test_array_last_unit_and_one_past(spec):
+    # Cs2 of two units and Ci2 of four fill 2 * (2 + 4) = 12 array units
+    assert loop.second_capacitor(dataclasses.replace(spec, array_units=12))[0].units == 2
+    with pytest.raises(SizingError, match="holds 11 units for Cs2 and Ci2"):
+        loop.second_capacitor(dataclasses.replace(spec, array_units=11))
+
+
+def test_noise_bound_at_the_array_limit(spec):
+    # a budget so tight that noise sets Cs2: find its count, then give the array exactly that and one less
+    tight = dataclasses.replace(spec, target_snr_db=104)
+    capacitor, ci_units = loop.second_capacitor(tight)
+    assert capacitor.units > spec.min_units
+    unit = spec.unit_ff * 1e-15
+    shaping = loop.first_stage_shaping(tight)
+    below = noise.inband_noise((capacitor.units - 1) * unit, spec.temp_max_c, spec.osr, spec.noise_excess)
+    assert below * shaping > loop.SECOND_NOISE_SHARE * tight.noise_power >= capacitor.noise_power
+    needed = noise.array_units_needed(capacitor.units, spec.integrator_gain)
+    assert loop.second_capacitor(dataclasses.replace(tight, array_units=needed))[0].units == capacitor.units
+    with pytest.raises(SizingError, match=f"needs more than {capacitor.units - 1} units"):
+        loop.second_capacitor(dataclasses.replace(tight, array_units=needed - 1))
+
+
+def test_swing_record_length_must_be_whole(spec):
+    with pytest.raises(LoopStudyError, match="whole positive count"):
+        loop.swing(spec, samples=1000.5)
+
+
+def test_loop_record_feeds_the_projected_current(tmp_path):
+    cli.size(Path(SYSTEM), tmp_path)
+    loop_record = json.loads((tmp_path / "sascia" / loop.RECORD_NAME).read_text())
+    integrator_record = json.loads((tmp_path / "sascia" / "integrator.json").read_text())
+    assert integrator_record["projected"]["integrator2_ua"] == loop_record["integrator2"]["supply_ua"]
+    assert measure.read_record(tmp_path / "sascia" / "integrator.json", [("projected", "integrator2_ua")]) == {
+        "projected.integrator2_ua": loop_record["integrator2"]["supply_ua"]}
