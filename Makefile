@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 SOURCES := $(filter-out sascia/guard.py sascia/crossings.py,$(wildcard sascia/*.py sascia/*/*.py sascia/templates/*)) $(wildcard data/gmid/*.csv)
 
-.PHONY: all netlists layouts check-guard test gmid views pictures crossings clean
+.PHONY: all netlists layouts check-guard test gmid views pictures crossings loop clean
 
 all: netlists layouts
 
@@ -139,6 +139,12 @@ crossings:
 	$(PYTHON) -m sascia.crossings table signoff/crossings.toml build/crossings/sim.log build/crossings/run.txt \
 		doc/crossings_table.rst --benches $(CROSSINGS_BENCHES) || status=1; \
 	exit $$status
+
+# loop topology study tables of doc/loop.rst, committed
+loop: doc/loop_tables.rst
+
+doc/loop_tables.rst: .venv/stamp $(SYSTEM) $(SOURCES)
+	$(PYTHON) -m sascia.loop $(SYSTEM) > $@.new && mv $@.new $@ || { rm -f $@.new; exit 1; }
 
 clean:
 	rm -rf build

@@ -243,3 +243,8 @@ def test_loop_record_feeds_the_projected_current(tmp_path):
     assert integrator_record["projected"]["integrator2_ua"] == loop_record["integrator2"]["supply_ua"]
     assert measure.read_record(tmp_path / "sascia" / "integrator.json", [("projected", "integrator2_ua")]) == {
         "projected.integrator2_ua": loop_record["integrator2"]["supply_ua"]}
+
+
+def test_tables_command_fails_on_a_missing_system_file(tmp_path, capsys):
+    assert loop.main([str(tmp_path / "none.toml")]) == 2
+    assert "cannot read system file" in capsys.readouterr().err
