@@ -39,7 +39,7 @@ COMPARE_LEVEL_DBFS = -6.0
 COMPARE_KAISER_BETA = 20.0
 # bins left out at DC and on each side of the tone, past the Kaiser window's main lobe
 COMPARE_GUARD_BINS = 8
-# simulated over predicted in-band noise must lie within this band; six tone bins at 2^18 samples gave 0.89 to 1.24
+# simulated over predicted in-band noise must lie within this band, which rejects a factor of two either way
 COMPARE_RATIO = (0.7, 1.4)
 
 # slides' jitter examples, sections "Continuous-Time Loop-Filter" and "Discrete-Time Loop-Filter"

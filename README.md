@@ -17,14 +17,15 @@ On a fresh machine with the tools below, two commands build and check everything
 
 | Command | Does |
 |---|---|
-| `make` | creates .venv (Python 3.11 with numpy, scipy, sympy, jinja2, pytest, cace and klayout), sizes specs/pressure_sensor.toml, and builds every schematic netlist, GDS and LEF from source |
+| `make` | creates .venv (Python 3.11 with numpy, scipy, sympy, jinja2, pytest, cace, klayout and pydsm 0.15.2), sizes specs/pressure_sensor.toml, and builds every schematic netlist, GDS and LEF from source |
 | `make check-guard` | runs the guard-ring rule over every built cell that has a box file |
 | `make test` | runs pytest, `make check-guard` and `signoff run signoff/modulator.toml`, each to the end, and fails if any failed |
 
 Other targets are `make views` (copies the freshly generated schematics, benches and layout scripts into blocks/,
 benches/ and layout/ for committing), `make doc/ota_schematic.png` and `make doc/integrator1_schematic.png` (draw
 the schematics' pictures for doc/), `make gmid` (sweeps the kit's devices again and rewrites data/gmid/),
-`make crossings` (the corner crossings study of doc/crossings.rst, run outside CI) and `make clean`. Another system
+`make crossings` (the corner crossings study of doc/crossings.rst, run outside CI), `make loop` (the tables of the
+loop topology study in doc/loop.rst) and `make clean`. Another system
 file can be sized with `make SYSTEM=specs/other.toml`. A missing, garbled or out-of-range number in a system file
 stops the run with a message naming the key and the file, and nothing built earlier is overwritten. The temperature range can lie anywhere from -40 to 125 C, the span of the gm/ID tables
 (swept at -40, 27 and 125 C). An end between two swept temperatures, such as 85 C of the industrial range, is read
@@ -40,7 +41,9 @@ The project needs ngspice 45, xschem 3.4, Magic, Netgen, KLayout, Python 3.11 an
 signoff/modulator.toml. Its last line is the verdict, and only a last line of `SIGNOFF PASS` means the design is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints.
 
-All the Python packages named above are served by PyPI and are installed as named.
+All the Python packages named above are served by PyPI and are installed as named. pydsm, which the loop study's
+tests use for their state-space simulation, builds from source against Debian's libopenblas-dev, which .ci/run
+installs where it is missing.
 
 ## Layout of the repository
 
@@ -123,10 +126,12 @@ spread). The behavioural loop models kT/C of the first integrator's Cs only.
 
 The current budget counts terms that are not built yet. The supply bench measures the VDD current, which carries
 IREF, and the charge drawn from VREFP, VREFN, VCMI and VOCM, over 32 cycles after a cold start with a -6 dBFS
-sine. It adds a projected rest from the sizing record: the second integrator at a third of the first OTA's
-current (2 uA), and C V f at the corner's VDD and 256 kHz of the comparator (0.6 pF) and of the clock generator
-(0.767 pF, the switch gates of both integrators and as much again for the generator itself). At 3.3 V the rest is
-3.16 uA. The clock generator's term is 0.65 uA there, where the current budget's table books 2 uA. The table's
+sine. It adds a projected rest from the sizing record: the second integrator's supply current as the loop study
+sizes it (4.0 uA, build/sascia/loop.json and doc/loop.rst), and C V f at the corner's VDD and 256 kHz of the
+comparator (0.6 pF) and of the clock generator (0.767 pF, the switch gates of both integrators and as much again
+for the generator itself). At 3.3 V the rest is 5.16 uA, and `signoff sim signoff/modulator.toml supply --corner
+tt` gave i_total_ua = 11.30. The other figures of this section were taken with the earlier projection of a third of the first
+OTA's current (2 uA). The clock generator's term is 0.65 uA there, where the current budget's table books 2 uA. The table's
 own inputs (0.7 pF at 3.3 V and 256 kHz) give 0.59 uA charged once a period, or 1.18 uA if each of the two phases
 is counted again, so we follow its method (C V f of the switch gates), not its figure. With the table's 2 uA in its place, i_total in the
 run above would be at most 10.7 uA over the corners and 10.9 uA over the 40 samples. Each term is replaced by a
