@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 SOURCES := $(filter-out sascia/guard.py,$(wildcard sascia/*.py sascia/*/*.py sascia/templates/*)) $(wildcard data/gmid/*.csv)
 
-.PHONY: all netlists layouts check-guard test gmid views pictures clean
+.PHONY: all netlists layouts check-guard test gmid views pictures cace clean
 
 all: netlists layouts
 
@@ -109,6 +109,17 @@ doc/%_layout.png: build/gds/%.gds doc/layout_picture.py
 # gm/ID tables, committed; make reads them and does not regenerate
 gmid: .venv/stamp
 	$(PYTHON) -m sascia.gmid sweep --jobs 2 --out data/gmid
+
+# CACE datasheets, outside CI: each writes benches/BLOCK/BLOCK.yaml, assembles its CACE project under
+# build/cace/BLOCK and writes doc/BLOCK_cace.md with its figures. CACE_SOURCE=layout runs the extracted cell.
+CACE_JOBS ?= 4
+CACE_SOURCE ?= schematic
+cace: cace-ota
+
+cace-%: build/sascia/size.stamp build/gds/%.gds
+	$(PYTHON) -m sascia.datasheet write $*
+	$(PYTHON) -m sascia.datasheet assemble $*
+	$(PYTHON) -m sascia.datasheet run $* --source $(CACE_SOURCE) --jobs $(CACE_JOBS)
 
 # every step runs, so that one failure does not hide the others' results
 test: all

@@ -146,6 +146,12 @@ def _edge(gains, middles, inside, outside, threshold):
 
 def swing(inputs, outputs, drop_db=GAIN_DROP_DB):
     """Differential output range, around the gain peak, over which the incremental gain stays within drop_db of it."""
+    low, high = swing_edges(inputs, outputs, drop_db)
+    return high - low
+
+
+def swing_edges(inputs, outputs, drop_db=GAIN_DROP_DB):
+    """Lowest and highest differential output of the swing."""
     gains, middles = _incremental_gain(inputs, outputs)
     peak = max(range(len(gains)), key=gains.__getitem__)
     if gains[peak] <= 0:
@@ -161,7 +167,7 @@ def swing(inputs, outputs, drop_db=GAIN_DROP_DB):
     if low == 0 or high == len(gains) - 1:
         raise MeasureError(f"the gain stays within {drop_db:g} dB of its peak up to an end of the sweep")
 
-    return _edge(gains, middles, high, high + 1, threshold) - _edge(gains, middles, low, low - 1, threshold)
+    return _edge(gains, middles, low, low - 1, threshold), _edge(gains, middles, high, high + 1, threshold)
 
 
 def offset(inputs, outputs):

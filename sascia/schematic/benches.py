@@ -43,7 +43,9 @@ def _load_side(load, side, x0, y0, prefix=""):
     return rows
 
 
-def render_benches(record):
+def render_benches(record, cace=None):
+    """The signoff benches, or with cace (a mapping from bench name to its symbol, header and footer) the CACE
+    testbenches drawn from the same templates."""
     templates = environment()
     load = field(record, "load", "the record")
     bias = field(record, "bias", "the record")
@@ -62,7 +64,5 @@ def render_benches(record):
         "loads": [{"side": side, "rows": _load_side(load, side, 1200, y0)}
                   for side, y0 in (("P", -1400), ("N", 100))],
     }
-    return {
-        "benches/ota/ota_ac.sch": templates.get_template("ota_ac.sch.j2").render(context),
-        "benches/ota/ota_dc.sch": templates.get_template("ota_dc.sch.j2").render(context),
-    }
+    return {f"benches/ota/{bench}.sch": templates.get_template(f"{bench}.sch.j2").render(
+        context, cace=cace[bench] if cace else None) for bench in ("ota_ac", "ota_dc")}

@@ -1,0 +1,229 @@
+"""Runs CACE on a block and writes its report and figures to doc/."""
+
+import json
+import os
+import platform
+import statistics
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from sascia import measure
+from sascia.datasheet import rows as signoff_rows, sheet
+
+DOC = Path("doc")
+FIGURE_SIZE = (6.4, 4.0)
+FIGURE_DPI = 80
+PROCESS_COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+
+
+def run(name, source, jobs):
+    """Runs CACE on the assembled project of a block, one parameter at a time so that no two xschem processes
+    share a home folder, with at most jobs ngspice runs at once."""
+    sheet.block(name)
+    runs = Path("build/cace") / name / "runs"
+    before = set(runs.glob("RUN_*")) if runs.is_dir() else set()
+    command = [str(Path(sys.executable).parent / "cace"), f"{name}.yaml", "--source", source, "--jobs", str(jobs),
+               "--parallel-parameters", "1", "--no-progress-bar"]
+    start = time.monotonic()
+    completed = subprocess.run(command, cwd=Path("benches") / name)
+    seconds = time.monotonic() - start
+    new = sorted(set(runs.glob("RUN_*")) - before)
+    # CACE exits with 2 when a limit is missed, and the report then lists the miss
+    if completed.returncode not in (0, 2) or len(new) != 1:
+        print(f"sascia.datasheet: CACE exited with {completed.returncode} and left {len(new)} new runs",
+              file=sys.stderr)
+        return 1
+    return write(name, new[0], source, seconds)
+
+
+def describe_run(source, seconds, runs):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True).stdout.strip()
+    from importlib.metadata import version
+    return (f"Run of commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''} on "
+            f"{platform.node()} ({os.cpu_count()} cores, {platform.machine()}), CACE {version('cace')}, "
+            f"{source} netlist, {runs} ngspice runs, wall time {seconds / 60:.1f} minutes.")
+
+
+def collect(run_dir, parameter):
+    """figures.json of every run of a parameter, in CACE's order."""
+    folder = run_dir / "parameters" / parameter.name
+    found = []
+    for path in folder.glob("run_*/**/figures.json"):
+        index = tuple(int(part[len("run_"):]) for part in path.relative_to(folder).parts[:-1])
+        found.append((index, json.loads(path.read_text()), path.parent))
+    if not found:
+        raise sheet.SheetError(f"{folder} holds no figures")
+    return [(record, path) for _, record, path in sorted(found, key=lambda entry: entry[0])]
+
+
+def _format(value, row):
+    return f"{value / row.scale:.4g}"
+
+
+def corner_table(parameter, selected, records):
+    header = ["process", "temperature (C)", "VDD (V)"] + [f"{row.name} ({row.unit})" if row.unit else row.name
+                                                           for row in selected]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for record, _ in records:
+        conditions = record["conditions"]
+        cells = [conditions["corner"], conditions["temperature"], conditions["vdd"]]
+        cells += [_format(record["rows"][row.name], row) for row in selected]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def monte_carlo_table(parameter, selected, records):
+    lines = ["| process | row | runs | least | mean | sigma | greatest | mean - 3 sigma | mean + 3 sigma |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for process in dict.fromkeys(record["conditions"]["corner"] for record, _ in records):
+        for row in selected:
+            values = [record["rows"][row.name] / row.scale for record, _ in records
+                      if record["conditions"]["corner"] == process]
+            mean, sigma = statistics.fmean(values), statistics.stdev(values)
+            cells = [process, f"{row.name} ({row.unit})", str(len(values)), f"{min(values):.4g}", f"{mean:.4g}",
+                     f"{sigma:.3g}", f"{max(values):.4g}", f"{mean - 3 * sigma:.4g}", f"{mean + 3 * sigma:.4g}"]
+            lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def typical(records, conditions, process):
+    for record, path in records:
+        named = record["conditions"]
+        if (named["corner"] == process and float(named["temperature"]) == conditions.typical_temperature
+                and float(named["vdd"]) == conditions.typical_supply):
+            return record, path
+    raise sheet.SheetError(f"no run at {process}, {conditions.typical_temperature:g} C and "
+                           f"{conditions.typical_supply:g} V")
+
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    return pyplot
+
+
+def _save(figure, path, caption):
+    figure.text(0.01, 0.005, caption, fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=FIGURE_DPI)
+
+
+def bode_figure(records, conditions, path, caption):
+    pyplot = _pyplot()
+    figure, (gain_axes, phase_axes) = pyplot.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True)
+    for process in conditions.processes:
+        _, folder = typical(records, conditions, process)
+        for load, style in (("phase2", "-"), ("phase1", "--")):
+            columns = measure.read_columns(folder / f"bode_{load}.txt", ("gain_mag", "gain_phase"), "frequency")
+            label = f"{process}, {'phase 2' if load == 'phase2' else 'phase 1'} load"
+            gain_axes.semilogx(columns["frequency"], columns["gain_mag"], style, color=PROCESS_COLOURS[process],
+                               label=label, linewidth=1)
+            phase_axes.semilogx(columns["frequency"], columns["gain_phase"], style,
+                                color=PROCESS_COLOURS[process], linewidth=1)
+    gain_axes.axhline(0, color="grey", linewidth=0.5)
+    gain_axes.set_ylabel("gain (dB)")
+    gain_axes.legend(fontsize=6, ncol=2)
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.set_xlabel("frequency (Hz)")
+    gain_axes.set_title(f"OTA open loop at {conditions.typical_temperature:g} C, {conditions.typical_supply:g} V",
+                        fontsize=9)
+    _save(figure, path, caption)
+    pyplot.close(figure)
+
+
+def transfer_figure(records, conditions, path, caption):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
+    for process in conditions.processes:
+        _, folder = typical(records, conditions, process)
+        inputs, outputs = measure.read_sweep(folder / measure.SWEEP_FILE)
+        low, high = measure.swing_edges(inputs, outputs)
+        colour = PROCESS_COLOURS[process]
+        axes.plot([1000 * value for value in inputs], outputs, color=colour, linewidth=1,
+                  label=f"{process}, swing {high - low:.2f} Vpp")
+        for edge in (low, high):
+            axes.axhline(edge, color=colour, linestyle=":", linewidth=0.8)
+    axes.set_xlim(-3, 3)
+    axes.set_xlabel("differential input (mV)")
+    axes.set_ylabel("differential output (V)")
+    axes.set_title("OTA DC transfer, swing edges dotted (gain within 6 dB of its peak)", fontsize=9)
+    axes.legend(fontsize=7)
+    _save(figure, path, caption)
+    pyplot.close(figure)
+
+
+def histogram_figure(records_by_row, path, caption, title):
+    pyplot = _pyplot()
+    figure, axes_list = pyplot.subplots(1, len(records_by_row), figsize=FIGURE_SIZE)
+    for axes, (row, records) in zip(axes_list, records_by_row):
+        for process in dict.fromkeys(record["conditions"]["corner"] for record, _ in records):
+            values = [record["rows"][row.name] / row.scale for record, _ in records
+                      if record["conditions"]["corner"] == process]
+            axes.hist(values, bins=12, alpha=0.5, color=PROCESS_COLOURS[process], label=f"{process}, {len(values)} runs")
+        for limit in (row.minimum, row.maximum):
+            if limit is not None:
+                axes.axvline(limit, color="black", linewidth=1)
+        axes.set_xlabel(f"{row.name} ({row.unit})")
+        axes.set_ylabel("runs")
+        axes.legend(fontsize=6)
+    figure.suptitle(title, fontsize=9)
+    _save(figure, path, caption)
+    pyplot.close(figure)
+
+
+def write(name, run_dir, source, seconds):
+    """The report and figures of one CACE run of a block."""
+    this = sheet.block(name)
+    found = signoff_rows.rows()
+    conditions = signoff_rows.conditions()
+    summary = run_dir / "summary.md"
+    if not summary.is_file():
+        raise sheet.SheetError(f"{summary} is missing")
+
+    collected = {parameter.name: collect(run_dir, parameter) for parameter in this.parameters}
+    runs = sum(len(records) for records in collected.values())
+    described = describe_run(source, seconds, runs)
+    suffix = "" if source == "schematic" else f"_{source}"
+    caption = f"{name}, {source} netlist, {run_dir.name}"
+
+    lines = [f"<!-- generated by python -m sascia.datasheet from a CACE run; make cace writes it -->",
+             f"# CACE datasheet of {name}, {source} netlist", "", described, "",
+             "CACE's own summary of the run follows. Every value is the least, median or greatest over all the "
+             "runs of a parameter.", ""]
+    lines += [line for line in summary.read_text().splitlines() if not line.startswith("# CACE Summary")]
+    for parameter in this.parameters:
+        selected = sheet.parameter_rows(parameter, found)
+        records = collected[parameter.name]
+        lines += ["", f"## {parameter.name}: {parameter.display}", ""]
+        if parameter.monte_carlo:
+            lines += [f"{selected[0].samples} runs with seeds 1 to {selected[0].samples} at each process, "
+                      f"{conditions.typical_temperature:g} C and {conditions.typical_supply:g} V.", ""]
+            lines += monte_carlo_table(parameter, selected, records)
+        else:
+            lines += corner_table(parameter, selected, records)
+
+    figures = []
+    if source == "schematic" and name == "ota":
+        figures = [(f"{name}_bode.png", "Bode plot", lambda path: bode_figure(
+                        collected["ota_ac"], conditions, path, caption)),
+                   (f"{name}_dc.png", "DC transfer", lambda path: transfer_figure(
+                        collected["ota_dc"], conditions, path, caption)),
+                   (f"{name}_mc.png", "Monte Carlo histograms", lambda path: histogram_figure(
+                        [(found["ugf_mc"], collected["ota_ac_mc"]), (found["gain_mc"], collected["ota_ac_mc"])],
+                        path, caption, f"OTA under mismatch, {conditions.typical_temperature:g} C, "
+                                       f"{conditions.typical_supply:g} V"))]
+    if figures:
+        lines += ["", "## Figures", ""]
+        for file_name, title, draw in figures:
+            draw(DOC / file_name)
+            lines += [f"![{title}]({file_name})", ""]
+
+    path = DOC / f"{name}_cace{suffix}.md"
+    path.write_text("\n".join(lines).rstrip() + "\n")
+    print(f"sascia.datasheet: wrote {path}; {described}")
+    return 0
