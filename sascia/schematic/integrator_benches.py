@@ -136,7 +136,7 @@ def _context(record, system, cycles):
     }, fs, period, nonoverlap
 
 
-def render_supply(record, system, startup_cycles=SUPPLY_STARTUP_CYCLES, measured_cycles=SUPPLY_MEASURED_CYCLES):
+def render_supply(record, system, startup_cycles=SUPPLY_STARTUP_CYCLES, measured_cycles=SUPPLY_MEASURED_CYCLES, cace=None):
     """A sine at the test level over the measured cycles, one period of it, so that its samples have the test
     signal's mean square, on which the charge drawn from the references depends."""
     context, fs, period, _ = _context(record, system, startup_cycles + measured_cycles)
@@ -156,10 +156,10 @@ def render_supply(record, system, startup_cycles=SUPPLY_STARTUP_CYCLES, measured
         "measured_cycles": measured_cycles,
         "data_file": SUPPLY_FILE,
     })
-    return environment().get_template("supply.sch.j2").render(context)
+    return environment().get_template("supply.sch.j2").render(context, cace=cace)
 
 
-def render_startup(record, system, cycles=STARTUP_CYCLES):
+def render_startup(record, system, cycles=STARTUP_CYCLES, cace=None):
     """The loop runs with the input at its common mode; in the last cycle D is held high and the input steps to a
     DC, both in the non-overlap gap before that cycle's phase 1."""
     context, _, period, nonoverlap = _context(record, system, cycles)
@@ -181,7 +181,7 @@ def render_startup(record, system, cycles=STARTUP_CYCLES):
         "step_cycle": cycles,
         "data_file": STARTUP_FILE,
     })
-    return environment().get_template("startup.sch.j2").render(context)
+    return environment().get_template("startup.sch.j2").render(context, cace=cace)
 
 
 def _second_integrator(gain, weights):
@@ -200,7 +200,7 @@ def _second_integrator(gain, weights):
     ]
 
 
-def render_sndr_tl(record, system, settle_cycles=SNDR_TL_SETTLE_CYCLES, samples=SNDR_TL_SAMPLES):
+def render_sndr_tl(record, system, settle_cycles=SNDR_TL_SETTLE_CYCLES, samples=SNDR_TL_SAMPLES, cace=None):
     """A -6 dBFS sine on a prime bin of a coherent record, and the decisions of the record's cycles.
 
     The loop is the standard second-order CIFF loop with the NTF (1 - 1/z)^2 at the first integrator's own gain,
@@ -236,7 +236,7 @@ def render_sndr_tl(record, system, settle_cycles=SNDR_TL_SETTLE_CYCLES, samples=
         "band_hz": f"{fs / (2 * system.osr):.9g}",
         "data_file": SNDR_TL_FILE,
     })
-    return environment().get_template("sndr_tl.sch.j2").render(context)
+    return environment().get_template("sndr_tl.sch.j2").render(context, cace=cace)
 
 
 def render_integrator_benches(record, system):

@@ -59,7 +59,7 @@ def _sampling_capacitor(record):
     return field(found[0], "top", "CSP"), field(found[0], "bottom", "CSP")
 
 
-def render_ktc(record, system):
+def render_ktc(record, system, cace=None):
     pins, _ = symbol_pins(ports(record))
     top, bottom = _sampling_capacitor(record)
     context = {
@@ -81,7 +81,7 @@ def render_ktc(record, system):
         "unit_frequency": UNIT_FREQUENCY,
         "unit_side": _volts(float(field(field(record, "capacitor", "the record"), "unit_side_um", "capacitor"))),
     }
-    return environment().get_template("ktc.sch.j2").render(context)
+    return environment().get_template("ktc.sch.j2").render(context, cace=cace)
 
 
 def render_ktc_bench(record, system):

@@ -49,7 +49,7 @@ def _ota_part(ota_record):
     }
 
 
-def render_sndr(integrator_record, ota_record, system):
+def render_sndr(integrator_record, ota_record, system, cace=None):
     cycles = LOOP_CYCLES + len(STEP_INPUTS)
     context, _, period, nonoverlap = _context(integrator_record, system, cycles)
 
@@ -82,4 +82,4 @@ def render_sndr(integrator_record, ota_record, system):
         "tran_file": SNDR_TRAN_FILE,
     })
     context.update(_ota_part(ota_record))
-    return {"benches/integrator1/sndr.sch": environment().get_template("sndr.sch.j2").render(context)}
+    return {"benches/integrator1/sndr.sch": environment().get_template("sndr.sch.j2").render(context, cace=cace)}

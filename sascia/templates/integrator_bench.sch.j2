@@ -33,9 +33,13 @@ T {{ "{" }}{{ loop_title }}{{ "}" }} -1500 740 0 0 0.4 0.4 {}
 {% endfor %}
 {% endif %}
 T {{ "{" }}{{ cell }}{{ "}" }} 240 -300 0 0 0.4 0.4 {}
-C {blocks/symbols/{{ cell }}.sym} 400 0 0 0 {name=xdut}
+C {{ "{" }}{{ cace.symbol if cace else "blocks/symbols/" ~ cell ~ ".sym" }}{{ "}" }} 400 0 0 0 {name=xdut}
 {% for pin in pins %}
 {{ label("xdut", pin.name, 400 + pin.x, pin.y, "0" if pin.name == "VSS" else pin.name, {"top": "up", "bottom": "down"}.get(pin.side, pin.side)) }}
 {% endfor %}
 {% block extra %}{% endblock %}
 C {code_shown.sym} -1500 {{ 1080 if loop_parts else 860 }} 0 0 {name=commands only_toplevel=false value={% filter attr %}{% block commands %}{% endblock %}{% endfilter %}}
+{% if cace %}
+C {code_shown.sym} -1500 -1500 0 0 {name=cace_conditions only_toplevel=false value={{ cace.header | attr }}}
+C {code_shown.sym} -1500 2000 0 0 {name=cace_result only_toplevel=false value={{ cace.footer | attr }}}
+{% endif %}

@@ -20,7 +20,7 @@ T {one Cs unit alone, whose capacitance the AC analysis reads from the kit's mod
 {{ two_pin("vsource.sym", "VCUNIT", -1440, 620, "CUNIT", "0", "value=" ~ ("dc 0 ac 1" | attr)) }}
 {{ two_pin("sky130_fd_pr/cap_mim_m3_1.sym", "CUNIT", -1280, 620, "CUNIT", "0", "model=cap_mim_m3_1 W=" ~ unit_side ~ " L=" ~ unit_side ~ " MF=1 spiceprefix=X") }}
 T {{ "{" }}{{ cell }}{{ "}" }} 240 -300 0 0 0.4 0.4 {}
-C {blocks/symbols/{{ cell }}.sym} 400 0 0 0 {name=xdut}
+C {{ "{" }}{{ cace.symbol if cace else "blocks/symbols/" ~ cell ~ ".sym" }}{{ "}" }} 400 0 0 0 {name=xdut}
 {% for pin in pins %}
 {{ label("xdut", pin.name, 400 + pin.x, pin.y, "0" if pin.name == "VSS" else pin.name, {"top": "up", "bottom": "down"}.get(pin.side, pin.side)) }}
 {% endfor %}
@@ -44,3 +44,7 @@ let {{ noise_figure }} = onoise_total
 print {{ noise_figure }}
 .endc
 {% endfilter %}}
+{% if cace %}
+C {code_shown.sym} -1500 -1500 0 0 {name=cace_conditions only_toplevel=false value={{ cace.header | attr }}}
+C {code_shown.sym} -1500 2000 0 0 {name=cace_result only_toplevel=false value={{ cace.footer | attr }}}
+{% endif %}
