@@ -114,7 +114,7 @@ gmid: .venv/stamp
 # build/cace/BLOCK and writes doc/BLOCK_cace.md with its figures. CACE_SOURCE=layout runs the extracted cell.
 CACE_JOBS ?= 4
 CACE_SOURCE ?= schematic
-cace: cace-ota
+cace: cace-ota cace-integrator1
 
 cace-%: build/sascia/size.stamp build/gds/%.gds
 	$(PYTHON) -m sascia.datasheet write $*

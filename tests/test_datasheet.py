@@ -9,14 +9,14 @@ from pathlib import Path
 import pytest
 import yaml
 
-from sascia import schematic
+from sascia import schematic, system
 from sascia.datasheet import evaluate, rows, sheet
 
 cace_parameter = pytest.importorskip("cace.parameter.parameter")
 from cace.common.spiceunits import spice_unit_convert  # noqa: E402
 from cace.parameter.parameter_ngspice import ParameterNgspice  # noqa: E402
 
-BLOCKS = ["ota"]
+BLOCKS = ["ota", "integrator1"]
 
 
 def committed(name):
@@ -61,13 +61,16 @@ def test_datasheet_limits_are_the_locked_ones(name):
     assert seen == {row.name for _, row in judged_rows(name)}
 
 
-def test_datasheet_conditions_are_the_locked_corners():
-    _, data = committed("ota")
-    conditions = data["parameters"]["ota_ac"]["conditions"]
+@pytest.mark.parametrize("name,corners,monte_carlo", [("ota", "ota_ac", "ota_ac_mc"),
+                                                      ("integrator1", "supply", "supply_mc")])
+def test_datasheet_conditions_are_the_locked_corners(name, corners, monte_carlo):
+    _, data = committed(name)
+    conditions = data["parameters"][corners]["conditions"]
     assert conditions["corner"]["enumerate"] == ["tt", "ss", "ff"]
     assert conditions["temperature"]["enumerate"] == [-40, 27, 125]
     assert conditions["vdd"]["enumerate"] == [3.0, 3.3, 3.6]
-    assert data["parameters"]["ota_ac_mc"]["conditions"]["seed"]["enumerate"] == list(range(1, 41))
+    assert data["parameters"][monte_carlo]["conditions"]["seed"]["enumerate"] == list(range(1, 41))
+    assert data["parameters"][monte_carlo]["tool"]["ngspice"]["collate"] == "seed"
 
 
 def test_process_passives_follow_the_locked_pairing():
@@ -160,22 +163,25 @@ def limit_cases(name):
                 yield pytest.param(parameter.name, row, key, limit, id=f"{row.name}-{key}")
 
 
-@pytest.mark.parametrize("parameter_name,row,key,limit", list(limit_cases("ota")))
+LIMIT_CASES = [case for name in BLOCKS for case in limit_cases(name)]
+
+
+@pytest.mark.parametrize("parameter_name,row,key,limit", LIMIT_CASES)
 def test_row_scale_is_cace_unit(parameter_name, row, key, limit):
     assert limit * row.scale == pytest.approx(float(spice_unit_convert((row.unit, str(limit)))), rel=1e-12)
 
 
-@pytest.mark.parametrize("parameter_name,row,key,limit", list(limit_cases("ota")))
+@pytest.mark.parametrize("parameter_name,row,key,limit", LIMIT_CASES)
 def test_cace_fails_a_figure_just_past_the_limit_in_either_order(parameter_name, row, key, limit):
     past = limit - 1e-3 * max(abs(limit), 1) if key == "min" else limit + 1e-3 * max(abs(limit), 1)
-    others = [other for _, other in judged_rows("ota") if other.name != row.name
-              and other in sheet.parameter_rows(
-                  [p for p in sheet.block("ota").parameters if p.name == parameter_name][0], rows.rows())]
+    (name, parameter), = [(name, parameter) for name in BLOCKS for parameter in sheet.block(name).parameters
+                          if parameter.name == parameter_name]
+    others = [other for other in sheet.parameter_rows(parameter, rows.rows()) if other.name != row.name]
 
     def status(values):
         figures = {row.name: [value * row.scale for value in values]}
         figures.update({other.name: [inside(other) * other.scale] for other in others})
-        return cace_status("ota", parameter_name, figures)
+        return cace_status(name, parameter_name, figures)
 
     assert status([inside(row), limit]) == cace_parameter.ResultType.SUCCESS
     assert status([inside(row), past]) == cace_parameter.ResultType.FAILURE
@@ -191,8 +197,9 @@ def test_cace_fails_a_zero_figure_against_a_positive_minimum():
 
 # evaluation of run folders
 
-def ota_ac_run(folder, gain_db=76.4, ugf_mhz=2.3, phase2=84.9, phase1=80.4):
+def ota_ac_run(folder, gain_db=76.4, ugf_mhz=2.3, phase2=84.9, phase1=80.4, seed=1):
     folder.mkdir(parents=True)
+    (folder / evaluate.CONDITIONS_FILE).write_text(f"corner: tt\ntemperature: '27'\nvdd: '3.3'\nseed: '{seed}'\n")
     (folder / evaluate.NGSPICE_OUTPUT).write_text(
         f"gain_db             =  {gain_db:e}\nugf_mhz = {ugf_mhz}\npm_phase2_deg = {phase2}\n"
         f"pm_phase1_deg = {phase1}\n")
@@ -208,9 +215,13 @@ def conditions(simpath, seed="1"):
     return {"corner": "tt", "temperature": "27", "vdd": "3.3", "seed": seed, "simpath": str(simpath)}
 
 
+def postprocess(named, samples=None, workers=1):
+    return evaluate.postprocess("ota_ac", ota_ac_rows(), named, Path.cwd(), samples, workers)
+
+
 def test_evaluation_reads_log_and_post_in_si_units(tmp_path):
     folder = ota_ac_run(tmp_path / "run_0", phase2=70.0, phase1=80.0)
-    values = evaluate.postprocess("ota_ac", ota_ac_rows(), conditions(folder))
+    values = postprocess(conditions(folder))
     assert values == {"gain": [pytest.approx(76.4)], "ugf": [pytest.approx(2.3e6)], "pm": [pytest.approx(70.0)]}
     written = json.loads((folder / evaluate.FIGURES_FILE).read_text())
     assert written["conditions"]["corner"] == "tt" and written["rows"]["pm"] == pytest.approx(70.0)
@@ -220,30 +231,31 @@ def test_evaluation_picks_the_smaller_margin_in_either_order(tmp_path):
     first = ota_ac_run(tmp_path / "a" / "run_0", phase2=60.0, phase1=70.0)
     second = ota_ac_run(tmp_path / "b" / "run_0", phase2=70.0, phase1=60.0)
     for folder in (first, second):
-        assert evaluate.postprocess("ota_ac", ota_ac_rows(), conditions(folder))["pm"] == [pytest.approx(60.0)]
+        assert postprocess(conditions(folder))["pm"] == [pytest.approx(60.0)]
 
 
 def test_evaluation_collates_runs_in_index_order(tmp_path):
     for index in range(12):
-        ota_ac_run(tmp_path / f"run_{index}", gain_db=60 + index)
-    named = conditions(tmp_path / "run_11", seed=list(range(1, 13)))
-    values = evaluate.postprocess("ota_ac", ota_ac_rows(), named, samples=12)
-    assert values["gain"] == [pytest.approx(60 + index) for index in range(12)]
-    assert json.loads((tmp_path / "run_10" / evaluate.FIGURES_FILE).read_text())["conditions"]["seed"] == "11"
+        ota_ac_run(tmp_path / "run_0" / f"run_{index}", gain_db=60 + index, seed=index + 1)
+    for workers in (1, 3):
+        values = postprocess(conditions(tmp_path / "run_0" / "run_11"), samples=12, workers=workers)
+        assert values["gain"] == [pytest.approx(60 + index) for index in range(12)]
+    figures = json.loads((tmp_path / "run_0" / "run_10" / evaluate.FIGURES_FILE).read_text())
+    assert figures["conditions"]["seed"] == "11"
 
 
 def test_evaluation_with_a_sample_missing_fails(tmp_path):
     for index in (0, 1, 3):
         ota_ac_run(tmp_path / f"run_{index}")
     with pytest.raises(evaluate.EvaluateError, match="not 0 to 3"):
-        evaluate.postprocess("ota_ac", ota_ac_rows(), conditions(tmp_path / "run_3"), samples=4)
+        postprocess(conditions(tmp_path / "run_3"), samples=4)
 
 
 def test_evaluation_without_ngspice_output_fails(tmp_path):
     folder = tmp_path / "run_0"
     folder.mkdir()
     with pytest.raises(evaluate.EvaluateError, match="ngspice_stdout.out is missing"):
-        evaluate.postprocess("ota_ac", ota_ac_rows(), conditions(folder))
+        postprocess(conditions(folder))
 
 
 def test_evaluation_of_a_garbled_figure_fails(tmp_path):
@@ -251,7 +263,7 @@ def test_evaluation_of_a_garbled_figure_fails(tmp_path):
     output = folder / evaluate.NGSPICE_OUTPUT
     output.write_text(output.read_text().replace("ugf_mhz = 2.3", "ugf_mhz = nan"))
     with pytest.raises(evaluate.EvaluateError, match="ugf_mhz is nan"):
-        evaluate.postprocess("ota_ac", ota_ac_rows(), conditions(folder))
+        postprocess(conditions(folder))
 
 
 def test_evaluation_of_a_figure_printed_twice_fails(tmp_path):
@@ -259,12 +271,34 @@ def test_evaluation_of_a_figure_printed_twice_fails(tmp_path):
     with (folder / evaluate.NGSPICE_OUTPUT).open("a") as output:
         output.write("gain_db = 70\n")
     with pytest.raises(evaluate.EvaluateError, match="printed 2 times"):
-        evaluate.postprocess("ota_ac", ota_ac_rows(), conditions(folder))
+        postprocess(conditions(folder))
 
 
 def test_evaluation_without_run_folder_fails():
     with pytest.raises(evaluate.EvaluateError, match="no run folder"):
-        evaluate.postprocess("ota_ac", ota_ac_rows(), {"corner": "tt"})
+        postprocess({"corner": "tt"})
+
+
+def test_evaluation_of_a_failed_post_fails_in_parallel_too(tmp_path):
+    for index in range(3):
+        ota_ac_run(tmp_path / f"run_{index}", phase1=80 if index != 1 else float("nan"))
+    assert postprocess(conditions(tmp_path / "run_0"), workers=2)["pm"] == [pytest.approx(80)]
+    with pytest.raises(evaluate.EvaluateError, match="pm_phase1_deg is nan"):
+        postprocess(conditions(tmp_path / "run_1"), workers=2)
+
+
+def test_evaluation_without_conditions_fails(tmp_path):
+    folder = ota_ac_run(tmp_path / "run_0")
+    (folder / evaluate.CONDITIONS_FILE).unlink()
+    with pytest.raises(evaluate.EvaluateError, match="conditions.yaml is missing"):
+        postprocess(conditions(folder))
+
+
+def test_unparsed_measure_output_fails():
+    with pytest.raises(evaluate.EvaluateError, match="unparsed"):
+        evaluate.parse_figures("pm_deg = 80\nWarning: something\n")
+    with pytest.raises(evaluate.EvaluateError, match="twice"):
+        evaluate.parse_figures("pm_deg = 80\npm_deg = 81\n")
 
 
 # testbenches drawn from the signoff templates
@@ -297,3 +331,21 @@ def test_models_follow_signoff_includes():
     assert "rescap/res_high__cap_high.spice" in text and "rescap/res_high__cap_high__lin.spice" in text
     typical = sheet.models_text("tt", "typical", "typical", "/kit")
     assert "parameters_res_nom.spice" in typical and "res_typical__cap_typical.spice" in typical
+
+
+def test_cace_integrator_testbenches_are_the_signoff_benches_plus_conditions(integrator_record, ota_record):
+    spec = system.load(integrator_record["system"])
+    signoff = {**schematic.render_integrator_benches(integrator_record, spec),
+               **schematic.render_ktc_bench(integrator_record, spec),
+               **schematic.render_sndr(integrator_record, ota_record, spec)}
+    cace = sheet.cace_benches("integrator1", integrator_record)
+    assert set(cace) == {"supply.sch", "startup.sch", "ktc.sch", "sndr.sch"}
+    for name, text in cace.items():
+        assert len(CACE_BLOCK.findall(text)) == 2
+        stripped = CACE_BLOCK.sub("", text).replace("C {integrator1.sym}", "C {blocks/symbols/integrator1.sym}")
+        assert stripped == signoff[f"benches/integrator1/{name}"]
+
+
+def test_primitive_symbol_of_a_plain_file_fails():
+    with pytest.raises(sheet.SheetError, match="not a subcircuit"):
+        sheet.primitive("v {xschem version=3.4.7}\nK {type=primitive}\n")

@@ -16,6 +16,12 @@ DOC = Path("doc")
 FIGURE_SIZE = (6.4, 4.0)
 FIGURE_DPI = 80
 PROCESS_COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+NOTES = {
+    "integrator1": "The stretch row sndr_transistor is not part of this datasheet. One transistor-level loop "
+                   "takes six to eight minutes, so 27 conditions would take about three core-hours, and signoff "
+                   "runs it at tt. Each sndr run post-processes its behavioural loop of 16384 samples in about a "
+                   "minute, four runs at a time.",
+}
 
 
 def run(name, source, jobs):
@@ -159,8 +165,8 @@ def transfer_figure(records, conditions, path, caption):
 
 def histogram_figure(records_by_row, path, caption, title):
     pyplot = _pyplot()
-    figure, axes_list = pyplot.subplots(1, len(records_by_row), figsize=FIGURE_SIZE)
-    for axes, (row, records) in zip(axes_list, records_by_row):
+    figure, axes_list = pyplot.subplots(1, len(records_by_row), figsize=FIGURE_SIZE, squeeze=False)
+    for axes, (row, records) in zip(axes_list[0], records_by_row):
         for process in dict.fromkeys(record["conditions"]["corner"] for record, _ in records):
             values = [record["rows"][row.name] / row.scale for record, _ in records
                       if record["conditions"]["corner"] == process]
@@ -174,6 +180,82 @@ def histogram_figure(records_by_row, path, caption, title):
     figure.suptitle(title, fontsize=9)
     _save(figure, path, caption)
     pyplot.close(figure)
+
+
+def corners_figure(panels, conditions, path, caption, title):
+    """Each row against temperature, a colour for each process and a marker for each supply, limits in black."""
+    pyplot = _pyplot()
+    columns = 3
+    lines = -(-len(panels) // columns)
+    figure, axes_grid = pyplot.subplots(lines, columns, figsize=(FIGURE_SIZE[0], 2.2 * lines), squeeze=False)
+    markers = dict(zip(conditions.supplies, ("v", "o", "^")))
+    for axes, (row, records) in zip([axes for line in axes_grid for axes in line], panels):
+        for process in conditions.processes:
+            for supply, marker in markers.items():
+                points = [(float(record["conditions"]["temperature"]), record["rows"][row.name] / row.scale)
+                          for record, _ in records if record["conditions"]["corner"] == process
+                          and float(record["conditions"]["vdd"]) == supply]
+                axes.plot([x for x, _ in points], [y for _, y in points], marker, color=PROCESS_COLOURS[process],
+                          markersize=4, linestyle="none", label=f"{process}, {supply:g} V")
+        for limit in (row.minimum, row.maximum):
+            if limit is not None:
+                axes.axhline(limit, color="black", linewidth=1)
+        axes.set_title(f"{row.name} ({row.unit})" if row.unit else row.name, fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.set_xlabel("temperature (C)", fontsize=7)
+    for axes in [axes for line in axes_grid for axes in line][len(panels):]:
+        axes.axis("off")
+    handles, labels = axes_grid[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=6, ncol=len(conditions.processes) * len(markers) // 3,
+                  loc="lower right")
+    figure.suptitle(title, fontsize=9)
+    _save(figure, path, caption)
+    pyplot.close(figure)
+
+
+def startup_figure(records, conditions, path, caption):
+    """Output common mode against VOCM from a cold start, each process at the typical conditions."""
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
+    for process in conditions.processes:
+        _, folder = typical(records, conditions, process)
+        columns = measure.read_columns(folder / measure.STARTUP_FILE, ("outp", "outn", "vocm"))
+        times = [1e6 * time for time in columns["time"]]
+        common = [(high + low) / 2 for high, low in zip(columns["outp"], columns["outn"])]
+        axes.plot(times, common, color=PROCESS_COLOURS[process], linewidth=1, label=f"{process}, output common mode")
+        axes.plot(times, [high - low for high, low in zip(columns["outp"], columns["outn"])],
+                  color=PROCESS_COLOURS[process], linewidth=0.6, linestyle="--", label=f"{process}, OUTP - OUTN")
+    axes.plot(times, columns["vocm"], color="black", linewidth=0.6, label="VOCM")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("V")
+    axes.set_title(f"Cold start with the SC CMFB, then one step with D held high, {conditions.typical_temperature:g} "
+                   f"C, {conditions.typical_supply:g} V", fontsize=9)
+    axes.legend(fontsize=6)
+    _save(figure, path, caption)
+    pyplot.close(figure)
+
+
+def figures_of(name, collected, found, conditions, caption):
+    """File name, title and drawing of each figure of a block's report."""
+    typical_text = f"{conditions.typical_temperature:g} C, {conditions.typical_supply:g} V"
+    if name == "ota":
+        return [(f"{name}_bode.png", "Bode plot", lambda path: bode_figure(
+                    collected["ota_ac"], conditions, path, caption)),
+                (f"{name}_dc.png", "DC transfer", lambda path: transfer_figure(
+                    collected["ota_dc"], conditions, path, caption)),
+                (f"{name}_mc.png", "Monte Carlo histograms", lambda path: histogram_figure(
+                    [(found["ugf_mc"], collected["ota_ac_mc"]), (found["gain_mc"], collected["ota_ac_mc"])],
+                    path, caption, f"OTA under mismatch, {typical_text}"))]
+    panels = [(found[row], collected[parameter]) for parameter, row in (
+        ("supply", "i_total"), ("startup", "cm_error"), ("startup", "step_error"), ("ktc", "ktc_ratio"),
+        ("ktc", "ktc_budget"), ("sndr", "sndr"))]
+    return [(f"{name}_corners.png", "Figures over the conditions", lambda path: corners_figure(
+                panels, conditions, path, caption, f"{name} over process, temperature and supply")),
+            (f"{name}_startup.png", "Cold start", lambda path: startup_figure(
+                collected["startup"], conditions, path, caption)),
+            (f"{name}_mc.png", "Monte Carlo histogram", lambda path: histogram_figure(
+                [(found["i_total_mc"], collected["supply_mc"])], path, caption,
+                f"{name} supply current under mismatch, {typical_text}"))]
 
 
 def write(name, run_dir, source, seconds):
@@ -193,6 +275,7 @@ def write(name, run_dir, source, seconds):
 
     lines = [f"<!-- generated by python -m sascia.datasheet from a CACE run; make cace writes it -->",
              f"# CACE datasheet of {name}, {source} netlist", "", described, "",
+             *([NOTES[name], ""] if name in NOTES else []),
              "CACE's own summary of the run follows. Every value is the least, median or greatest over all the "
              "runs of a parameter.", ""]
     lines += [line for line in summary.read_text().splitlines() if not line.startswith("# CACE Summary")]
@@ -207,16 +290,7 @@ def write(name, run_dir, source, seconds):
         else:
             lines += corner_table(parameter, selected, records)
 
-    figures = []
-    if source == "schematic" and name == "ota":
-        figures = [(f"{name}_bode.png", "Bode plot", lambda path: bode_figure(
-                        collected["ota_ac"], conditions, path, caption)),
-                   (f"{name}_dc.png", "DC transfer", lambda path: transfer_figure(
-                        collected["ota_dc"], conditions, path, caption)),
-                   (f"{name}_mc.png", "Monte Carlo histograms", lambda path: histogram_figure(
-                        [(found["ugf_mc"], collected["ota_ac_mc"]), (found["gain_mc"], collected["ota_ac_mc"])],
-                        path, caption, f"OTA under mismatch, {conditions.typical_temperature:g} C, "
-                                       f"{conditions.typical_supply:g} V"))]
+    figures = figures_of(name, collected, found, conditions, caption) if source == "schematic" else []
     if figures:
         lines += ["", "## Figures", ""]
         for file_name, title, draw in figures:
