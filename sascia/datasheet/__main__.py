@@ -22,6 +22,7 @@ def main(argv=None):
         if command == "report":
             sub.add_argument("--run", required=True, help="CACE's run folder")
             sub.add_argument("--seconds", type=float, required=True, help="wall time of the run")
+            sub.add_argument("--commit", help="commit the run was made at, when it is not HEAD")
     arguments = parser.parse_args(argv)
 
     try:
@@ -35,7 +36,8 @@ def main(argv=None):
             from sascia.datasheet import report
             if arguments.command == "run":
                 return report.run(arguments.block, arguments.source, arguments.jobs)
-            report.write(arguments.block, Path(arguments.run), arguments.source, arguments.seconds)
+            report.write(arguments.block, Path(arguments.run), arguments.source, arguments.seconds,
+                         arguments.commit)
     except (rows.RowsError, sheet.SheetError) as error:
         print(f"sascia.datasheet: {error}", file=sys.stderr)
         return 1

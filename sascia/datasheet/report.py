@@ -44,10 +44,14 @@ def run(name, source, jobs):
     return write(name, new[0], source, seconds)
 
 
-def describe_run(source, seconds, runs):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True).stdout.strip()
+def describe_run(source, seconds, runs, commit=None):
+    """The run's commit (HEAD unless the run was made at another), machine, CACE, netlist and wall time."""
+    dirty = ""
+    if commit is None:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True).stdout.strip()
     from importlib.metadata import version
     return (f"Run of commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''} on "
             f"{platform.node()} ({os.cpu_count()} cores, {platform.machine()}), CACE {version('cace')}, "
@@ -206,31 +210,40 @@ def corners_figure(panels, conditions, path, caption, title):
     for axes in [axes for line in axes_grid for axes in line][len(panels):]:
         axes.axis("off")
     handles, labels = axes_grid[0][0].get_legend_handles_labels()
-    figure.legend(handles, labels, fontsize=6, ncol=len(conditions.processes) * len(markers) // 3,
-                  loc="lower right")
     figure.suptitle(title, fontsize=9)
-    _save(figure, path, caption)
+    figure.text(0.01, 0.005, caption, fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.09, 1, 1))
+    figure.legend(handles, labels, fontsize=6, ncol=5, loc="lower center", bbox_to_anchor=(0.5, 0.02))
+    figure.savefig(path, dpi=FIGURE_DPI)
     pyplot.close(figure)
 
 
 def startup_figure(records, conditions, path, caption):
-    """Output common mode against VOCM from a cold start, each process at the typical conditions."""
+    """Output common mode less VOCM at the end of each phase 2 from a cold start, as settle_cycles reads it."""
     pyplot = _pyplot()
+    clock = measure.read_record(measure.RECORD, [("clock", "fs_hz"), ("clock", "nonoverlap_ns")])
+    period, nonoverlap = 1 / clock["clock.fs_hz"], 1e-9 * clock["clock.nonoverlap_ns"]
     figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
     for process in conditions.processes:
         _, folder = typical(records, conditions, process)
         columns = measure.read_columns(folder / measure.STARTUP_FILE, ("outp", "outn", "vocm"))
-        times = [1e6 * time for time in columns["time"]]
-        common = [(high + low) / 2 for high, low in zip(columns["outp"], columns["outn"])]
-        axes.plot(times, common, color=PROCESS_COLOURS[process], linewidth=1, label=f"{process}, output common mode")
-        axes.plot(times, [high - low for high, low in zip(columns["outp"], columns["outn"])],
-                  color=PROCESS_COLOURS[process], linewidth=0.6, linestyle="--", label=f"{process}, OUTP - OUTN")
-    axes.plot(times, columns["vocm"], color="black", linewidth=0.6, label="VOCM")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("V")
-    axes.set_title(f"Cold start with the SC CMFB, then one step with D held high, {conditions.typical_temperature:g} "
-                   f"C, {conditions.typical_supply:g} V", fontsize=9)
-    axes.legend(fontsize=6)
+        cycles = int(round(columns["time"][-1] / period))
+
+        def at(name, instant):
+            return measure.value_at(columns["time"], columns[name], instant)
+
+        ends = [cycle * period - nonoverlap / 2 for cycle in range(1, cycles + 1)]
+        errors = [1000 * ((at("outp", instant) + at("outn", instant)) / 2 - at("vocm", instant)) for instant in ends]
+        axes.plot(range(1, cycles + 1), errors, "o-", color=PROCESS_COLOURS[process], markersize=3, linewidth=1,
+                  label=process)
+    for band in (-1000 * measure.CM_BAND_V, 1000 * measure.CM_BAND_V):
+        axes.axhline(band, color="black", linewidth=1)
+    axes.set_xlabel("cycle")
+    axes.set_ylabel("output common mode - VOCM (mV)")
+    axes.set_title(f"Cold start with the SC CMFB, read at the end of each phase 2, "
+                   f"{conditions.typical_temperature:g} C, {conditions.typical_supply:g} V\n"
+                   "the last cycle steps with D held high", fontsize=8)
+    axes.legend(fontsize=7)
     _save(figure, path, caption)
     pyplot.close(figure)
 
@@ -258,7 +271,7 @@ def figures_of(name, collected, found, conditions, caption):
                 f"{name} supply current under mismatch, {typical_text}"))]
 
 
-def write(name, run_dir, source, seconds):
+def write(name, run_dir, source, seconds, commit=None):
     """The report and figures of one CACE run of a block."""
     this = sheet.block(name)
     found = signoff_rows.rows()
@@ -269,7 +282,7 @@ def write(name, run_dir, source, seconds):
 
     collected = {parameter.name: collect(run_dir, parameter) for parameter in this.parameters}
     runs = sum(len(records) for records in collected.values())
-    described = describe_run(source, seconds, runs)
+    described = describe_run(source, seconds, runs, commit)
     suffix = "" if source == "schematic" else f"_{source}"
     caption = f"{name}, {source} netlist, {run_dir.name}"
 
