@@ -349,3 +349,13 @@ def test_cace_integrator_testbenches_are_the_signoff_benches_plus_conditions(int
 def test_primitive_symbol_of_a_plain_file_fails():
     with pytest.raises(sheet.SheetError, match="not a subcircuit"):
         sheet.primitive("v {xschem version=3.4.7}\nK {type=primitive}\n")
+
+
+@pytest.mark.xfail(strict=True, reason="sascia.measure.read_columns refuses a transient whose time points repeat at "
+                                       "the nine digits wrdata prints, as the extracted (pex) supply run at tt with "
+                                       "seed 8 left them, so that run has no i_total_mc")
+def test_supply_columns_with_a_time_point_repeated_at_print_precision(tmp_path):
+    from sascia import measure
+    path = tmp_path / "supply.txt"
+    path.write_text(" time ivdd\n 1.44536250e-04 1e-6\n 1.44536250e-04 1.1e-6\n 1.44536260e-04 1e-6\n")
+    assert measure.read_columns(path, ("ivdd",))["time"][-1] == pytest.approx(1.4453626e-4)

@@ -36,12 +36,14 @@ def run(name, source, jobs):
     completed = subprocess.run(command, cwd=Path("benches") / name)
     seconds = time.monotonic() - start
     new = sorted(set(runs.glob("RUN_*")) - before)
-    # CACE exits with 2 when a limit is missed, and the report then lists the miss
-    if completed.returncode not in (0, 2) or len(new) != 1:
+    # CACE exits with 2 when a limit is missed and with 1 when a parameter has no result; the report lists both,
+    # and make fails on the second
+    if completed.returncode not in (0, 1, 2) or len(new) != 1:
         print(f"sascia.datasheet: CACE exited with {completed.returncode} and left {len(new)} new runs",
               file=sys.stderr)
         return 1
-    return write(name, new[0], source, seconds)
+    write(name, new[0], source, seconds)
+    return 1 if completed.returncode == 1 else 0
 
 
 def describe_run(source, seconds, runs, commit=None):
@@ -55,7 +57,7 @@ def describe_run(source, seconds, runs, commit=None):
     from importlib.metadata import version
     return (f"Run of commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''} on "
             f"{platform.node()} ({os.cpu_count()} cores, {platform.machine()}), CACE {version('cace')}, "
-            f"{source} netlist, {runs} ngspice runs, wall time {seconds / 60:.1f} minutes.")
+            f"{source} netlist, {runs} ngspice runs with figures, wall time {seconds / 60:.1f} minutes.")
 
 
 def collect(run_dir, parameter):
@@ -68,6 +70,31 @@ def collect(run_dir, parameter):
     if not found:
         raise sheet.SheetError(f"{folder} holds no figures")
     return [(record, path) for _, record, path in sorted(found, key=lambda entry: entry[0])]
+
+
+def failure(run_dir, parameter):
+    """What stopped a parameter: the first post-processing error, else the first ngspice error, else the
+    first error that CACE logged for it. Post-processing errors go to the evaluation's standard error, which
+    CACE does not log, so they are read back from each run's post.log."""
+    folder = run_dir / "parameters" / parameter.name
+    for path in sorted(folder.glob("run_*/**/derived.json")):
+        found = json.loads(path.read_text())
+        if "error" in found:
+            return found["error"]
+    for path in sorted(folder.glob("run_*/**/post.log")):
+        for line in path.read_text(errors="replace").splitlines():
+            if line.startswith("measure "):
+                return line
+    for path in sorted(folder.glob("run_*/**/ngspice_stderr.out")):
+        for line in path.read_text(errors="replace").splitlines():
+            if "error" in line.lower():
+                return f"ngspice in {path.parent.relative_to(run_dir)}: {line.strip()}"
+    log = run_dir / "error.log"
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            if "EvaluateError:" in line and f"/parameters/{parameter.name}/" in line:
+                return line.split("EvaluateError:", 1)[1].strip()
+    return "CACE left no figures; see its error.log"
 
 
 def _format(value, row):
@@ -280,7 +307,20 @@ def write(name, run_dir, source, seconds, commit=None):
     if not summary.is_file():
         raise sheet.SheetError(f"{summary} is missing")
 
-    collected = {parameter.name: collect(run_dir, parameter) for parameter in this.parameters}
+    collected, missing = {}, {}
+    for parameter in this.parameters:
+        samples = sheet.parameter_rows(parameter, found)[0].samples
+        expected = len(conditions.processes) * (samples if parameter.monte_carlo else
+                                                len(conditions.temperatures) * len(conditions.supplies))
+        try:
+            records = collect(run_dir, parameter)
+        except sheet.SheetError:
+            records = []
+        if len(records) == expected:
+            collected[parameter.name] = records
+        else:
+            missing[parameter.name] = f"{failure(run_dir, parameter)} ({len(records)} of {expected} runs " \
+                                      "had figures)"
     runs = sum(len(records) for records in collected.values())
     described = describe_run(source, seconds, runs, commit)
     suffix = "" if source == "schematic" else f"_{source}"
@@ -294,8 +334,13 @@ def write(name, run_dir, source, seconds, commit=None):
     lines += [line for line in summary.read_text().splitlines() if not line.startswith("# CACE Summary")]
     for parameter in this.parameters:
         selected = sheet.parameter_rows(parameter, found)
-        records = collected[parameter.name]
         lines += ["", f"## {parameter.name}: {parameter.display}", ""]
+        if parameter.name in missing:
+            root = str(Path("build/cace") / name)
+            reason = missing[parameter.name].replace(str(Path(root).resolve()) + "/", "")
+            lines += [f"No figures. The run stopped with: {reason}"]
+            continue
+        records = collected[parameter.name]
         if parameter.monte_carlo:
             lines += [f"{selected[0].samples} runs with seeds 1 to {selected[0].samples} at each process, "
                       f"{conditions.typical_temperature:g} C and {conditions.typical_supply:g} V.", ""]
@@ -303,7 +348,7 @@ def write(name, run_dir, source, seconds, commit=None):
         else:
             lines += corner_table(parameter, selected, records)
 
-    figures = figures_of(name, collected, found, conditions, caption) if source == "schematic" else []
+    figures = figures_of(name, collected, found, conditions, caption) if source == "schematic" and not missing else []
     if figures:
         lines += ["", "## Figures", ""]
         for file_name, title, draw in figures:
