@@ -24,7 +24,8 @@ On a fresh machine with the tools below, two commands build and check everything
 Other targets are `make views` (copies the freshly generated schematics, benches and layout scripts into blocks/,
 benches/ and layout/ for committing), `make doc/ota_schematic.png` and `make doc/integrator1_schematic.png` (draw
 the schematics' pictures for doc/), `make gmid` (sweeps the kit's devices again and rewrites data/gmid/),
-`make crossings` (the corner crossings study of doc/crossings.rst, run outside CI) and `make clean`. Another system
+`make crossings` (the corner crossings study of doc/crossings.rst, run outside CI), `make cace` (the CACE
+datasheets, also outside CI) and `make clean`. Another system
 file can be sized with `make SYSTEM=specs/other.toml`. A missing, garbled or out-of-range number in a system file
 stops the run with a message naming the key and the file, and nothing built earlier is overwritten. The temperature range can lie anywhere from -40 to 125 C, the span of the gm/ID tables
 (swept at -40, 27 and 125 C). An end between two swept temperatures, such as 85 C of the industrial range, is read
@@ -92,8 +93,44 @@ These include gain, ugf, pm and swing at five corners and over 40 samples, i_tot
 (at most 9.55 uA), sndr (80.2 to 82.9 dB in that run, 82.2 to 83.7 dB in the run of 9ead5e6), ktc_ratio (1.30 to
 1.40), and the rows of our own cm_shift, settle_cycles, cm_error, step_error and ktc_budget. The whole CI run took
 2119 s, of which the spec check took 1787 s. signoff/pending still lists every part that is not built: the
-comparator and its kickback bench, the cells and benches of the next release, the CACE datasheets, the loop study
-and the jitter test.
+comparator and its kickback bench, the cells and benches of the next release, the loop study and the jitter test,
+and the part of the integrator's CACE datasheet that does not run on CACE's extracted netlist (below).
+
+## CACE datasheets and corner crossings
+
+`make cace` writes a CACE 2.13 datasheet for each block (benches/ota/ota.yaml and benches/integrator1/
+integrator1.yaml) from the rows and corners of signoff/modulator.toml and the locked limits, assembles a CACE
+project under build/cace/, and runs it. The CACE testbenches are rendered from the same templates as the signoff
+benches, and every run is post-processed by sascia.measure, so the two measure the same circuit in the same way.
+Conditions are tt, ss and ff (with the passives paired as in the locked corners), -40, 27 and 125 C, and 3.0, 3.3
+and 3.6 V, which is 27 conditions, plus 40 Monte Carlo runs (seeds 1 to 40) at 27 C and 3.3 V for each process.
+`make cace CACE_SOURCE=pex` runs the netlist that CACE extracts from the layout. CI does not run CACE.
+
+| Report | Run | Result |
+|---|---|---|
+| doc/ota_cace.md | schematic, commit 97e93cd, 294 ngspice runs, 6.1 min | every row met at all 27 conditions and in all 120 Monte Carlo runs. ugf at least 1.686 MHz, pm at least 79.83 deg, gain at least 73.73 dB, swing at least 2.991 Vpp |
+| doc/ota_cace_pex.md | extracted, commit ddb21ea, 294 ngspice runs, 9.5 min | every row met. ugf at least 1.641 MHz, pm at least 77.11 deg |
+| doc/integrator1_cace.md | schematic, commit f93e32c, 228 ngspice runs, 15.5 min | every row met at all 27 conditions and in the 120 supply Monte Carlo runs. i_total 9.09 to 9.43 uA (8.97 to 9.51 uA in the Monte Carlo), sndr 79.4 to 84.7 dB, ktc_ratio 1.205 to 1.383, ktc_budget at least 1.064, cm_error at most 63.8 mV |
+| doc/integrator1_cace_pex.md | extracted, commit ddb21ea, 62 runs with figures, 4.8 min, CACE exits 1 | supply, startup and step rows met. ktc and sndr give no figures and supply_mc stops after 8 of 120 runs (see the misses) |
+
+The integrator's datasheet leaves out the stretch row sndr_transistor, which at six to eight minutes a run would
+take about three core-hours over 27 conditions; signoff runs it at tt. The integrator's Monte Carlo covers the
+supply bench only, since i_total_mc is its one mismatch row.
+
+Three parts of the integrator's datasheet fail on CACE's extracted netlist, and signoff/pending lists them under
+sascia:datasheet:integrator1. In ktc, ngspice stops with "Internal Error: incomplete CKTunsetup()" in all 27 runs.
+In sndr, CACE's extraction does not keep the internal net names, so sascia.measure finds no cap_mim_m3_1 unit between
+csp_t and csp_b in all 27 runs (ktc's post would meet the same). In supply_mc, the transient of tt seed 8 has time
+points that repeat at the nine digits that wrdata prints, sascia.measure refuses it, and CACE stops evaluating the
+parameter there, so only 8 of the 120 runs give figures. signoff's own runs of the same benches on its extracted
+netlist are unaffected. The OTA's offset stretch row misses in CACE's Monte Carlo too: mean plus or minus three
+sigma is -6.5 to 7.0 mV at tt and -6.6 to 7.1 mV at ff on the schematic, and -5.0 to 5.96 mV at tt on the
+extracted netlist, while every single sample stays within 5 mV.
+
+`make crossings` runs ota_ac, ota_dc, ktc and supply with `signoff sim` at nine corners of signoff/crossings.toml
+beyond the five locked ones (ff at 3.0 V hot and cold, ss at 3.6 V cold, ss with low-value and ff with high-value
+passives, sf and fs at 3.0 V hot and cold). In its run at de629c2 (56 runs, 2 min 28 s) every row was met at every
+crossing, so no corner was added to signoff/modulator.toml. The table is in doc/crossings.rst.
 
 Stretch rows are printed by signoff but gate nothing:
 
@@ -103,7 +140,7 @@ Stretch rows are printed by signoff but gate nothing:
 | sndr_transistor | met: 77.6 dB in the run above and in the CI run of 4b5be6f, where the deck runs at reltol 1e-5. The CI run of 9ead5e6, at the default reltol, read 73.4 dB |
 | kickback | not measured: needs the comparator |
 
-Six test cases are listed misses that do not fail CI:
+Nine test cases are listed misses that do not fail CI:
 
 | Test | Miss |
 |---|---|
@@ -113,6 +150,9 @@ Six test cases are listed misses that do not fail CI:
 | tests/test_ktc_bench.py | with the transmission gates fully on at 1.0 V, the kit's noise model reads about 0.35 of kT/C at tt, so model_ratio is near 2.9, outside 1.0 to 2.0 |
 | tests/test_measure_ktc.py | sizing counts Cs at the nominal 100 fF unit. With the kit's low unit (86.6 fF) at 125 C the physical kT/C of seven units is 9.07e-9 V^2, over the 8e-9 V^2 per sample that the budget allows, and ktc_budget passes only because `.noise` reads about 0.75 of kT/C |
 | tests/test_sndr_bench.py | the kit's flicker noise falls more slowly than 1/f, so a 1/f coefficient taken at 100 Hz is about 20 percent low at the top of the band and 25 percent high at its bottom |
+| tests/test_datasheet.py | CACE 2.13 marks a result failing only when its worst value is non-zero, so a figure of exactly 0 against a positive minimum passes in CACE's summary table |
+| tests/test_datasheet.py | sascia.measure refuses a supply transient whose time points repeat at the nine digits that wrdata prints, as CACE's extracted supply run at tt with seed 8 left them |
+| tests/test_crossings.py | the crossings table reads figures that signoff prints to five significant digits, so a figure rounded onto its limit shows as met there, while signoff's verdict and the exit status of `make crossings` say missed |
 
 Other known limits: the guard-ring rule does not follow the ring's tie, so the net in the box file is read but
 not compared with the layout. The startup bench samples the common mode once a cycle, so settle_cycles bounds the
