@@ -96,8 +96,51 @@ These include gain, ugf, pm and swing at five corners and over 40 samples, i_tot
 (at most 9.55 uA), sndr (80.2 to 82.9 dB in that run, 82.2 to 83.7 dB in the run of 9ead5e6), ktc_ratio (1.30 to
 1.40), and the rows of our own cm_shift, settle_cycles, cm_error, step_error and ktc_budget. The whole CI run took
 2119 s, of which the spec check took 1787 s. signoff/pending still lists every part that is not built: the
-comparator and its kickback bench, the cells and benches of the next release, the loop study and the jitter test,
-and the part of the integrator's CACE datasheet that does not run on CACE's extracted netlist (below).
+comparator and its kickback bench, the cells and benches of the next release, and the part of the integrator's CACE datasheet that does not run on CACE's extracted netlist (below).
+
+Stretch rows are printed by signoff but gate nothing:
+
+| Row | Result |
+|---|---|
+| offset | missed: 5.96 mV (mean plus three sigma of 40 samples) against 5 mV, in the run above |
+| sndr_transistor | met: 77.6 dB in the run above and in the CI run of 4b5be6f, where the deck runs at reltol 1e-5. The CI run of 9ead5e6, at the default reltol, read 73.4 dB |
+| kickback | not measured: needs the comparator |
+
+Nine test cases are listed misses that do not fail CI:
+
+| Test | Miss |
+|---|---|
+| tests/test_gmid.py | the gm/ID tables, swept at a width of 10 um, read the gm/ID of a 1 um wide nfet 8.5 percent high and its gds/ID 44 percent low, because the kit's model shifts with narrow widths. The sizing reads the tables only for the 40/4 input pair, where they agree with a direct simulation within 1 percent, and for the switches' on-resistance bound |
+| tests/test_ota_sheet.py | the OTA schematic writer refuses a bias net that reaches the bottom row only as a gate, with no diode there (CMBIAS with its replica removed), although the circuit is valid |
+| tests/test_layout_integrator1.py | eleven met3 channel tracks of the integrator layout are longer than 16 um (up to 61 um for sump), where the layout's rule puts long runs on met4. They run from the switch row's terminals to the riser fields and cannot move to met4 without crossing the risers |
+| tests/test_ktc_bench.py | with the transmission gates fully on at 1.0 V, the kit's noise model reads about 0.35 of kT/C at tt, so model_ratio is near 2.9, outside 1.0 to 2.0 |
+| tests/test_measure_ktc.py | sizing counts Cs at the nominal 100 fF unit. With the kit's low unit (86.6 fF) at 125 C the physical kT/C of seven units is 9.07e-9 V^2, over the 8e-9 V^2 per sample that the budget allows, and ktc_budget passes only because `.noise` reads about 0.75 of kT/C |
+| tests/test_sndr_bench.py | the kit's flicker noise falls more slowly than 1/f, so a 1/f coefficient taken at 100 Hz is about 20 percent low at the top of the band and 25 percent high at its bottom |
+| tests/test_datasheet.py | CACE 2.13 marks a result failing only when its worst value is non-zero, so a figure of exactly 0 against a positive minimum passes in CACE's summary table |
+| tests/test_datasheet.py | sascia.measure refuses a supply transient whose time points repeat at the nine digits that wrdata prints, as CACE's extracted supply run at tt with seed 8 left them |
+| tests/test_crossings.py | the crossings table reads figures that signoff prints to five significant digits, so a figure rounded onto its limit shows as met there, while signoff's verdict and the exit status of `make crossings` say missed |
+
+Other known limits: the guard-ring rule does not follow the ring's tie, so the net in the box file is read but
+not compared with the layout. The startup bench samples the common mode once a cycle, so settle_cycles bounds the
+settling from above only, and the step is measured once, with D high and one input level. trnoise in ngspice 45
+does not repeat from run to run whatever seed is set, so sndr_db scatters by a few dB between runs, and the two
+statistical kT/C tests of the behavioural loop can fail by chance (about 0.1 percent a run, estimated from their
+spread). The behavioural loop models kT/C of the first integrator's Cs only.
+
+The current budget counts terms that are not built yet. The supply bench measures the VDD current, which carries
+IREF, and the charge drawn from VREFP, VREFN, VCMI and VOCM, over 32 cycles after a cold start with a -6 dBFS
+sine. It adds a projected rest from the sizing record: the second integrator's supply current as the loop study
+sizes it (4.0 uA, build/sascia/loop.json and doc/loop.rst), and C V f at the corner's VDD and 256 kHz of the
+comparator (0.6 pF) and of the clock generator (0.767 pF, the switch gates of both integrators and as much again
+for the generator itself). At 3.3 V the rest is 5.16 uA, and `signoff sim signoff/modulator.toml supply --corner
+tt` gave i_total_ua = 11.30. The plan's current budget books 2 uA for the second integrator, a third of the first
+OTA's current by the slides' scaling. We follow the loop study's sizing rather than the plan's figure, so that the
+projection comes from the sizing record. The other figures of this section, and those of the CACE datasheet of
+the integrator, were taken with the earlier projection of 2 uA. The clock generator's term is 0.65 uA there, where the current budget's table books 2 uA. The table's
+own inputs (0.7 pF at 3.3 V and 256 kHz) give 0.59 uA charged once a period, or 1.18 uA if each of the two phases
+is counted again, so we follow its method (C V f of the switch gates), not its figure. With the table's 2 uA in its place, i_total in the
+run above would be at most 10.7 uA over the corners and 10.9 uA over the 40 samples. Each term is replaced by a
+measurement when its block is built.
 
 ## CACE datasheets and corner crossings
 
@@ -135,44 +178,14 @@ beyond the five locked ones (ff at 3.0 V hot and cold, ss at 3.6 V cold, ss with
 passives, sf and fs at 3.0 V hot and cold). In its run at de629c2 (56 runs, 2 min 28 s) every row was met at every
 crossing, so no corner was added to signoff/modulator.toml. The table is in doc/crossings.rst.
 
-Stretch rows are printed by signoff but gate nothing:
+## Loop topology study
 
-| Row | Result |
-|---|---|
-| offset | missed: 5.96 mV (mean plus three sigma of 40 samples) against 5 mV, in the run above |
-| sndr_transistor | met: 77.6 dB in the run above and in the CI run of 4b5be6f, where the deck runs at reltol 1e-5. The CI run of 9ead5e6, at the default reltol, read 73.4 dB |
-| kickback | not measured: needs the comparator |
-
-Nine test cases are listed misses that do not fail CI:
-
-| Test | Miss |
-|---|---|
-| tests/test_gmid.py | the gm/ID tables, swept at a width of 10 um, read the gm/ID of a 1 um wide nfet 8.5 percent high and its gds/ID 44 percent low, because the kit's model shifts with narrow widths. The sizing reads the tables only for the 40/4 input pair, where they agree with a direct simulation within 1 percent, and for the switches' on-resistance bound |
-| tests/test_ota_sheet.py | the OTA schematic writer refuses a bias net that reaches the bottom row only as a gate, with no diode there (CMBIAS with its replica removed), although the circuit is valid |
-| tests/test_layout_integrator1.py | eleven met3 channel tracks of the integrator layout are longer than 16 um (up to 61 um for sump), where the layout's rule puts long runs on met4. They run from the switch row's terminals to the riser fields and cannot move to met4 without crossing the risers |
-| tests/test_ktc_bench.py | with the transmission gates fully on at 1.0 V, the kit's noise model reads about 0.35 of kT/C at tt, so model_ratio is near 2.9, outside 1.0 to 2.0 |
-| tests/test_measure_ktc.py | sizing counts Cs at the nominal 100 fF unit. With the kit's low unit (86.6 fF) at 125 C the physical kT/C of seven units is 9.07e-9 V^2, over the 8e-9 V^2 per sample that the budget allows, and ktc_budget passes only because `.noise` reads about 0.75 of kT/C |
-| tests/test_sndr_bench.py | the kit's flicker noise falls more slowly than 1/f, so a 1/f coefficient taken at 100 Hz is about 20 percent low at the top of the band and 25 percent high at its bottom |
-| tests/test_datasheet.py | CACE 2.13 marks a result failing only when its worst value is non-zero, so a figure of exactly 0 against a positive minimum passes in CACE's summary table |
-| tests/test_datasheet.py | sascia.measure refuses a supply transient whose time points repeat at the nine digits that wrdata prints, as CACE's extracted supply run at tt with seed 8 left them |
-| tests/test_crossings.py | the crossings table reads figures that signoff prints to five significant digits, so a figure rounded onto its limit shows as met there, while signoff's verdict and the exit status of `make crossings` say missed |
-
-Other known limits: the guard-ring rule does not follow the ring's tie, so the net in the box file is read but
-not compared with the layout. The startup bench samples the common mode once a cycle, so settle_cycles bounds the
-settling from above only, and the step is measured once, with D high and one input level. trnoise in ngspice 45
-does not repeat from run to run whatever seed is set, so sndr_db scatters by a few dB between runs, and the two
-statistical kT/C tests of the behavioural loop can fail by chance (about 0.1 percent a run, estimated from their
-spread). The behavioural loop models kT/C of the first integrator's Cs only.
-
-The current budget counts terms that are not built yet. The supply bench measures the VDD current, which carries
-IREF, and the charge drawn from VREFP, VREFN, VCMI and VOCM, over 32 cycles after a cold start with a -6 dBFS
-sine. It adds a projected rest from the sizing record: the second integrator's supply current as the loop study
-sizes it (4.0 uA, build/sascia/loop.json and doc/loop.rst), and C V f at the corner's VDD and 256 kHz of the
-comparator (0.6 pF) and of the clock generator (0.767 pF, the switch gates of both integrators and as much again
-for the generator itself). At 3.3 V the rest is 5.16 uA, and `signoff sim signoff/modulator.toml supply --corner
-tt` gave i_total_ua = 11.30. The other figures of this section were taken with the earlier projection of a third of the first
-OTA's current (2 uA). The clock generator's term is 0.65 uA there, where the current budget's table books 2 uA. The table's
-own inputs (0.7 pF at 3.3 V and 256 kHz) give 0.59 uA charged once a period, or 1.18 uA if each of the two phases
-is counted again, so we follow its method (C V f of the switch gates), not its figure. With the table's 2 uA in its place, i_total in the
-run above would be at most 10.7 uA over the corners and 10.9 uA over the 40 samples. Each term is replaced by a
-measurement when its block is built.
+sascia.loop derives the NTFs of the slides' feedback and feed-forward coefficient sets in sympy, with the diagrams
+assumed in doc/loop.rst (delaying integrators, a quantiser gain of 1). Both come to (z - 1)^3 / (z^3 - 0.7 z^2 +
+0.24 z + 0.012), with a peak gain of 4.15 at z = -1 and 121.0 dB of in-band suppression at OSR 128. pydsm's
+simulateDSM of both loops with a 17-level quantiser reads 1.25 (feedback) and 1.04 (feed-forward) times the
+in-band noise that the NTF predicts, in tests/test_loop.py, which accepts 0.7 to 1.4. The study sizes our second
+integrator at Cs2 = 2 and Ci2 = 4 units, set by the array's minimum, with a tail of two IREF units, 4.0 uA in
+all (build/sascia/loop.json). The slides' jitter bounds come to 2.19 ps and 45.1 ps from their inputs. The
+comparison of simulated and predicted noise catches a factor of two but not much less (the feedback loop sits
+at 1.25 of a 1.4 limit), and the second integrator is sized for GBW only, with no settling or slew check.
