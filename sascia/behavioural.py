@@ -28,6 +28,9 @@ SWITCH_OFF_OHM = 1e12
 HOLD_F = 1e-9
 LATCH_ON_OHM = 0.01
 BIT_TOLERANCE = 1e-3
+# a comparator that flips within a few latch time constants of the latch opening leaves the hold short of its
+# level; the side it was heading to is the decision, and a level nearer zero than this is no decision
+DECIDED = 0.5
 # the amplifier's pole capacitor; gm and the output resistor follow from gain and GBW
 POLE_F = 1e-12
 # trnoise points per period for the OTA noise, at least this many per 1/GBW
@@ -270,10 +273,8 @@ def run(figures, system, temp_c, folder, samples=SAMPLES, settle_cycles=SETTLE_C
 
 
 def _bit(value, cycle):
-    # the hold capacitor settles to a few microvolts of the comparator's level
-    for level in (1.0, -1.0):
-        if abs(value - level) < BIT_TOLERANCE:
-            return level
+    if DECIDED <= abs(value) < 1 + BIT_TOLERANCE:
+        return math.copysign(1.0, value)
     raise LoopError(f"the decision of cycle {cycle} is {value:g}, neither +1 nor -1")
 
 

@@ -166,6 +166,20 @@ def test_decisions_are_read_at_the_end_of_each_cycle(tmp_path):
     assert behavioural.read_decisions(tmp_path / "d.txt", period, 4, 6) == [-1, 1, -1, 1, -1, 1]
 
 
+# -0.997913 is the held level of cycle 7458 in the sndr run at ss_cold of the CI run of e97d0c3, where the
+# comparator flipped within a few latch time constants of the latch opening
+@pytest.mark.parametrize("value, bit", [(1.0, 1.0), (-1.0, -1.0), (-0.997913, -1.0), (0.5, 1.0), (-0.5, -1.0),
+                                        (1.0009, 1.0)])
+def test_a_held_level_decides_by_its_side(value, bit):
+    assert behavioural._bit(value, 7458) == bit
+
+
+@pytest.mark.parametrize("value", [0.4999, -0.4999, 0.0, 1.0011, -1.0011])
+def test_a_level_near_zero_or_past_full_scale_is_no_decision(value):
+    with pytest.raises(LoopError, match="neither"):
+        behavioural._bit(value, 7458)
+
+
 @pytest.mark.parametrize("garble", ["missing", "empty", "short", "text", "nan", "three", "time"])
 def test_missing_or_garbled_decisions_fail(tmp_path, garble):
     period = 1 / 256e3
