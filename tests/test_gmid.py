@@ -35,7 +35,7 @@ def operating_point(device, corner, temp, l, w, current, vsb, tmp_path):
             "eservo g 0 ref d 10000",
             f"x1 d g s 0 sky130_fd_pr__{device} w={w} l={l} nf=1",
         ]
-    names = ("gm", "id", "gds", "cgg", "cgso", "cgdo", "cgbo")
+    names = ("gm", "id", "gds", "cgg", "cgso", "cgdo", "cgbo", "vdsat")
     deck = "\n".join([
         "* gm/ID table check",
         f".lib {library} {corner}",
@@ -59,6 +59,7 @@ def operating_point(device, corner, temp, l, w, current, vsb, tmp_path):
         "cgg_w": (values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]) / w,
         "gds_id": values["gds"] / abs(values["id"]),
         "vgs": abs(values["v(g)"] - values["v(s)"]),
+        "vdsat": values["vdsat"],
     }
 
 
@@ -85,6 +86,15 @@ def test_input_pair_point_between_temperatures_matches_simulation(tmp_path):
 
 
 @pytest.mark.ngspice
+def test_output_branch_source_vdsat_matches_simulation(tmp_path):
+    # a 5/20 pfet unit at 0.5 uA, ss, -40 C: BSIM's own Vdsat, against the table's at the same density
+    simulated = operating_point(PFET, "ss", -40, 20, 5, 0.5e-6, 0.0, tmp_path)
+    value = gmid.table(PFET, "ss", -40).lookup("vdsat", "id_w", 0.5e-6 / 5, l=20)
+    assert 0.2 < simulated["vdsat"] < 0.35
+    assert value == pytest.approx(simulated["vdsat"], abs=0.01)
+
+
+@pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="the W = 10 um table misses the narrow-width shift of a 1 um nfet, "
                    "gm/ID comes out about 8 percent high")
 def test_narrow_nfet_point_matches_simulation(tmp_path):
@@ -98,13 +108,14 @@ def test_committed_tables_load():
         for corner in gmid.CORNERS:
             for temp in gmid.TEMPS:
                 data = gmid.table(device, corner, temp)
-                assert data.lengths == [0.5, 1, 2, 4, 8]
+                assert data.lengths == [0.5, 1, 2, 4, 8, 12, 16, 20]
                 assert data.vsb == [0.0, 0.4, 0.8, 1.2, 1.6, 2.0]
 
     # row l_um = 4, vsb = 0.8, vgs = 1.2
     data = gmid.table(PFET, "ss", 125)
     assert data.lookup("gm_id", "id_w", 3.7656e-08, l=4, vsb=0.8) == 13.295
     assert data.lookup("cgg_w", "vgs", 1.2, l=4, vsb=0.8) == 5.7176e-15
+    assert data.lookup("vdsat", "vgs", 1.2, l=4, vsb=0.8) == 0.12673
 
 
 # small tables
@@ -117,12 +128,12 @@ def write_case(tmp_path, lines, first=gmid.GENERATOR):
 
 GOOD_ROWS = [
     HEADER,
-    "4,0,0.5,20,1e-9,3e-15,0.05",
-    "4,0,1,15,1e-8,4e-15,0.04",
-    "4,0,1.5,5,1e-6,5e-15,0.03",
-    "4,0.4,0.5,22,1e-10,3e-15,0.05",
-    "4,0.4,1,17,1e-9,4e-15,0.04",
-    "4,0.4,1.5,7,1e-7,5e-15,0.03",
+    "4,0,0.5,20,1e-9,3e-15,0.05,0.1",
+    "4,0,1,15,1e-8,4e-15,0.04,0.15",
+    "4,0,1.5,5,1e-6,5e-15,0.03,0.2",
+    "4,0.4,0.5,22,1e-10,3e-15,0.05,0.1",
+    "4,0.4,1,17,1e-9,4e-15,0.04,0.15",
+    "4,0.4,1.5,7,1e-7,5e-15,0.03,0.2",
 ]
 
 
@@ -133,7 +144,7 @@ def test_missing_file(tmp_path):
 
 def test_garbled_number(tmp_path):
     rows = list(GOOD_ROWS)
-    rows[2] = "4,0,1,15,1e-8x,4e-15,0.04"
+    rows[2] = "4,0,1,15,1e-8x,4e-15,0.04,0.15"
     path = write_case(tmp_path, rows)
     with pytest.raises(gmid.TableError, match=re.escape(f"{path}:5")):
         gmid.table(PFET, "tt", 27, folder=tmp_path)
@@ -142,7 +153,7 @@ def test_garbled_number(tmp_path):
 def test_missing_column(tmp_path):
     rows = [row.rsplit(",", 1)[0] for row in GOOD_ROWS]
     path = write_case(tmp_path, rows)
-    with pytest.raises(gmid.TableError, match=f"{re.escape(str(path))}.*gds_id"):
+    with pytest.raises(gmid.TableError, match=f"{re.escape(str(path))}.*vdsat"):
         gmid.table(PFET, "tt", 27, folder=tmp_path)
 
 
@@ -199,11 +210,11 @@ def test_interpolated_vsb_needs_both_curves(tmp_path):
 def test_gm_id_above_the_hump(tmp_path):
     rows = [
         HEADER,
-        "4,0,0.2,30,1e-12,3e-15,0.05",
-        "4,0,0.4,17,1e-11,3e-15,0.05",
-        "4,0,0.6,18,1e-10,3e-15,0.05",
-        "4,0,0.8,10,1e-8,4e-15,0.04",
-        "4,0,1.0,5,1e-7,5e-15,0.03",
+        "4,0,0.2,30,1e-12,3e-15,0.05,0.07",
+        "4,0,0.4,17,1e-11,3e-15,0.05,0.09",
+        "4,0,0.6,18,1e-10,3e-15,0.05,0.11",
+        "4,0,0.8,10,1e-8,4e-15,0.04,0.13",
+        "4,0,1.0,5,1e-7,5e-15,0.03,0.15",
     ]
     write_case(tmp_path, rows)
     data = gmid.table(PFET, "tt", 27, folder=tmp_path)
@@ -220,8 +231,8 @@ def write_temperature(tmp_path, temp, rows):
     path.write_text("\n".join([gmid.GENERATOR, f"# corner tt, temperature {temp} C", HEADER, *rows]) + "\n")
 
 
-COLD_ROWS = ["4,0,0.5,20,1e-9,3e-15,0.05", "4,0,1,15,1e-8,4e-15,0.04", "4,0,1.5,5,1e-6,5e-15,0.03"]
-HOT_ROWS = ["4,0,0.5,18,1e-8,3.5e-15,0.06", "4,0,1,12,1e-7,4.5e-15,0.05", "4,0,1.5,6,5e-7,5.5e-15,0.04"]
+COLD_ROWS = ["4,0,0.5,20,1e-9,3e-15,0.05,0.1", "4,0,1,15,1e-8,4e-15,0.04,0.15", "4,0,1.5,5,1e-6,5e-15,0.03,0.2"]
+HOT_ROWS = ["4,0,0.5,18,1e-8,3.5e-15,0.06,0.1", "4,0,1,12,1e-7,4.5e-15,0.05,0.15", "4,0,1.5,6,5e-7,5.5e-15,0.04,0.2"]
 
 
 @pytest.fixture
