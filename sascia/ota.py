@@ -20,15 +20,30 @@ PAIR_W = 40.0
 PAIR_L = 4.0
 PAIR_SEGMENTS = 4
 
-# unit current devices, one IREF each
-UNIT_PFET = (2.0, 8.0)
-UNIT_NFET = (1.0, 8.0)
+# unit current devices, one IREF each, at the inversion level (W/L) of a 2/8 pfet and a 1/8 nfet; their L is
+# chosen for the offset from the table lengths that the model's longest bin holds
+UNIT_PFET_W_PER_L = 0.25
+UNIT_NFET_W_PER_L = 0.125
+MIRROR_LENGTHS = (8, 12, 16, 20)
 
-# cascodes and their bias diodes
-CASCODE_PFET = (8.0, 1.0)
-CASCODE_NFET = (4.0, 1.0)
-BIAS_DIODE_PFET = (1.0, 8.0)
-BIAS_DIODE_NFET = (0.42, 8.0)
+# Pelgrom coefficients of one device's threshold, the kit's sw_mm_vth0 mismatch parameters, V um
+AVT = {"p": 12.0e-3, "n": 8.2e-3}
+# Mean plus three sigma of the offset, from 40 samples, is to stay within 5 mV. A sigma estimated from 40 samples
+# scatters by about 11 percent, so the Pelgrom estimate is held 8 percent under the limit.
+OFFSET_TARGET_MV = 4.6
+OFFSET_CORNER = ("tt", 27)
+
+# cascodes, W for each unit current of their branch, and L
+CASCODE_PFET = (4.0, 1.0)
+CASCODE_NFET = (2.0, 1.0)
+
+# The wide-swing bias diodes are as long as the units and as wide as leaves every saturated device this margin over
+# its Vdsat at the worst swept corner: the sat_margin row's 50 mV, and 25 mV for mismatch (about 4 sigma of the
+# cascode's threshold) and the skewed corners that the tables do not hold.
+SAT_MARGIN_TARGET = 0.075
+BIAS_W_MIN = 0.42
+BIAS_W_STEP = 0.05
+MARGIN_CORNERS = ("tt", "ss", "ff")
 
 # phase-2 load parts outside the integrator's own Cs and Ci, farads
 NEXT_STAGE_CS = 0.2e-12
@@ -98,6 +113,12 @@ class Sizing:
     gbw_target: float
     gbw_predicted: float
     iterations: int
+    unit_pfet: tuple = ()
+    unit_nfet: tuple = ()
+    bias_pfet: tuple = ()
+    bias_nfet: tuple = ()
+    offset: dict = field(default_factory=dict)
+    margins: list = field(default_factory=list)
     devices: list = field(default_factory=list)
 
 
@@ -301,13 +322,143 @@ def size(system, tables=None, capacitor=None, ci_units=None, others=PHASE2_OTHER
         gbw_predicted=gm / (2 * math.pi * load2),
         iterations=iteration,
     )
-    sizing.devices = devices(tail_units, top_units, sink_units)
+    branches = Branches(unit_current, pair_current, top_units, sink_units)
+    sizing.unit_pfet, sizing.unit_nfet, sizing.offset = mirror_units(branches, tables.get("offset"))
+    sizing.bias_pfet, sizing.bias_nfet, sizing.margins = bias_diodes(
+        system, branches, sizing.unit_pfet, sizing.unit_nfet, tables.get("margin"))
+    sizing.devices = devices(tail_units, top_units, sink_units, sizing.unit_pfet, sizing.unit_nfet,
+                             sizing.bias_pfet, sizing.bias_nfet)
     return sizing
 
 
-def devices(tail_units, top_units, sink_units):
-    unit_p = dict(zip("wl", UNIT_PFET))
-    unit_n = dict(zip("wl", UNIT_NFET))
+@dataclass(frozen=True)
+class Branches:
+    """Currents of the folded cascode at balance, amperes: one unit, one pair side, and the unit counts of an output
+    branch source and a sink."""
+    unit: float
+    pair: float
+    top_units: int
+    sink_units: int
+
+    @property
+    def cascode(self):
+        return self.top_units * self.unit
+
+
+def _unit(ratio, length):
+    return (round(ratio * length, 2), float(length))
+
+
+def offset_sigma(branches, unit_pfet, unit_nfet, pfet, nfet):
+    """Pelgrom estimate of the input offset's sigma, V, and each group's part: the pair, the sinks and the output
+    branch sources, each referred to the input through its gm over the pair's."""
+    pair_gm = pfet.lookup("gm_id", "id_w", branches.pair / PAIR_W, l=PAIR_L) * branches.pair
+    parts = {}
+    for name, table, kind, (w, l), units in (("sink", nfet, "n", unit_nfet, branches.sink_units),
+                                              ("top", pfet, "p", unit_pfet, branches.top_units)):
+        gm = table.lookup("gm_id", "id_w", branches.unit / w, l=l) * units * branches.unit
+        parts[name] = math.sqrt(2) * AVT[kind] / math.sqrt(units * w * l) * gm / pair_gm
+    parts["pair"] = math.sqrt(2) * AVT["p"] / math.sqrt(PAIR_W * PAIR_L)
+    return math.sqrt(sum(part**2 for part in parts.values())), parts
+
+
+def mirror_units(branches, tables=None):
+    """Shortest unit length whose offset estimate meets the target, else the longest; returns both units and the
+    estimate."""
+    corner, temp = OFFSET_CORNER
+    tables = tables or {kind: gmid.table(model, corner, temp) for kind, model in (("p", PFET), ("n", NFET))}
+    estimates = []
+    for length in MIRROR_LENGTHS:
+        unit_pfet, unit_nfet = _unit(UNIT_PFET_W_PER_L, length), _unit(UNIT_NFET_W_PER_L, length)
+        sigma, parts = offset_sigma(branches, unit_pfet, unit_nfet, tables["p"], tables["n"])
+        estimates.append((unit_pfet, unit_nfet, sigma, parts))
+        if 3 * sigma * 1e3 <= OFFSET_TARGET_MV:
+            break
+    if 3 * estimates[-1][2] * 1e3 > OFFSET_TARGET_MV:
+        estimates.sort(key=lambda estimate: estimate[2])
+        estimates.reverse()
+    unit_pfet, unit_nfet, sigma, parts = estimates[-1]
+    return unit_pfet, unit_nfet, {
+        "corner": f"{corner}_{temp}", "sigma_mv": sigma * 1e3, "three_sigma_mv": 3 * sigma * 1e3,
+        "target_mv": OFFSET_TARGET_MV, "met": 3 * sigma * 1e3 <= OFFSET_TARGET_MV,
+        **{f"{name}_mv": part * 1e3 for name, part in parts.items()}}
+
+
+def stack_margin(table, branches, diode_w, unit, cascode_size):
+    """Vds less Vdsat of a unit current source under a cascode whose gate sits at a diode's Vgs, V, with the Vds and
+    the Vdsat: the diode carries one unit and the cascode the branch current, with its source at the unit's drain.
+    All three are of the one device type of the table."""
+    vgs_diode = table.lookup("vgs", "id_w", branches.unit / diode_w, l=unit[1])
+    cascode_w, cascode_l = cascode_size
+    vds = 0.0
+    for _ in range(30):
+        vgs_cascode = table.lookup("vgs", "id_w", branches.cascode / cascode_w, l=cascode_l, vsb=vds)
+        new = vgs_diode - vgs_cascode
+        if abs(new - vds) < 1e-6:
+            break
+        vds = max(new, 0.0)
+    vdsat = table.lookup("vdsat", "id_w", branches.unit / unit[0], l=unit[1])
+    return vgs_diode - vgs_cascode - vdsat, vgs_diode - vgs_cascode, vdsat
+
+
+def _margin_tables(system):
+    temps = sorted({system.temp_min_c, 27.0, system.temp_max_c})
+    return {(corner, temp): {kind: gmid.table(model, corner, temp) for kind, model in (("p", PFET), ("n", NFET))}
+            for corner in MARGIN_CORNERS for temp in temps}
+
+
+def _widest(margin_of, device):
+    """Widest diode, on the W grid, whose smallest margin over the corners meets the target."""
+    if margin_of(BIAS_W_MIN) < SAT_MARGIN_TARGET:
+        raise SizingError(f"the cascode bias diode {device} leaves less than {SAT_MARGIN_TARGET * 1e3:g} mV over "
+                          f"Vdsat at W = {BIAS_W_MIN:g} um ({margin_of(BIAS_W_MIN) * 1e3:.4g} mV)")
+    low, high = BIAS_W_MIN, BIAS_W_MIN
+    while margin_of(high) >= SAT_MARGIN_TARGET:
+        low, high = high, 2 * high
+        if high > 1000:
+            raise SizingError(f"the cascode bias diode {device} meets the margin at any width")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if margin_of(middle) >= SAT_MARGIN_TARGET:
+            low = middle
+        else:
+            high = middle
+    return max(BIAS_W_MIN, math.floor(low / BIAS_W_STEP + 1e-9) * BIAS_W_STEP)
+
+
+def bias_diodes(system, branches, unit_pfet, unit_nfet, tables=None):
+    """MPBC and MNBC sized for the margin of the output branch sources and of the sinks at every swept corner, and
+    those margins."""
+    tables = tables or _margin_tables(system)
+    stacks = {"p": (unit_pfet, cascode_size(CASCODE_PFET, branches.top_units)),
+              "n": (unit_nfet, cascode_size(CASCODE_NFET, branches.top_units))}
+
+    def worst(kind, diode_w):
+        unit, cascode = stacks[kind]
+        return min(stack_margin(both[kind], branches, diode_w, unit, cascode)[0]
+                   for both in tables.values())
+
+    widths = {kind: round(_widest(lambda w, kind=kind: worst(kind, w), name), 2)
+              for kind, name in (("p", "MPBC"), ("n", "MNBC"))}
+    margins = []
+    for (corner, temp), both in tables.items():
+        entry = {"corner": corner, "temp_c": temp}
+        for kind, name in (("p", "top"), ("n", "sink")):
+            unit, cascode = stacks[kind]
+            margin, vds, vdsat = stack_margin(both[kind], branches, widths[kind], unit,
+                                              cascode)
+            entry.update({f"{name}_margin_mv": margin * 1e3, f"{name}_vds_v": vds, f"{name}_vdsat_v": vdsat})
+        margins.append(entry)
+    return (widths["p"], unit_pfet[1]), (widths["n"], unit_nfet[1]), margins
+
+
+def cascode_size(per_unit, units):
+    return (per_unit[0] * units, per_unit[1])
+
+
+def devices(tail_units, top_units, sink_units, unit_pfet, unit_nfet, bias_pfet, bias_nfet):
+    unit_p = dict(zip("wl", unit_pfet))
+    unit_n = dict(zip("wl", unit_nfet))
     result = []
 
     def add(name, kind, d, g, s, b, w, l, group):
@@ -335,10 +486,10 @@ def devices(tail_units, top_units, sink_units):
         add(f"MPB{index}", PFET, "fp", "INN", "tail", "VDD", segment, PAIR_L, "pair")
 
     # cascodes
-    w, l = CASCODE_PFET
+    w, l = cascode_size(CASCODE_PFET, top_units)
     add("MPCN", PFET, "OUTN", "vbpc", "topn", "VDD", w, l, "pcascode")
     add("MPCP", PFET, "OUTP", "vbpc", "topp", "VDD", w, l, "pcascode")
-    w, l = CASCODE_NFET
+    w, l = cascode_size(CASCODE_NFET, top_units)
     add("MNCN", NFET, "OUTN", "vbnc", "fn", "VSS", w, l, "ncascode")
     add("MNCP", NFET, "OUTP", "vbnc", "fp", "VSS", w, l, "ncascode")
 
@@ -352,10 +503,8 @@ def devices(tail_units, top_units, sink_units):
     add("MNF1", NFET, "vbpc", "CMBIAS", "VSS", "VSS", **unit_n, group="nmirror")
 
     # cascode bias diodes
-    w, l = BIAS_DIODE_NFET
-    add("MNBC", NFET, "vbnc", "vbnc", "VSS", "VSS", w, l, "bias")
-    w, l = BIAS_DIODE_PFET
-    add("MPBC", PFET, "vbpc", "vbpc", "VDD", "VDD", w, l, "bias")
+    add("MNBC", NFET, "vbnc", "vbnc", "VSS", "VSS", *bias_nfet, "bias")
+    add("MPBC", PFET, "vbpc", "vbpc", "VDD", "VDD", *bias_pfet, "bias")
     return result
 
 
@@ -382,6 +531,11 @@ def record(sizing):
                  "sizing_corner": "ss_%g" % system.temp_max_c},
         "gbw": {"target_mhz": sizing.gbw_target / 1e6, "predicted_mhz": sizing.gbw_predicted / 1e6,
                 "iterations": sizing.iterations},
+        "mirrors": {"unit_pfet": list(sizing.unit_pfet), "unit_nfet": list(sizing.unit_nfet),
+                    "bias_pfet": list(sizing.bias_pfet), "bias_nfet": list(sizing.bias_nfet),
+                    "margin_target_mv": SAT_MARGIN_TARGET * 1e3},
+        "offset": sizing.offset,
+        "margins": sizing.margins,
         "load": {
             "phase2_pf": sizing.load_phase2 * 1e12,
             "phase1_pf": sizing.load_phase1 * 1e12,

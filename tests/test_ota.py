@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from sascia import ota, system
+from sascia import gmid, ota, system
 from sascia.noise import SizingError
 
 
@@ -52,8 +52,8 @@ def test_pair_gm_id_in_range(record):
 
 def test_every_branch_is_unit_devices(record):
     units = [d for d in record["devices"] if d["group"] in ("pmirror", "nmirror")]
-    assert {(d["w"], d["l"]) for d in units if d["group"] == "pmirror"} == {ota.UNIT_PFET}
-    assert {(d["w"], d["l"]) for d in units if d["group"] == "nmirror"} == {ota.UNIT_NFET}
+    assert {(d["w"], d["l"]) for d in units if d["group"] == "pmirror"} == {tuple(record["mirrors"]["unit_pfet"])}
+    assert {(d["w"], d["l"]) for d in units if d["group"] == "nmirror"} == {tuple(record["mirrors"]["unit_nfet"])}
     names = [d["name"] for d in record["devices"]]
     assert len(names) == len(set(names))
 
@@ -70,3 +70,107 @@ def test_current_budget_exceeded(spec):
         ota.size(tight)
     fits = spec.__class__(**{**spec.__dict__, "current_rest_ua": spec.current_max_ua - 6.0})
     assert ota.size(fits).tail_units == 4
+
+
+# mirror units for the offset
+
+@pytest.fixture(scope="module")
+def offset_tables():
+    return {kind: gmid.table(model, "tt", 27) for kind, model in (("p", ota.PFET), ("n", ota.NFET))}
+
+
+BRANCHES = ota.Branches(unit=0.5e-6, pair=1e-6, top_units=2, sink_units=4)
+
+
+def test_pair_offset_by_hand(offset_tables):
+    # two 40/4 sides at 12 mV um each
+    _, parts = ota.offset_sigma(BRANCHES, (5.0, 20.0), (2.5, 20.0), offset_tables["p"], offset_tables["n"])
+    assert parts["pair"] == pytest.approx(math.sqrt(2) * 12e-3 / math.sqrt(160), rel=1e-9)
+    assert parts["pair"] == pytest.approx(1.342e-3, rel=1e-3)
+
+
+def test_sink_offset_by_hand(offset_tables):
+    # four 2.5/20 units per side at 8.2 mV um, through the sinks' gm over the pair's
+    _, parts = ota.offset_sigma(BRANCHES, (5.0, 20.0), (2.5, 20.0), offset_tables["p"], offset_tables["n"])
+    sink_gm = offset_tables["n"].lookup("gm_id", "id_w", 0.5e-6 / 2.5, l=20) * 2e-6
+    pair_gm = offset_tables["p"].lookup("gm_id", "id_w", 1e-6 / 40, l=4) * 1e-6
+    assert parts["sink"] == pytest.approx(math.sqrt(2) * 8.2e-3 / math.sqrt(4 * 2.5 * 20) * sink_gm / pair_gm,
+                                          rel=1e-9)
+
+
+def test_longer_units_lower_the_offset(offset_tables):
+    sigmas = [ota.offset_sigma(BRANCHES, ota._unit(ota.UNIT_PFET_W_PER_L, length),
+                               ota._unit(ota.UNIT_NFET_W_PER_L, length), offset_tables["p"], offset_tables["n"])[0]
+              for length in ota.MIRROR_LENGTHS]
+    assert sigmas == sorted(sigmas, reverse=True)
+
+
+def test_shortest_length_that_meets_the_target(monkeypatch, offset_tables):
+    # the estimate is 4.93 mV at L = 16 and 4.62 mV at L = 20
+    monkeypatch.setattr(ota, "OFFSET_TARGET_MV", 4.94)
+    assert ota.mirror_units(BRANCHES, offset_tables)[0] == (4.0, 16.0)
+    monkeypatch.setattr(ota, "OFFSET_TARGET_MV", 4.92)
+    unit_pfet, unit_nfet, offset = ota.mirror_units(BRANCHES, offset_tables)
+    assert (unit_pfet, unit_nfet) == ((5.0, 20.0), (2.5, 20.0))
+    assert offset["met"]
+
+
+def test_unmet_target_takes_the_least_offset(monkeypatch, offset_tables):
+    monkeypatch.setattr(ota, "OFFSET_TARGET_MV", 1.0)
+    unit_pfet, _, offset = ota.mirror_units(BRANCHES, offset_tables)
+    assert unit_pfet == (5.0, 20.0)
+    assert not offset["met"]
+    assert offset["three_sigma_mv"] == pytest.approx(3 * offset["sigma_mv"])
+
+
+# wide-swing bias
+
+def test_bias_diode_is_the_widest_that_keeps_the_margin(spec, record):
+    tables = ota._margin_tables(spec)
+    branches = ota.Branches(0.5e-6, 1e-6, 2, 4)
+    unit = tuple(record["mirrors"]["unit_pfet"])
+    cascode = ota.cascode_size(ota.CASCODE_PFET, 2)
+    width = record["mirrors"]["bias_pfet"][0]
+
+    def worst(w):
+        return min(ota.stack_margin(both["p"], branches, w, unit, cascode)[0]
+                   for both in tables.values())
+
+    assert worst(width) >= ota.SAT_MARGIN_TARGET
+    assert worst(width + ota.BIAS_W_STEP) < ota.SAT_MARGIN_TARGET
+    assert min(entry["top_margin_mv"] for entry in record["margins"]) == pytest.approx(1e3 * worst(width))
+
+
+def test_margin_by_hand(spec, record):
+    # tt, 27 C: diode Vsg less the cascode's at its source's own Vsd, less the unit's Vdsat
+    pfet = gmid.table(ota.PFET, "tt", 27)
+    diode = pfet.lookup("vgs", "id_w", 0.5e-6 / record["mirrors"]["bias_pfet"][0], l=20)
+    vsd = 0.0
+    for _ in range(30):
+        vsd = diode - pfet.lookup("vgs", "id_w", 1e-6 / 8.0, l=1, vsb=vsd)
+    vdsat = pfet.lookup("vdsat", "id_w", 0.5e-6 / 5.0, l=20)
+    (entry,) = [entry for entry in record["margins"] if entry["corner"] == "tt" and entry["temp_c"] == 27]
+    assert entry["top_margin_mv"] == pytest.approx(1e3 * (vsd - vdsat), abs=0.01)
+    assert entry["top_vds_v"] == pytest.approx(vsd, abs=1e-5)
+
+
+def test_margin_target_just_past_reach(monkeypatch, spec):
+    # the sinks' diode runs out first: its narrowest width leaves less margin than the pfet diode's
+    branches = ota.Branches(0.5e-6, 1e-6, 2, 4)
+    tables = ota._margin_tables(spec)
+    units = {"p": (5.0, 20.0), "n": (2.5, 20.0)}
+    cascodes = {"p": ota.cascode_size(ota.CASCODE_PFET, 2), "n": ota.cascode_size(ota.CASCODE_NFET, 2)}
+    reach = {kind: min(ota.stack_margin(both[kind], branches, ota.BIAS_W_MIN, units[kind],
+                                        cascodes[kind])[0] for both in tables.values()) for kind in "pn"}
+    assert reach["n"] < reach["p"]
+
+    monkeypatch.setattr(ota, "SAT_MARGIN_TARGET", reach["n"] - 1e-4)
+    bias_pfet, bias_nfet, _ = ota.bias_diodes(spec, branches, units["p"], units["n"], tables)
+    assert bias_nfet[0] == ota.BIAS_W_MIN
+    assert bias_pfet[0] > ota.BIAS_W_MIN
+    monkeypatch.setattr(ota, "SAT_MARGIN_TARGET", reach["n"] + 1e-4)
+    with pytest.raises(SizingError, match="MNBC leaves less than"):
+        ota.bias_diodes(spec, branches, units["p"], units["n"], tables)
+    monkeypatch.setattr(ota, "SAT_MARGIN_TARGET", reach["p"] + 1e-4)
+    with pytest.raises(SizingError, match="MPBC leaves less than"):
+        ota.bias_diodes(spec, branches, units["p"], units["n"], tables)

@@ -32,8 +32,9 @@ def record(ota_record):
 
 def resized(record, tail_units):
     """The record with the devices that the sizing writes for another tail, half of it on each top branch."""
+    sizes = [tuple(record["mirrors"][key]) for key in ("unit_pfet", "unit_nfet", "bias_pfet", "bias_nfet")]
     devices = [{"name": d.name, "model": d.model, "d": d.d, "g": d.g, "s": d.s, "b": d.b, "w": d.w, "l": d.l,
-                "group": d.group} for d in ota.devices(tail_units, tail_units // 2, tail_units)]
+                "group": d.group} for d in ota.devices(tail_units, tail_units // 2, tail_units, *sizes)]
     return dict(record, devices=devices)
 
 
