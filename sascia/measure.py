@@ -58,6 +58,12 @@ DECISION_TOLERANCE = 1e-3
 END_TOLERANCE = 1e-6
 
 CELLS_FILE = "cells.spice"
+OTA_RECORD = Path("build/sascia/ota.json")
+# ngspice's show prints each MOSFET of the bench's OTA as m.xdut.INSTANCE.MODEL, cut to 21 characters
+SHOWN_DEVICE = re.compile(r"m\.xdut\.([^.]+)\.m", re.IGNORECASE)
+SATURATION_PARAMETERS = ("vds", "vdsat")
+TRANSISTOR_MODEL = re.compile(r"fet", re.IGNORECASE)
+RECORD_NETS = ("d", "g", "s", "b")
 # a unit of the netlist counts as the record's unit when its W and L match within this fraction
 UNIT_TOLERANCE = 1e-6
 
@@ -522,6 +528,159 @@ def sampling_capacitor(netlist, record, unit_c_f):
     return unit_c_f * sum(counts) / len(counts)
 
 
+def read_show(text, what="run.log"):
+    """Operating points that ngspice's show printed: each block's device line names the devices, and every line
+    after it up to a blank one holds one parameter, with one value per device. The values are kept as printed,
+    by shown name and parameter."""
+    lines = text.splitlines()
+    devices = {}
+    index = 0
+    while index < len(lines):
+        fields = lines[index].split()
+        index += 1
+        if not fields or fields[0] != "device":
+            continue
+        names = fields[1:]
+        if not names:
+            raise MeasureError(f"{what} line {index}: a show block that names no device")
+        rows = {}
+        while index < len(lines) and lines[index].strip() and lines[index].split()[0] != "device":
+            key, *values = lines[index].split()
+            index += 1
+            if len(values) != len(names):
+                raise MeasureError(f"{what} line {index}: {key} has {len(values)} values for {len(names)} devices")
+            if key in rows:
+                raise MeasureError(f"{what} line {index}: {key} is printed twice in one show block")
+            rows[key] = values
+        for position, name in enumerate(names):
+            if name in devices:
+                raise MeasureError(f"{what}: {name} is shown twice")
+            devices[name] = {key: values[position] for key, values in rows.items()}
+    if not devices:
+        raise MeasureError(f"{what} holds no show block")
+    return devices
+
+
+def shown_instance(name):
+    """Instance, in lower case, of a device shown as m.xdut.INSTANCE.MODEL; the name must not be cut off within
+    the instance."""
+    match = SHOWN_DEVICE.match(name)
+    if not match:
+        raise MeasureError(f"the shown device {name} is no transistor of xdut, or its instance name is cut off")
+    return match.group(1).lower()
+
+
+def read_devices(path):
+    """Cell name and transistors of the OTA's sizing record, each with its name, model and nets."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path} is garbled: {error}") from None
+    if not isinstance(record, dict) or not isinstance(record.get("cell"), str) \
+            or not isinstance(record.get("devices"), list) or not record["devices"]:
+        raise MeasureError(f"{path} has no cell or no list of devices")
+    devices = []
+    for entry in record["devices"]:
+        fields = ("name", "model", *RECORD_NETS)
+        if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) and entry[key] for key in fields):
+            raise MeasureError(f"{path}: a device without a name, a model and its four nets: {entry!r}")
+        if entry["d"].lower() == entry["s"].lower():
+            raise MeasureError(f"{path}: {entry['name']} has its drain and source on one net")
+        devices.append({key: entry[key] for key in fields})
+    return record["cell"], devices
+
+
+def device_class(model, d, g, s, b):
+    """What identifies a transistor across the schematic and the layout, where drain and source may swap."""
+    return model.lower(), g.lower(), b.lower(), frozenset((d.lower(), s.lower()))
+
+
+def netlist_transistors(body):
+    """Each MOSFET instance of a subcircuit, Xname d g s b model w=.. l=.., by its name in lower case: its model
+    and nets."""
+    found = {}
+    for line in body:
+        fields = line.split()
+        if not fields[0].upper().startswith("X"):
+            continue
+        positional = []
+        for field in fields[1:]:
+            if "=" in field:
+                break
+            positional.append(field)
+        if not positional or not TRANSISTOR_MODEL.search(positional[-1]):
+            continue
+        if len(positional) != 5:
+            raise MeasureError(f"{fields[0]}: a {positional[-1]} with {len(positional) - 1} nets, not 4")
+        name = fields[0].lower()
+        if name in found:
+            raise MeasureError(f"the netlist holds {fields[0]} twice")
+        found[name] = (positional[4], *positional[:4])
+    return found
+
+
+def saturation_margins(run_dir, record=None):
+    """|Vds| - Vdsat of every transistor of the cell's netlist that a device of the sizing record stands for, in
+    V, each with the first record device of its class and its netlist instance. Shorted dummies are left out;
+    every other transistor must match the record, class by class in number, and be shown in run.log."""
+    record = OTA_RECORD if record is None else record
+    log = Path(run_dir) / "run.log"
+    netlist = Path(run_dir) / CELLS_FILE
+    for path in (log, netlist):
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+    cell, devices = read_devices(record)
+
+    classes = {}
+    for device in devices:
+        key = device_class(device["model"], *(device[net] for net in RECORD_NETS))
+        classes.setdefault(key, []).append(device["name"])
+
+    transistors = {}
+    counts = {key: 0 for key in classes}
+    found = netlist_transistors(subcircuit(spice_lines(netlist.read_text(errors="replace")), cell))
+    dummies = {name for name, (_, d, _, s, _) in found.items() if d.lower() == s.lower()}
+    for name, (model, d, g, s, b) in found.items():
+        if name in dummies:
+            continue
+        key = device_class(model, d, g, s, b)
+        if key not in classes:
+            raise MeasureError(f"{netlist}: {name} ({model}, d {d}, g {g}, s {s}, b {b}) matches no device of "
+                               f"{record}")
+        counts[key] += 1
+        transistors[name] = classes[key][0]
+    for key, names in classes.items():
+        if counts[key] != len(names):
+            raise MeasureError(f"{netlist} holds {counts[key]} transistors of the class of {names[0]}, "
+                               f"{record} {len(names)}")
+
+    shown = {}
+    for name, parameters in read_show(log.read_text(errors="replace"), log).items():
+        instance = shown_instance(name)
+        if instance in shown:
+            raise MeasureError(f"{log}: instance {instance} is shown twice")
+        shown[instance] = (name, parameters)
+    unknown = sorted(set(shown) - set(transistors) - dummies)
+    if unknown:
+        raise MeasureError(f"{log} shows {', '.join(unknown)}, which {netlist} does not hold as a transistor")
+
+    margins = []
+    for instance, device in transistors.items():
+        if instance not in shown:
+            raise MeasureError(f"{log} does not show {instance} ({device} of {record})")
+        name, parameters = shown[instance]
+        values = {}
+        for key in SATURATION_PARAMETERS:
+            if key not in parameters:
+                raise MeasureError(f"{log} shows no {key} of {name}")
+            values[key] = _finite(parameters[key], f"{log}: {key} of {name}")
+        margins.append((abs(values["vds"]) - values["vdsat"], device, instance))
+    return margins
+
+
 def positive(figures):
     """Every figure the loop is built from must be a positive number, and the OTA must have some gain."""
     for name, value in figures.items():
@@ -561,9 +720,15 @@ def ota_ac(run_dir):
     return {"pm_deg": phase_margin(figures)}
 
 
-def ota_dc(run_dir):
+def ota_dc(run_dir, record=None):
+    """Swing and offset of the DC sweep, and the saturation margin of the OTA at balance, with the device that
+    sets it named on stderr."""
     inputs, outputs = read_sweep(Path(run_dir) / SWEEP_FILE)
-    return {"swing_vpp": swing(inputs, outputs), "offset_mv": 1000 * offset(inputs, outputs)}
+    figures = {"swing_vpp": swing(inputs, outputs), "offset_mv": 1000 * offset(inputs, outputs)}
+    margin, name, instance = min(saturation_margins(run_dir, record))
+    print(f"sat_margin_mv: {1000 * margin:.4g} mV at {name} (instance {instance} of the netlist)", file=sys.stderr)
+    figures["sat_margin_mv"] = 1000 * margin
+    return figures
 
 
 def supply(run_dir, record=None, environment=None):

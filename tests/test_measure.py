@@ -1,5 +1,6 @@
 import ast
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ RATIO = 10 ** (-6 / 20)
 EDGE = math.sqrt(1 - RATIO)
 
 GAIN = 6600.0
+CASES = Path(__file__).parent / "cases"
 
 
 def tanh_curve(vpp, shift=0.0, points=20001, span=5.0):
@@ -186,13 +188,22 @@ def test_ota_ac_missing_log_fails(tmp_path, monkeypatch, capsys):
 
 # the DC sweep file
 
-def test_ota_dc_prints_swing_and_offset(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path / "ota_dc.txt", *tanh_curve(2.9, shift=0.8e-3))
-    code, out = run_main(monkeypatch, capsys, tmp_path, "ota_dc")
-    assert code == 0
-    figures = measure.read_figures(out, ["swing_vpp", "offset_mv"])
+def test_ota_dc_prints_swing_offset_and_margin(tmp_path, monkeypatch, capsys):
+    # the operating points, cell and record of tests/cases/margin, where MNSN1 leaves 88.728 mV
+    run_dir = tmp_path / "ota_dc"
+    shutil.copytree(CASES / "margin", run_dir)
+    monkeypatch.setattr(measure, "OTA_RECORD", run_dir / "record.json")
+    write_sweep(run_dir / "ota_dc.txt", *tanh_curve(2.9, shift=0.8e-3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
+    assert measure.main(["ota_dc"]) == 0
+    captured = capsys.readouterr()
+    assert all(measure.FIGURE_LINE.match(line) for line in captured.out.splitlines())
+    figures = measure.read_figures(captured.out, ["swing_vpp", "offset_mv", "sat_margin_mv"])
+    assert len(captured.out.splitlines()) == 3
     assert figures["swing_vpp"] == pytest.approx(2.9, rel=1e-4)
     assert figures["offset_mv"] == pytest.approx(0.8, rel=1e-4)
+    assert figures["sat_margin_mv"] == pytest.approx(88.728, abs=1e-3)
+    assert "MNSN1" in captured.err and "MNSN1" not in captured.out
 
 
 def test_ota_dc_missing_file_fails(tmp_path, monkeypatch, capsys):

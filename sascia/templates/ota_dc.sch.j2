@@ -23,6 +23,9 @@ let cmfb_v = v(CMFB)
 let supply_ua = -1e6 * i(VVDD)
 print cm_shift_mv cmfb_v supply_ua
 
+* every MOSFET's operating point at balance, for the post's saturation margin
+show m : vds vdsat id gm
+
 * sweep along the output, so the steps are even there
 dc VTARGET -4 4 8m
 let vid = v(INP) - v(INN)
