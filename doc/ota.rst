@@ -171,8 +171,11 @@ Layout
 
 The layout is written by sascia.layout as Magic Tcl (layout/ota.tcl) and is 52.1 by 79.6 um (4146 um^2). The
 NMOS rows lie at the bottom, the input pair in the middle and the PMOS rows at the top. The pair's two rows
-(A B B A over B A A B) have a dummy at each end and sit in their own n-well inside a closed n-tap guard ring tied
-to VDD. The unit mirrors are interleaved by drain net. Every row has its own tap strip. Routing uses li, met1
+(A B B A over B A A B) have a dummy at each end and sit, with the closed n-tap guard ring around them, in an
+n-well of their own, which the ring ties to VDD. The PMOS rows have a separate n-well, 2.5 um above the pair's
+(Magic's sky130A rule nwell.8 asks 2.0 um between HV n-wells). The unit mirrors are interleaved by drain net, and
+every row's run of units has a dummy of the unit's size at each end, tied off on VDD (PMOS) or VSS (NMOS); the
+cascodes and bias diodes of a row follow that dummy. Every row has its own tap strip. Routing uses li, met1
 and met2 only, so met3 and met4 stay free for the integrator's capacitor arrays.
 
 Figures

@@ -14,11 +14,32 @@ from sascia.layout import ota as ota_layout
 from sascia.layout import LayoutError
 
 PLACE = re.compile(r"^place_device (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", re.M)
+PAIR_DUMMY = re.compile(r"^DUMMY\d+$")
+MIRRORS = ("pmirror", "nmirror")
 
 
 @pytest.fixture(scope="module")
 def record(ota_record):
     return ota_record
+
+
+def resized(record, sizes):
+    """A copy of the record with the devices of each group, or the device of each name, resized to (w, l)."""
+    result = copy.deepcopy(record)
+    for device in result["devices"]:
+        for key in (device["group"], device["name"]):
+            if key in sizes:
+                device["w"], device["l"] = sizes[key]
+    return result
+
+
+# the longer mirror units and bias diodes that the sizing is moving to
+LONG = {"pmirror": (5.0, 20.0), "nmirror": (2.5, 20.0), "MPBC": (2.0, 20.0), "MNBC": (1.0, 20.0)}
+
+
+@pytest.fixture(scope="module", params=["today", "long units"])
+def sized(request, record):
+    return record if request.param == "today" else resized(record, LONG)
 
 
 def render(record):
@@ -56,7 +77,12 @@ def test_every_device_placed_once(record):
     wanted = {device["name"] for device in record["devices"]}
     assert {name for name in names if not name.startswith("DUMMY")} == wanted
     assert all(count == 1 for count in names.values())
-    assert sorted(name for name in names if name.startswith("DUMMY")) == ["DUMMY1", "DUMMY2", "DUMMY3", "DUMMY4"]
+    assert sorted(name for name in names if PAIR_DUMMY.match(name)) == ["DUMMY1", "DUMMY2", "DUMMY3", "DUMMY4"]
+    plan = ota_layout.Floorplan(record)
+    for kind, rows in (("P", plan.p_rows), ("N", plan.n_rows)):
+        count = 2 * len(rows)
+        assert sorted(name for name in names if re.match(rf"^DUMMY{kind}\d+$", name)) == \
+            sorted(f"DUMMY{kind}{number}" for number in range(1, count + 1))
 
     placed = placements(tcl)
     for device in record["devices"]:
@@ -83,7 +109,7 @@ def test_guard_box_encloses_the_pair_and_nothing_else(record):
     for name, place in placements(tcl).items():
         left, bottom, right, top = diffusion(*place)
         inside = x0 < left and right < x1 and y0 < bottom and top < y1
-        assert inside == (name in pair or name.startswith("DUMMY")), name
+        assert inside == (name in pair or bool(PAIR_DUMMY.match(name))), name
 
 
 def test_guard_ring_is_closed_around_the_box(record):
@@ -116,7 +142,7 @@ def test_pair_is_common_centroid(record):
     gates = {device["name"]: device["g"] for device in pair}
     rows = {}
     for name, (w, l, x, y) in placed.items():
-        if name.startswith("DUMMY") or name in gates:
+        if PAIR_DUMMY.match(name) or name in gates:
             rows.setdefault(y, []).append((x, name))
     assert len(rows) == 2
     patterns = []
@@ -132,9 +158,162 @@ def test_pair_is_common_centroid(record):
 
 def test_dummies_are_tied_to_vdd(record):
     plan = ota_layout.Floorplan(record)
-    dummies = [device for row in plan.pair_rows for device in row.devices if device.name.startswith("DUMMY")]
+    dummies = [device for row in plan.pair_rows for device in row.devices if PAIR_DUMMY.match(device.name)]
     assert len(dummies) == 4
     assert all((device.d, device.g, device.s) == ("VDD", "VDD", "VDD") for device in dummies)
+
+
+def nwells(tcl):
+    """The n-well boxes of the Tcl in nm, by the title of their section."""
+    found = {}
+    for title in ("n-well of the input pair, its dummies and its guard ring", "n-well of the pmos rows, apart from "
+                  "the pair's"):
+        (line,) = section(tcl, title).splitlines()
+        assert line.startswith("draw nwell ")
+        found[title.split(",")[0]] = tuple(round(float(value) * 1000) for value in line.split()[2:])
+    assert tcl.count("draw nwell ") == 2
+    return found["n-well of the input pair"], found["n-well of the pmos rows"]
+
+
+def inside(box, outer, margin):
+    return (outer[0] + margin <= box[0] and outer[1] + margin <= box[1] and box[2] + margin <= outer[2] and
+            box[3] + margin <= outer[3])
+
+
+def test_pair_and_pmos_rows_have_wells_apart(sized):
+    plan = ota_layout.Floorplan(sized)
+    pair_well, p_well = nwells(render(sized)[0])
+    assert (pair_well, p_well) == (plan.pair_nwell, plan.p_nwell)
+    # apart by the named spacing, with slack over Magic's 2.0 um (nwell.8)
+    assert not common.overlap(pair_well, p_well, ota_layout.NWELL_SPACING)
+    assert ota_layout.NWELL_SPACING > 2000
+    assert p_well[1] - pair_well[3] >= ota_layout.NWELL_SPACING
+
+    # the pair's well holds its ring, the pair and its dummies; the rows' well its rows and their n-tap strips
+    enclosure = ota_layout.NWELL_ENCLOSURE
+    assert inside(plan.ring_outer, pair_well, enclosure)
+    for device in [device for row in plan.pair_rows for device in row.devices]:
+        assert inside(device.diff_box, pair_well, enclosure), device.name
+    strips = [tap["diff_box"] for tap in plan.taps if tap["diff"] == "mvnsd"]
+    assert len(strips) == len(plan.p_rows)
+    for box in strips + [device.diff_box for row in plan.p_rows for device in row.devices]:
+        assert inside(box, p_well, enclosure), box
+        assert not common.overlap(box, pair_well)
+    # no NMOS device or p-tap strip in either well
+    for box in [tap["diff_box"] for tap in plan.taps if tap["diff"] == "mvpsd"] + \
+            [device.diff_box for row in plan.n_rows for device in row.devices]:
+        assert not common.overlap(box, pair_well, ota_layout.NWELL_TO_NDIFF)
+        assert not common.overlap(box, p_well, ota_layout.NWELL_TO_NDIFF)
+    assert plan.height >= p_well[3] and plan.width >= max(pair_well[2], p_well[2])
+
+
+def test_pair_well_is_tied_to_vdd_through_its_ring(record):
+    plan = ota_layout.Floorplan(record)
+    tie = plan.guard_ring()["tie"]
+    assert tie["net"] == "VDD"
+    x = plan.trunk_x["VDD"]
+    assert tie["mcon"] == common.square(x, tie["y"], common.MCON_HALF)
+    (trunk,) = [trunk for trunk in plan.trunks if trunk[0] == x - common.HALF_WIRE]
+    assert trunk[1] < tie["y"] < trunk[3]
+
+
+def runs(rows, units):
+    """Each row's names, and the first and last index of its run of units, which must be unbroken."""
+    found = []
+    for row in rows:
+        names = [device.name for device in row.devices]
+        indices = [index for index, name in enumerate(names) if name in units]
+        assert indices, names
+        assert indices == list(range(indices[0], indices[-1] + 1)), names
+        found.append((row, indices[0], indices[-1]))
+    return found
+
+
+def check_ended(rows, units):
+    """Every run of units has a dummy at each end of its neighbour's size, tied to the row's rail, and nothing else
+    of the row is a dummy."""
+    for row, first, last in runs(rows, units):
+        rail = common.BODY_NETS[row.kind]
+        assert first == 1 and last + 1 < len(row.devices), [device.name for device in row.devices]
+        for dummy, unit in ((row.devices[first - 1], row.devices[first]), (row.devices[last + 1], row.devices[last])):
+            assert dummy.name.startswith("DUMMY") and dummy.name not in units
+            assert (dummy.model, dummy.w, dummy.l) == (unit.model, unit.w, unit.l)
+            assert (dummy.d, dummy.g, dummy.s) == (rail, rail, rail)
+        others = row.devices[:first - 1] + row.devices[last + 2:]
+        assert not any(device.name.startswith("DUMMY") for device in others)
+
+
+def test_mirror_runs_end_in_dummies(sized):
+    plan = ota_layout.Floorplan(sized)
+    groups = {device["name"]: device["group"] for device in sized["devices"]}
+    for kind, rows in (("p", plan.p_rows), ("n", plan.n_rows)):
+        units = {name for name, group in groups.items() if group == f"{kind}mirror"}
+        check_ended(rows, units)
+        placed = [device.name for row in rows for device in row.devices]
+        kinds = {device["name"]: common.MODELS[device["model"]] for device in sized["devices"]}
+        wanted = [name for name, group in groups.items() if group != "pair" and kinds[name] == kind]
+        assert sorted(name for name in placed if not name.startswith("DUMMY")) == sorted(wanted)
+        assert len(placed) == len(wanted) + 2 * len(rows)
+        # cascodes and bias diodes come after the run's dummy
+        for row, _, last in runs(rows, units):
+            assert all(groups[device.name] in ("pcascode", "ncascode", "bias") for device in row.devices[last + 2:])
+
+    # each dummy reaches the rail's trunk on a track, by every terminal
+    pins = {(device.name, terminal): track for track in plan.tracks for _, terminal, device in track.pins}
+    for row in plan.p_rows + plan.n_rows:
+        rail = common.BODY_NETS[row.kind]
+        for dummy in [device for device in row.devices if device.name.startswith("DUMMY")]:
+            for terminal in "dgs":
+                track = pins[(dummy.name, terminal)]
+                assert track.net == rail
+                assert (plan.trunk_x[rail], track.y) in plan.vias
+
+
+def test_long_units_keep_rows_of_at_least_the_least_run(record):
+    plan = ota_layout.Floorplan(resized(record, LONG))
+    groups = {device["name"]: device["group"] for device in record["devices"]}
+    for kind, rows in (("p", plan.p_rows), ("n", plan.n_rows)):
+        units = [name for name, group in groups.items() if group == f"{kind}mirror"]
+        counts = [last - first + 1 for _, first, last in runs(rows, set(units))]
+        assert sum(counts) == len(units)
+        assert len(rows) == -(-len(units) // ota_layout.MIN_RUN)
+        assert max(counts) - min(counts) <= 1
+
+
+def synthetic(kind, lengths):
+    """Unit devices of one kind, one branch (drain net) to each entry of lengths: a list of gate lengths in nm."""
+    model = next(model for model, value in common.MODELS.items() if value == kind)
+    rail = common.BODY_NETS[kind]
+    devices = []
+    for branch, branch_lengths in enumerate(lengths):
+        for number, length in enumerate(branch_lengths):
+            devices.append(common.Device(f"M{kind.upper()}{branch}_{number}", model, f"net{branch}", "bias", rail,
+                                         1000 + 500 * branch, length, f"{kind}mirror"))
+    return devices
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+@pytest.mark.parametrize("lengths, narrower", [(([8000] * 3, [2000] * 3), 1), (([2000] * 3, [8000] * 3), 0)])
+def test_unequal_rows_end_their_runs_in_dummies(kind, lengths, narrower):
+    # two rows of unequal width, the narrower one, which takes the cascodes and the bias diode, last or first
+    units = synthetic(kind, lengths)
+    model = units[0].model
+    cascodes = [common.Device(f"MC{number}", model, f"out{number}", "vbc", "net0", 4000, 1000, f"{kind}cascode")
+                for number in range(2)]
+    bias = [common.Device("MB", model, "vb", "vb", common.BODY_NETS[kind], 420, 8000, "bias")]
+    rows = ota_layout._mirror_rows(kind, units, cascodes, bias, ota_layout.MIN_ROW_WIDTH)
+    assert len(rows) == 2
+    names = {device.name for device in units}
+    check_ended(rows, names)
+    tails = [[device.name for device in row.devices[last + 2:]] for row, _, last in runs(rows, names)]
+    assert tails[narrower] == ["MC0", "MC1", "MB"] and tails[1 - narrower] == []
+    # the rows' units differ in size, and so do their dummies
+    assert rows[0].devices[0].l != rows[1].devices[0].l
+
+
+def test_dummy_names_may_not_repeat_a_device(record):
+    with pytest.raises(LayoutError):
+        render(changed(record, "devices", "MPT2", "name", "DUMMYP1"))
 
 
 def test_layout_follows_the_record(record):
@@ -234,3 +413,12 @@ def test_magic_writes_gds_and_lef(record, tmp_path):
     assert f"SIZE {plan.width / 1000:.3f} BY {plan.height / 1000:.3f} ;" in lef
     assert re.findall(r"^  PIN (\S+)$", lef, re.M) == record["ports"]
     assert not list(tmp_path.rglob("*.mag"))
+
+    # two n-wells in the GDS, the pair's and the PMOS rows', apart by the spacing
+    import klayout.db as db
+    gds = db.Layout()
+    gds.read(str(tmp_path / "build/gds/ota.gds"))
+    top = gds.top_cell()
+    wells = db.Region(top.begin_shapes_rec(gds.layer(64, 20))).merged()
+    assert wells.count() == 2
+    assert wells.space_check(ota_layout.NWELL_SPACING - 5).is_empty()

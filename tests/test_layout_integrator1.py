@@ -10,7 +10,7 @@ import pytest
 from sascia import integrator
 from sascia.layout import LayoutError, render_integrator1, render_ota
 from sascia.layout import integrator1 as integrator_layout
-from sascia.layout import mim
+from sascia.layout import common, mim
 
 PLACE = re.compile(r"^place_capacitor (\S+) (\S+) (\S+) (\S+)$", re.M)
 GROUP = re.compile(r"^X([A-Z]+?)(\d+)$")
@@ -250,6 +250,51 @@ def test_spacing_check_ignores_one_net_and_other_layers(plan):
     near.shapes = [("metal4", "sump", (0, 0, 1000, 400), "wire"), ("metal4", "sump", (0, 400, 1000, 800), "wire"),
                    ("metal3", "sumn", (0, 0, 1000, 400), "wire")]
     near._check_spacing()
+
+
+def near_misses(shapes):
+    """Pairs of wires of one net on one layer closer than the layer's spacing that neither touch nor share a third
+    wire touching both."""
+    found = []
+    for index, (layer, net, box, _) in enumerate(shapes):
+        for other_layer, other_net, other, _ in shapes[index + 1:]:
+            if (other_layer, other_net) != (layer, net):
+                continue
+            gap = integrator_layout.SPACING[layer]
+            if common.overlap(box, other, gap) and not common.overlap(box, other, 1):
+                if not any(third[:2] == (layer, net) and common.overlap(third[2], box, 1) and
+                           common.overlap(third[2], other, 1) for third in shapes):
+                    found.append((layer, net, box, other))
+    return found
+
+
+@pytest.mark.parametrize("gap, bridged", [(155, True), (299, True), (300, False), (0, False)])
+def test_one_net_near_miss_is_bridged(plan, gap, bridged):
+    near = copy.copy(plan)
+    near.wires = {layer: [] for layer in integrator_layout.SPACING}
+    pad = ("metal3", "sumn", (0, 0, 500, 500), "wire")
+    for track in (("metal3", "sumn", (-4000, 500 + gap, 500, 900 + gap), "wire"),
+                  ("metal3", "sumn", (500 + gap, 100, 4000, 400), "wire")):
+        near.shapes = [pad, track]
+        near._bridge()
+        assert len(near.shapes) == 2 + bridged
+        assert not near_misses(near.shapes)
+    near.shapes = [pad, ("metal3", "sumn", (600, 600, 1000, 1000), "wire")]
+    with pytest.raises(LayoutError):
+        near._bridge()
+
+
+@pytest.mark.parametrize("long_units", [False, True])
+def test_no_one_net_near_miss(records, long_units):
+    record, ota_record = records
+    if long_units:
+        ota_record = copy.deepcopy(ota_record)
+        for device in ota_record["devices"]:
+            sizes = {"pmirror": (5.0, 20.0), "nmirror": (2.5, 20.0), "MPBC": (2.0, 20.0), "MNBC": (1.0, 20.0)}
+            for key in (device["group"], device["name"]):
+                if key in sizes:
+                    device["w"], device["l"] = sizes[key]
+    assert not near_misses(integrator_layout.Integrator1(record, ota_record).shapes)
 
 
 @pytest.mark.parametrize("kind, fails", [("wire", True), ("lead", False)])

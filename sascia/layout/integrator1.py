@@ -127,6 +127,7 @@ class Integrator1:
         self.height = max(self.array.top, self.ota_y + self.ota.height, self.channel_top) + EDGE
         self._risers()
         self._pins()
+        self._bridge()
         self._check_spacing()
 
     # terminals and nets
@@ -345,6 +346,24 @@ class Integrator1:
             direction = "inout" if port in SUPPLIES else "output" if port in ("OUTP", "OUTN") else "input"
             self.pins.append({"net": port, "index": index, "layer": layer, "box": box, "use": use,
                               "direction": direction})
+
+    def _bridge(self):
+        """Fills the gap where two wires of one net on one layer come closer than the layer's spacing without
+        touching, as an OTA lead's pad can under a channel track on the same riser: Magic's spacing rule knows no
+        nets. The fill spans what the two share across the gap."""
+        for index, (layer, net, box, _) in enumerate(list(self.shapes)):
+            gap = SPACING[layer]
+            for other_layer, other_net, other, _ in self.shapes[index + 1:]:
+                if other_layer != layer or other_net != net or not overlap(box, other, gap) or overlap(box, other, 1):
+                    continue
+                x0, x1 = max(box[0], other[0]), min(box[2], other[2])
+                y0, y1 = max(box[1], other[1]), min(box[3], other[3])
+                if x0 < x1:
+                    self._add(layer, net, (x0, min(box[3], other[3]), x1, max(box[1], other[1])))
+                elif y0 < y1:
+                    self._add(layer, net, (min(box[2], other[2]), y0, max(box[0], other[0]), y1))
+                else:
+                    raise LayoutError(f"{layer} of {net} at {box} and {other} come within {gap} nm corner to corner")
 
     # checks
 

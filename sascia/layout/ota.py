@@ -1,9 +1,11 @@
 """Magic layout of the folded-cascode OTA, drawn from the sizing record.
 
 Every transistor comes from Magic's own generator and stands in a row: the NMOS mirrors at the bottom, the input
-pair in common centroid inside an n-tap guard ring, and the PMOS mirrors on top. Sources and drains climb on met1
-to met2 tracks above their row, gates drop to tracks below it, and every net that leaves its channel runs on a met1
-trunk at the left edge, where the ports are pinned on met2. Coordinates are integer nanometres on the 5 nm grid.
+pair in common centroid inside an n-tap guard ring, and the PMOS mirrors on top. The pair and its ring have an
+n-well of their own, apart from the n-well of the PMOS rows, and every run of mirror units has a dummy at each end.
+Sources and drains climb on met1 to met2 tracks above their row, gates drop to tracks below it, and every net that
+leaves its channel runs on a met1 trunk at the left edge, where the ports are pinned on met2. Coordinates are
+integer nanometres on the 5 nm grid.
 """
 
 import math
@@ -26,8 +28,13 @@ RING_GAP = 600
 GUARD_BOX_INSET = 100
 NWELL_ENCLOSURE = 500
 NWELL_TO_NDIFF = 1300
+# between the pair's n-well and the PMOS rows' n-well: Magic's sky130A rule nwell.8 asks 2.0 um between HV
+# n-wells that do not touch
+NWELL_SPACING = 2500
 MIN_ROW_WIDTH = 30_000
 ROW_WIDTH_SLACK = 1.2
+# units that a mirror row holds at least, however long they are, so that its two dummies are at most a third of it
+MIN_RUN = 4
 
 
 # rows
@@ -91,16 +98,32 @@ def _narrowest(rows):
     return min(rows, key=lambda row: row.width)
 
 
+def _row_count(units, target_width):
+    """Rows for the units: the fewest in which each row's units and its two dummies fit the width, but with at
+    least MIN_RUN units to a row."""
+    pitch = max(device.pitch for device in units)
+    fits = int((ROW_WIDTH_SLACK * target_width + DEVICE_GAP) // pitch) - 2
+    return min(len(units), math.ceil(len(units) / max(MIN_RUN, fits)))
+
+
+def _ended(kind, line, numbers):
+    """A run of unit devices with a dummy at each end, of the size of the unit beside it, tied to the row's rail."""
+    rail = BODY_NETS[kind]
+    left, right = (Device(f"DUMMY{kind.upper()}{next(numbers)}", unit.model, rail, rail, rail, unit.w, unit.l)
+                   for unit in (line[0], line[-1]))
+    return [left] + line + [right]
+
+
 def _mirror_rows(kind, units, cascodes, bias, target_width):
-    """Unit devices interleaved in as many rows as the width allows, cascodes beside a row of their sources."""
+    """Unit devices interleaved in as many rows as the width allows, each run between two dummies, cascodes beside
+    a row of their sources and bias devices on the narrowest row, both after the run's dummy."""
     rows = []
     if units:
-        total = sum(device.pitch for device in units) - DEVICE_GAP
-        count = max(1, math.ceil(total / (ROW_WIDTH_SLACK * target_width)))
-        rows = [Row(kind, line) for line in _interleave(units, min(count, len(units)))]
+        numbers = iter(range(1, 2 * len(units) + 1))
+        rows = [Row(kind, _ended(kind, line, numbers)) for line in _interleave(units, _row_count(units, target_width))]
     if cascodes:
         sources = {device.s for device in cascodes}
-        feeding = [row for row in rows if sources & {device.d for device in row.devices}] or rows
+        feeding = [row for row in rows if sources & {device.d for device in row.devices[1:-1]}] or rows
         if feeding:
             _narrowest(feeding).devices.extend(cascodes)
         else:
@@ -133,6 +156,11 @@ class Floorplan:
         for row in self.p_rows + self.n_rows:
             if any(device.kind != row.kind for device in row.devices):
                 raise LayoutError(f"a {row.kind}-side row holds a device of the other type")
+
+        names = [device.name for row in self.rows for device in row.devices]
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise LayoutError(f"device names repeated with the dummies: {', '.join(repeated)}")
 
         # bottom-up: NMOS rows, the pair, PMOS rows
         self.sections = [self.n_rows[::-1], self.pair_rows[::-1], self.p_rows[::-1]]
@@ -175,23 +203,38 @@ class Floorplan:
         inner_top = self._stack(self.sections[1], inner_bottom + RING_GAP + HALF_WIRE - TRACK_CLEARANCE,
                                 channels) + RING_GAP
         self._ring_box(inner_bottom, inner_top)
-        self.top = self._stack(self.sections[2], inner_top + TAP_DIFF, channels)
+        self.pair_nwell = _grown(self.ring_outer, NWELL_ENCLOSURE)
+        # the PMOS rows' tap strips and diffusion keep their n-well's enclosure and its spacing to the pair's
+        floor = self.pair_nwell[3] + NWELL_SPACING + NWELL_ENCLOSURE
+        self.top = self._stack(self.sections[2], inner_top + TAP_DIFF, channels, floor)
+        self.p_nwell = self._p_nwell()
+        self.nwells = [self.pair_nwell] + ([self.p_nwell] if self.p_nwell else [])
 
-    def _stack(self, rows, cursor, channels):
-        """Stacks rows upward from cursor with a channel under, between and over them; returns the top."""
+    def _stack(self, rows, cursor, channels, floor=0):
+        """Stacks rows upward from cursor with a channel under, between and over them, no tap strip or diffusion
+        below floor; returns the top."""
         for row in rows + [None]:
             cursor = stack_tracks(next(channels), cursor)
             if row is None:
                 break
             offset = GATE_CONTACT_OFFSET[row.kind]
             if row.taps:
-                strip_bottom = cursor + TAP_CLEARANCE
+                strip_bottom = max(cursor + TAP_CLEARANCE, floor)
                 self._tap_strip(row, strip_bottom + TAP_DIFF // 2)
                 row.place_y(strip_bottom + TAP_DIFF + TAP_CLEARANCE + POLY_CONTACT_HALF + offset)
             else:
-                row.place_y(cursor + TRACK_CLEARANCE - HALF_WIRE + GATE_METAL_HALF + offset)
+                row.place_y(max(cursor + TRACK_CLEARANCE - HALF_WIRE + GATE_METAL_HALF + offset, floor))
             cursor = row.top
         return cursor
+
+    def _p_nwell(self):
+        """The n-well of the PMOS rows, around their diffusion and their tap strips."""
+        if not self.p_rows:
+            return None
+        strips = [tap["diff_box"] for tap in self.taps if tap["diff"] == TAP_TYPES["p"][1]]
+        boxes = [device.diff_box for row in self.p_rows for device in row.devices] + strips
+        return _grown((min(box[0] for box in boxes), min(box[1] for box in boxes),
+                       max(box[2] for box in boxes), max(box[3] for box in boxes)), NWELL_ENCLOSURE)
 
     def _tap_strip(self, row, y):
         self.taps.append(row_tap(row, y))
@@ -248,13 +291,10 @@ class Floorplan:
         self.trunks = [(x - HALF_WIRE, min(reach[net]) - VIA_REACH, x + HALF_WIRE, max(reach[net]) + VIA_REACH)
                        for net, x in self.trunk_x.items()]
 
-        p_right = max([row.right for row in self.p_rows] + [self.ring_outer[2]])
-        p_top = max(row.top for row in self.p_rows) if self.p_rows else self.ring_outer[3]
-        self.nwell = (self.ring_outer[0] - NWELL_ENCLOSURE, self.ring_outer[1] - NWELL_ENCLOSURE,
-                      p_right + NWELL_ENCLOSURE, max(p_top, self.ring_outer[3]) + NWELL_ENCLOSURE)
-        right = max([wire[2] for wire in self.wires] + [row.right for row in self.rows] + [self.nwell[2]])
+        right = max([wire[2] for wire in self.wires] + [row.right for row in self.rows] +
+                    [well[2] for well in self.nwells])
         self.width = right + EDGE
-        self.height = max(self.top, self.nwell[3]) + EDGE
+        self.height = max([self.top] + [well[3] for well in self.nwells]) + EDGE
 
     def _pins(self, reach):
         """Pins on met2 at the left edge, each at a free height nearest the middle of its trunk."""
@@ -274,6 +314,10 @@ class Floorplan:
                          "lead": (PIN_LENGTH, y - HALF_WIRE, x + VIA_REACH, y + HALF_WIRE),
                          "via": square(x, y, HALF_WIRE)})
         return pins
+
+
+def _grown(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
 
 
 def _port_use(net, devices):
@@ -298,8 +342,8 @@ def render_ota(record):
                for row in plan.rows for device in row.devices]
 
     text = template("ota.tcl.j2").render(
-        devices=devices, nwell=plan.nwell, taps=plan.taps, ties=plan.tie_wires, stubs=plan.stubs,
-        tracks=plan.wires, trunks=plan.trunks, vias=[square(x, y, HALF_WIRE) for x, y in plan.vias],
+        devices=devices, pair_nwell=plan.pair_nwell, p_nwell=plan.p_nwell, taps=plan.taps, ties=plan.tie_wires,
+        stubs=plan.stubs, tracks=plan.wires, trunks=plan.trunks, vias=[square(x, y, HALF_WIRE) for x, y in plan.vias],
         guard_ring=plan.guard_ring(), pins=pins,
         leads=[pin for pin in pins if pin["net"] != CMFB], feed=next((pin for pin in pins if pin["net"] == CMFB), None),
         width=plan.width, height=plan.height)
