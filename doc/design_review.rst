@@ -145,3 +145,54 @@ Second review
        phase 2, a drop of about 5 degrees rather than 12, because the folding nodes' pole lies far above the
        crossover. Figures from the signoff run of commit b485842 under .ci/run (see OTA of the first integrator).
      - The pm and pm_mc rows.
+
+Third review
+------------
+
+A review of main at commit 49cf126 read the signed-off OTA and integrator as a circuit designer would, with its
+own operating points, a 300-sample Monte Carlo of the OTA on its schematic and signoff's extracted netlist. The rows
+below are its findings on the OTA. Its findings T4 to T9, on the integrator's settling and input common mode, its
+Cs at the low MiM value, its layout, the loop noise, the refusals and a fault draw, are not repaired yet.
+
+The figures after the fix are from ``signoff run signoff/modulator.toml`` at commit e8f6a67 on the extracted
+layout, and those before it from the run of commit b485842 (see OTA of the first integrator).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The PMOS output branch sources (MPSN, MPSP) sat at the edge of saturation, +4 mV over Vdsat at ss_cold,
+       +16 mV at ff_cold and -2 mV at sf_cold, with about 6 mV of spread from mismatch. The gain row (74.1 dB
+       worst against 60 dB) could not show it.
+     - SASCIA now sizes both wide-swing bias diodes from the tables, as long as the units and as wide as leaves
+       every source 75 mV over Vdsat at each swept corner, with the cascode's body effect: MPBC 2.1/20 and
+       MNBC 0.85/20 in place of 1/8 and 0.42/8. The cascodes scale with their branch current. Smallest margin
+       after the fix 72.2 mV (ss_cold) and 81.9 mV over 40 samples, set by the output branch sources. Swing fell
+       from 2.991 to 2.800 Vpp at ss_hot, gain rose from 74.4 to 82.1 dB (least), ugf went from 1.641 to
+       1.601 MHz and the pm from 77.1 to 70.4 degrees (least), and the supply current stayed at 5.9 to 6.0 uA.
+     - Rows sat_margin and sat_margin_mc of our own (at least 50 mV), from the operating point of every device
+       of ota_dc at balance, matched to the record through the extracted netlist. tests/test_measure_margin.py
+       for the post, tests/test_ota.py for the sizing against a hand value at tt, 27 C (93.3 mV by the tables,
+       94.8 mV in the schematic's operating point), and the fault cascode_body, which drops the cascode's body
+       effect from the sizing and leaves the sources at 0 to 18 mV (spec:sat_margin).
+   * - T2
+     - The offset stretch row missed, 5.96 mV (mean plus 3 sigma of 40 extracted samples) against 5 mV, and
+       6.3 mV from 300 samples on the schematic. By Pelgrom the mirrors carried 56 percent of the variance.
+     - The mirror units are 5/20 and 2.5/20, at the old W/L, with their L chosen by a Pelgrom estimate from the
+       tables (4.62 mV at 20 um, the longest bin of the models). The offset row is met, -4.31 to 4.70 mV over 40
+       extracted samples (sigma 1.50 mV, 1.56 mV on the schematic). The pair now gives 1.34 of the 1.50 mV.
+     - The offset stretch row, and tests/test_ota.py for the estimate against hand values of the pair's and the
+       sinks' parts and for the choice of length.
+   * - T3
+     - The pair's own n-well did not exist: one n-well covered the pair and every PMOS row, so the n-tap ring
+       isolated nothing. The mirror rows had no dummies.
+     - The pair, its dummies and its ring have their own n-well, tied to VDD through the ring as the plan has
+       it, 2.5 um from the PMOS rows' n-well. Every run of mirror units has a dummy of the unit's size at each
+       end. The OTA grew from 52.1 by 79.6 um to 142.4 by 93.2 um, mostly from the 20 um units.
+     - drc and lvs of both cells, the guard-ring rule (``make check-guard``), and tests/test_layout.py for the
+       wells' spacing and contents and for the dummies at each end of every unit run.

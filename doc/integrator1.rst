@@ -98,8 +98,9 @@ Layout
 .. image:: integrator1_layout.png
    :width: 100%
 
-The cell is 208.10 by 96.36 um. The capacitor array stands at the left, the OTA at the right as a subcell read from
-its own GDS, and the switch row lies between them on the bottom edge, under a channel of met3 tracks. Vertical
+The cell is 298.38 by 96.36 um (208.10 by 96.36 um before the OTA took its 20 um mirror units). The capacitor
+array stands at the left, the OTA at the right as a subcell read from its own GDS, and the switch row lies between
+them on the bottom edge, under a channel of met3 tracks. Vertical
 runs are met4 risers in a field on each side of the row, and horizontal ones are met3 jogs and tracks or met2 leads
 into the OTA, so no layer carries both directions. The MiM bottom plates are met3 and the top plates met4.
 
@@ -179,9 +180,10 @@ therefore leaves out the extracted wiring between the plates (about 45 fF a side
      - the behavioural loop (sascia.behavioural) over 16384 samples after 256 settling cycles, SNDR in the
        1 kHz band (sascia.spectrum)
 
-The kit's flicker noise falls more slowly than 1/f. At tt the density times f is 1.1e-11 V^2 at 15.6 Hz,
-1.4e-11 V^2 at 100 Hz and 1.8e-11 V^2 at 1 kHz, so the coefficient taken at 100 Hz is about 20 percent low at the
-top of the band and 25 percent high at its bottom. The test of this is kept as a listed miss.
+The kit's flicker noise falls more slowly than 1/f. At tt, on the schematic with the OTA's 20 um mirror units, the
+density times f is 2.6e-12 V^2 at 15.6 Hz, 3.2e-12 V^2 at 100 Hz and 4.2e-12 V^2 at 1 kHz (1.1e-11, 1.4e-11 and
+1.8e-11 V^2 with the earlier 8 um units), so the coefficient taken at 100 Hz is about 23 percent low at the top of
+the band and 23 percent high at its bottom. The test of this is kept as a listed miss.
 
 The behavioural loop (sascia.behavioural) is a fully differential second-order single-bit feed-forward loop in
 ngspice. Its switches are ideal (1 kOhm on, 1e12 Ohm off), and its first integrator has Cs = cs_f and Ci = Cs/cs_ci

@@ -40,6 +40,58 @@ specs/pressure_sensor.toml at commit b485842.
    * - Predicted GBW at ss_hot
      - 1.73 MHz
 
+Mirrors and offset
+~~~~~~~~~~~~~~~~~~
+
+The input offset of a folded cascode comes from the pair and from the two current sources that fold its signal,
+the NMOS sinks and the PMOS output branch sources, each referred to the input through its gm over the pair's.
+SASCIA estimates it by Pelgrom from the kit's mismatch parameters (12 mV um for one pfet's threshold, 8.2 mV um for
+an nfet's) and the gm/ID tables at tt and 27 C, where the row's samples are drawn. The mirror units keep the
+inversion level (W/L) of the earlier 2/8 pfet and 1/8 nfet, so their Vdsat and the swing stay where they were,
+and their L is the shortest of 8, 12, 16 and 20 um that brings three sigma under 4.6 mV. That is the offset row's
+5 mV less 8 percent, because a sigma estimated from 40 samples scatters by about 11 percent. No length reaches it,
+so the longest one, 20 um (the end of the 5 V models' longest bin), is taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units
+     - Sigma (mV)
+     - 3 sigma (mV)
+     - Pair, sinks, sources (mV)
+   * - 2/8 and 1/8 (earlier)
+     - 2.33
+     - 7.00
+     - 1.34, 1.61, 1.02
+   * - 5/20 and 2.5/20
+     - 1.54
+     - 4.62
+     - 1.34, 0.64, 0.41
+
+The pair alone gives 1.34 mV, so with the plan's 40/4 pair no mirror length gets the estimate much below 4.5 mV.
+The table estimate is a little pessimistic for the narrow units, since the tables are swept at W = 10 um. From the
+gm of each device in the operating point at tt the same formula gives 1.51 mV, a 40-sample Monte Carlo on the
+schematic (``signoff sim signoff/modulator.toml ota_dc --schematic --corner tt --samples 40``) gave 1.56 mV, and the
+40 extracted samples of the signoff run below gave 1.50 mV with a mean of 0.20 mV.
+
+Wide-swing bias
+~~~~~~~~~~~~~~~
+
+The cascode gates come from two diodes fed with one unit current each. The output branch source keeps
+Vsd = Vsg(MPBC) - Vsg(MPCN), with the cascode's own body effect, since its source sits below its n-well at VDD.
+The sink keeps Vds = Vgs(MNBC) - Vgs(MNCN) in the same way. Both diodes are as long as the units, and SASCIA makes
+each as wide as leaves the source under it 75 mV over its Vdsat at every swept corner (tt, ss and ff at -40, 27
+and 125 C), reading Vgs and Vdsat from the tables. The 75 mV are the sat_margin row's 50 mV, and 25 mV for the
+cascode's threshold mismatch (about 4 sigma of an 8/1 pfet) and for the skewed corners, which the tables do not
+hold. The result is MPBC 2.1/20 and MNBC 0.85/20. A wider diode would give the output more upper swing and the
+sources less margin, so the widest one that keeps the margin is taken. The cascodes are 4/1 (pfet) and 2/1
+(nfet) per unit of their branch current.
+
+At tt and 27 C the tables give the output branch source 93.3 mV over Vdsat, and the schematic's operating point
+94.8 mV. For the sinks the tables give 109 mV against 135 mV in the operating point, because the 0.85 um wide MNBC
+has a higher threshold than the tables' 10 um device. The tables are therefore pessimistic on that side, and the
+skewed corner sf at -40 C, which only the simulation holds, is the tightest (66.8 mV on the schematic).
+
 Devices
 -------
 
@@ -56,22 +108,22 @@ common centroid.
      - Role
    * - MPREF
      - pfet
-     - 2/8
+     - 5/20
      - IREF, IREF, VDD
      - reference diode
    * - MPT1 to MPT4
      - pfet
-     - 2/8
+     - 5/20
      - tail, IREF, VDD
      - tail, 4 units
    * - MPSN1, MPSN2 and MPSP1, MPSP2
      - pfet
-     - 2/8
+     - 5/20
      - topn or topp, IREF, VDD
      - output branch sources, 2 units each
    * - MPF1, MPF2
      - pfet
-     - 2/8
+     - 5/20
      - CMBIAS or vbnc, IREF, VDD
      - bias feeders
    * - MPA1 to MPA4, MPB1 to MPB4
@@ -91,28 +143,29 @@ common centroid.
      - NMOS cascodes
    * - MNSN1 to MNSN4, MNSP1 to MNSP4
      - nfet
-     - 1/8
+     - 2.5/20
      - fn or fp, CMFB, VSS
      - sinks under CMFB control, 4 units each
    * - MNREP
      - nfet
-     - 1/8
+     - 2.5/20
      - CMBIAS, CMBIAS, VSS
      - replica of one sink unit
    * - MNF1
      - nfet
-     - 1/8
+     - 2.5/20
      - vbpc, CMBIAS, VSS
      - sink of the PMOS cascode bias
    * - MNBC, MPBC
      - nfet, pfet
-     - 0.42/8, 1/8
+     - 0.85/20, 2.1/20
      - vbnc or vbpc, diode
      - cascode bias diodes
 
-The pfets' n-wells are tied to VDD, including the pair's. The cascode gates come from the two diodes, which are
-narrow and long so that they track the cascodes' thresholds over temperature and leave the unit sources a few
-hundred millivolts of drain-source voltage at every corner.
+Every pfet's n-well is tied to VDD, the pair's own n-well too, as the plan has it. Tying the pair's well to its
+common source instead would lower its Vsg by the body effect and raise the input common-mode ceiling, and we leave
+that choice to the work on the integrator's input common mode. The cascode gates come from the two diodes of the
+wide-swing bias above.
 
 Ports
 -----
@@ -169,23 +222,32 @@ sascia.picture) from the sheet of this commit.
 Layout
 ------
 
-The layout is written by sascia.layout as Magic Tcl (layout/ota.tcl) and is 52.1 by 79.6 um (4146 um^2). The
-NMOS rows lie at the bottom, the input pair in the middle and the PMOS rows at the top. The pair's two rows
-(A B B A over B A A B) have a dummy at each end and sit, with the closed n-tap guard ring around them, in an
-n-well of their own, which the ring ties to VDD. The PMOS rows have a separate n-well, 2.5 um above the pair's
-(Magic's sky130A rule nwell.8 asks 2.0 um between HV n-wells). The unit mirrors are interleaved by drain net, and
-every row's run of units has a dummy of the unit's size at each end, tied off on VDD (PMOS) or VSS (NMOS); the
-cascodes and bias diodes of a row follow that dummy. Every row has its own tap strip. Routing uses li, met1
-and met2 only, so met3 and met4 stay free for the integrator's capacitor arrays.
+The layout is written by sascia.layout as Magic Tcl (layout/ota.tcl) and is 142.4 by 93.2 um (13275 um^2), against
+52.1 by 79.6 um with the 8 um units. The NMOS rows lie at the bottom, the input pair in the middle and the PMOS rows
+at the top. The pair's two rows (A B B A over B A A B) have a dummy at each end and sit, with the closed n-tap guard
+ring around them, in an n-well of their own, which the ring ties to VDD. The PMOS rows have a separate n-well,
+2.5 um above the pair's (Magic's sky130A rule nwell.8 asks 2.0 um between HV n-wells). The unit mirrors are
+interleaved by drain net, at least four units to a row, and every row's run of units has a dummy of the unit's
+size at each end, tied off on VDD (PMOS) or VSS (NMOS). The cascodes and bias diodes of a row follow that dummy.
+Every row has its own tap strip. Routing uses li, met1 and met2 only, so met3 and met4 stay free for the
+integrator's capacitor arrays. The inputs INP and INN are pinned at the foot of their trunks, where the
+integrator's switch row below reaches them.
+
+The 20 um units make the mirror rows about 130 um wide, while the pair's section is 30 um wide, so an area of
+about 100 by 25 um beside the pair's ring holds no device. We have not folded rows into it yet.
+
+The picture below was made by ``make doc/ota_layout.png`` from the GDS of this commit.
+
+.. image:: ota_layout.png
+   :alt: OTA layout
 
 Figures
 -------
 
-The figures below are from ``signoff run signoff/modulator.toml`` at commit b485842, run by .ci/run on a clean
-clone with an empty HOME on two cores, on the extracted layout (Magic, coupling capacitance only, 626 fF of
-wiring). The same figures came out of the run at commit cd7efdb on eight cores, where lock also passed (a clean
-clone has no locked copy beside it to compare). drc, lvs, pex, lef and rebuilt passed, and the verdict was
-SIGNOFF OPEN because the integrator's rows are not built yet.
+The figures below are from ``signoff run signoff/modulator.toml`` at commit e8f6a67 on eight cores, on the
+extracted layout (Magic, coupling capacitance only). drc, lvs, pex, lef, rebuilt and all 21 rows passed. The
+column "before" gives the least (or for offset the 3 sigma) figure of the run at commit b485842, with the 8 um
+units and the earlier bias.
 
 .. list-table::
    :header-rows: 1
@@ -198,53 +260,69 @@ SIGNOFF OPEN because the integrator's rows are not built yet.
      - ff_cold
      - ff_hot
      - 40 samples at tt
+     - before
    * - gain (dB)
      - at least 60
-     - 76.41
-     - 75.54
-     - 76.43
-     - 75.78
-     - 76.05
-     - 74.40 to 77.50
+     - 83.47
+     - 82.11
+     - 82.33
+     - 83.96
+     - 83.81
+     - 82.94 to 83.91
+     - 74.40
    * - ugf (MHz)
      - at least 1.3
-     - 2.230
-     - 2.310
+     - 2.174
+     - 2.243
+     - 1.601
+     - 2.831
+     - 2.030
+     - 2.137 to 2.221
      - 1.641
-     - 2.904
-     - 2.076
-     - 2.149 to 2.321
    * - pm (deg)
      - at least 55
-     - 77.88
-     - 78.73
-     - 78.39
-     - 77.57
+     - 71.59
+     - 71.77
+     - 73.34
+     - 70.44
+     - 71.97
+     - 71.43 to 71.90
      - 77.11
-     - 77.74 to 78.01
    * - swing (Vpp)
      - at least 2.0
-     - 3.494
-     - 3.620
+     - 3.237
+     - 3.440
+     - 2.800
+     - 3.542
+     - 2.855
+     - 3.215 to 3.258
      - 2.991
-     - 3.825
-     - 3.185
-     - 3.444 to 3.599
+   * - sat_margin (mV)
+     - at least 50
+     - 94.8
+     - 72.2
+     - 113.8
+     - 81.0
+     - 122.6
+     - 81.9 to 100.9
+     - 4 (ss_cold), -2 (sf_cold)
    * - supply current (uA), no row
      -
-     - 5.94
-     - 5.88
-     - 5.95
-     - 5.94
-     - 5.99
+     - 5.97
+     - 5.92
+     - 5.97
+     - 5.97
+     - 6.01
      -
+     - 5.88 to 5.99
    * - cm_shift (mV)
      - -100 to 100
-     - 0.93
-     - 0.06
-     - 0.85
-     - 1.02
-     - 1.48
+     - -0.69
+     - 0.10
+     - -0.44
+     - -1.10
+     - -1.57
+     - -4.36 to 2.63
      - -5.90 to 9.31
    * - offset (mV), stretch
      - -5 to 5 (3 sigma)
@@ -253,22 +331,27 @@ SIGNOFF OPEN because the integrator's rows are not built yet.
      -
      -
      -
-     - 5.96 (3 sigma), missed
+     - -4.31 to 4.70 (mean 0.20, sigma 1.50), met
+     - 5.96, missed
 
 The ugf row is read with the phase-2 load. pm is the smaller of two margins taken in the same run: the OTA's own
-margin at its unity-gain frequency with the phase-2 load (82.5 to 84.2 degrees), and the loop's margin where
-beta times A crosses unity with the lightest phase-1 load and feedback factor (77.1 to 78.7 degrees, at 3.2 to
-5.0 MHz). The phase-1 margin is the smaller one at every corner.
+margin at its unity-gain frequency with the phase-2 load (78.0 to 81.0 degrees), and the loop's margin where
+beta times A crosses unity with the lightest phase-1 load and feedback factor (70.4 to 73.3 degrees, at 3.0 to
+4.7 MHz). The phase-1 margin is the smaller one at every corner. It fell by about 7 degrees against the 8 um
+units, because the longer sinks and sources put more capacitance on the folding and source nodes.
 
-The supply current is the VDD source's current in ota_dc (supply_ua), which carries IREF too. It agrees with the 12 unit currents of 0.5 uA
-that the sizing plans for within 2 percent. cm_shift is the CMFB control voltage at balance minus CMBIAS. The control voltage itself (cmfb_v) ranged from 1.015 V
-(ff_hot) to 1.173 V (ss_cold) in the same run, so
-an SC CMFB refreshed from the fixed VCMI of 1.0 V would have left the output common mode 15 to 173 mV above VOCM.
+sat_margin is set at every corner and in every sample by an output branch source (MPSN1 and its three twins).
+The margins before the redesign are those of the review (on the schematic), since no row measured them then.
+The sinks keep 108 to 169 mV in the same runs, read from the same operating points, and the tail 363 mV or more.
 
-The stretch row offset is missed: mean plus three sigma is 5.96 mV against 5 mV. The plan expects about 1.3 mV
-of sigma from the 40/4 pair alone, and the current sources add to it. In one trial on the schematic (``signoff sim ... ota_dc --schematic --corner tt`` with units of 4/16 and 2/16 in place of 2/8 and
-1/8), sigma fell from 2.25 to 1.65 mV and the 3 sigma figure to 5.07 mV, while the cell grew from 80 to 116 um
-in height. We kept the smaller units in this release.
+The supply current is the VDD source's current in ota_dc (supply_ua), which carries IREF too. It agrees with the
+12 unit currents of 0.5 uA that the sizing plans for within 2 percent. cm_shift is the CMFB control voltage at
+balance minus CMBIAS. The control voltage itself (cmfb_v) ranged from 1.006 V (ff_hot) to 1.145 V (ss_cold) in
+the same run, so an SC CMFB refreshed from the fixed VCMI of 1.0 V would have left the output common mode up to
+145 mV above VOCM.
+
+The stretch row offset is met, 4.70 mV against 5 mV. Most of the sigma (1.34 of 1.50 mV) now comes from the
+pair, so a further step would need a larger pair than the plan's 40/4 (see Mirrors and offset).
 
 Benches
 -------

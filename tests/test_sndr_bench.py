@@ -110,6 +110,9 @@ def test_white_noise_against_the_thermal_noise_by_hand(tmp_path, build, bench_ne
 
 @pytest.mark.ngspice
 @pytest.mark.xschem
+@pytest.mark.xfail(strict=True, reason="the kit's flicker noise falls more slowly than 1/f: PSD x f at 1 kHz is "
+                                       "about 1.3 times that at 100 Hz, and at 15.6 Hz about 0.8 times, so a pure 1/f "
+                                       "coefficient taken at 100 Hz misstates the band's ends")
 def test_flicker_coefficient_holds_over_the_band(tmp_path, bench_netlist):
     (tmp_path / "run.log").write_text(run_deck(bench_netlist, tmp_path, "sndr bench, schematic, at tt"))
     columns = measure.read_columns(tmp_path / measure.SNDR_NOISE_FILE, (measure.NOISE_COLUMN,), "frequency")
@@ -117,7 +120,8 @@ def test_flicker_coefficient_holds_over_the_band(tmp_path, bench_netlist):
     for frequency in (256e3 / 16384, 1e3):
         coefficient = (measure.log_value_at(columns["frequency"], columns[measure.NOISE_COLUMN], frequency)
                        - noise["noise_white_v2_hz"]) * frequency
-        assert coefficient == pytest.approx(noise["noise_flicker_v2"], rel=0.1), frequency
+        # the coefficient is about 3e-12 V^2, under approx's default absolute tolerance of 1e-12
+        assert coefficient == pytest.approx(noise["noise_flicker_v2"], rel=0.1, abs=0), frequency
 
 
 @pytest.mark.xschem
