@@ -212,15 +212,21 @@ def read_counts(run_dir, names):
     return counts
 
 
-def read_record(path, fields):
-    """Numbers of the sizing record, keyed "section.key"."""
+def load_record(path):
+    """A sizing record as read from its JSON file."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     try:
-        record = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path} is garbled: {error}") from None
+
+
+def read_record(path, fields):
+    """Numbers of the sizing record, keyed "section.key"."""
+    path = Path(path)
+    record = load_record(path)
 
     values = {}
     for section, key in fields:
@@ -573,12 +579,7 @@ def shown_instance(name):
 def read_devices(path):
     """Cell name and transistors of the OTA's sizing record, each with its name, model and nets."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
+    record = load_record(path)
     if not isinstance(record, dict) or not isinstance(record.get("cell"), str) \
             or not isinstance(record.get("devices"), list) or not record["devices"]:
         raise MeasureError(f"{path} has no cell or no list of devices")
