@@ -94,8 +94,8 @@ BLOCKS = {
             Parameter("ota_ac", "ota_ac", ("gain", "ugf", "pm"), False, "open-loop gain and phase"),
             Parameter("ota_ac_mc", "ota_ac", ("gain_mc", "ugf_mc", "pm_mc"), True,
                       "open-loop gain and phase under mismatch"),
-            Parameter("ota_dc", "ota_dc", ("swing", "cm_shift"), False, "DC transfer"),
-            Parameter("ota_dc_mc", "ota_dc", ("swing_mc", "cm_shift_mc", "offset"), True,
+            Parameter("ota_dc", "ota_dc", ("swing", "cm_shift", "sat_margin"), False, "DC transfer"),
+            Parameter("ota_dc_mc", "ota_dc", ("swing_mc", "cm_shift_mc", "sat_margin_mc", "offset"), True,
                       "DC transfer under mismatch"),
         ),
     ),
@@ -230,6 +230,12 @@ def datasheet(name, configuration=signoff_rows.CONFIGURATION):
             "tool": {"ngspice": tool},
             "conditions": parameter_conditions(parameter, conditions, samples),
         }
+
+    benches = {parameter.bench for parameter in this.parameters}
+    placed = {row for parameter in this.parameters for row in parameter.rows}
+    left = sorted(row.name for row in found.values() if row.bench in benches and row.name not in placed)
+    if left:
+        raise SheetError(f"rows {', '.join(left)} of the benches of {name} are in no parameter of its datasheet")
 
     voltages = {"Vmin": _value(conditions.supplies[0]), "Vmax": _value(conditions.supplies[-1])}
     pins = {}
