@@ -2,6 +2,7 @@
 testbenches drawn from the signoff templates."""
 
 import json
+import math
 import re
 import shutil
 from pathlib import Path
@@ -10,7 +11,8 @@ import pytest
 import yaml
 
 from sascia import schematic, system
-from sascia.datasheet import evaluate, rows, sheet
+from sascia import measure
+from sascia.datasheet import evaluate, report, rows, sheet
 
 cace_parameter = pytest.importorskip("cace.parameter.parameter")
 from cace.common.spiceunits import spice_unit_convert  # noqa: E402
@@ -119,6 +121,23 @@ def test_changed_locked_limit_reaches_the_datasheet(tmp_path):
     limits = tmp_path / "signoff" / "modulator.limits.toml"
     limits.write_text(limits.read_text().replace("min = 1.3", "min = 1.4", 1))
     assert sheet.datasheet("ota", configuration)["parameters"]["ota_ac"]["spec"]["ugf"]["minimum"]["value"] == 1.4
+
+
+def test_row_of_a_block_bench_left_out_of_the_datasheet_fails(tmp_path):
+    configuration = copy_configuration(tmp_path)
+    with configuration.open("a") as own:
+        own.write('\n[[spec]]\nname = "sat_margin_hot"\nfigure = "ota_dc.sat_margin_mv"\nmin = 60\nunit = "mV"\n')
+    with pytest.raises(sheet.SheetError, match="rows sat_margin_hot of the benches of ota are in no parameter"):
+        sheet.datasheet("ota", configuration)
+    assert sheet.datasheet("integrator1", configuration)["name"] == "integrator1"
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_every_row_of_the_block_benches_is_in_its_datasheet(name):
+    _, data = committed(name)
+    benches = {parameter.bench for parameter in sheet.block(name).parameters}
+    expected = {row.name for row in rows.rows().values() if row.bench in benches}
+    assert {row for parameter in data["parameters"].values() for row in parameter["spec"]} == expected
 
 
 def test_unpaired_process_fails(tmp_path):
@@ -294,6 +313,70 @@ def test_evaluation_without_conditions_fails(tmp_path):
         postprocess(conditions(folder))
 
 
+# the saturation margin of ota_dc under CACE
+
+MARGIN_CASE = Path("tests/cases/margin")
+# tests/cases/margin: MNSN1 leaves 88.728 mV
+MARGIN_CASE_V = 88.728e-3
+
+
+def ota_dc_rows():
+    (parameter,) = [entry for entry in sheet.block("ota").parameters if entry.name == "ota_dc"]
+    return sheet.parameter_rows(parameter, rows.rows())
+
+
+def ota_dc_case(tmp_path, netlist=None, dut_path=True):
+    """A project root holding the case's record as the OTA's, and one ota_dc run folder of CACE's whose DUT
+    netlist is the case's cells.spice, or the given text."""
+    root = tmp_path / "project"
+    (root / measure.OTA_RECORD).parent.mkdir(parents=True)
+    shutil.copyfile(MARGIN_CASE / "record.json", root / measure.OTA_RECORD)
+    dut = tmp_path / "netlist" / "ota.spice"
+    dut.parent.mkdir()
+    dut.write_text((MARGIN_CASE / "cells.spice").read_text() if netlist is None else netlist)
+
+    folder = tmp_path / "runs" / "run_0"
+    folder.mkdir(parents=True)
+    named = {"corner": "tt", "temperature": 27, "vdd": 3.3, "seed": 1}
+    if dut_path:
+        named["DUT_path"] = str(dut)
+    (folder / evaluate.CONDITIONS_FILE).write_text(yaml.safe_dump(named))
+    shutil.copyfile(MARGIN_CASE / "run.log", folder / evaluate.NGSPICE_OUTPUT)
+    inputs = [3e-3 * (index / 1000 - 1) for index in range(2001)]
+    lines = [" v-sweep vid vod"] + [f" {index} {vid:.10e} {1.7 * math.tanh(6600 * (vid - 0.8e-3) / 1.7):.10e}"
+                                    for index, vid in enumerate(inputs)]
+    (folder / measure.SWEEP_FILE).write_text("\n".join(lines) + "\n")
+    return root, folder
+
+
+def test_ota_dc_under_cace_reads_the_margin_from_the_dut_netlist(tmp_path):
+    root, folder = ota_dc_case(tmp_path)
+    values = evaluate.postprocess("ota_dc", ota_dc_rows(), conditions(folder), root)
+    assert values["sat_margin"] == [pytest.approx(MARGIN_CASE_V, abs=1e-9)]
+    assert values["cm_shift"] == [pytest.approx(0.93283879826e-3)]
+    assert (folder / measure.CELLS_FILE).read_text() == (MARGIN_CASE / "cells.spice").read_text()
+    assert "MNSN1" in (folder / "post.log").read_text()
+
+
+def test_ota_dc_under_cace_without_dut_netlist_fails(tmp_path):
+    root, folder = ota_dc_case(tmp_path, dut_path=False)
+    with pytest.raises(evaluate.EvaluateError, match="cells.spice is missing"):
+        evaluate.postprocess("ota_dc", ota_dc_rows(), conditions(folder), root)
+
+
+@pytest.mark.xfail(strict=True, reason="CACE's own extraction (pex) names the OTA's inner nets after their position, "
+                                       "so sascia.measure matches its transistors to no device of the record and "
+                                       "ota_dc gives no figures on that netlist")
+def test_ota_dc_under_cace_on_inner_nets_named_by_magic(tmp_path):
+    netlist = (MARGIN_CASE / "cells.spice").read_text()
+    for net, position in (("tail", "a_4102_5835#"), ("fn", "a_3244_5835#"), ("vbnc", "a_6444_15134#")):
+        netlist = re.sub(rf"(?<=\s){net}(?=\s)", position, netlist)
+    assert " tail " not in netlist and " fn " not in netlist
+    root, folder = ota_dc_case(tmp_path, netlist)
+    values = evaluate.postprocess("ota_dc", ota_dc_rows(), conditions(folder), root)
+    assert values["sat_margin"] == [pytest.approx(MARGIN_CASE_V, abs=1e-9)]
+
+
 def test_unparsed_measure_output_fails():
     with pytest.raises(evaluate.EvaluateError, match="unparsed"):
         evaluate.parse_figures("pm_deg = 80\nWarning: something\n")
@@ -359,3 +442,164 @@ def test_supply_columns_with_a_time_point_repeated_at_print_precision(tmp_path):
     path = tmp_path / "supply.txt"
     path.write_text(" time ivdd\n 1.44536250e-04 1e-6\n 1.44536250e-04 1.1e-6\n 1.44536260e-04 1e-6\n")
     assert measure.read_columns(path, ("ivdd",))["time"][-1] == pytest.approx(1.4453626e-4)
+
+
+# rows that a statistic judges in the report
+
+OFFSET = rows.rows()["offset"]
+
+
+def spread(mean, sigma, count=40):
+    """count values, half above and half below the mean, whose sample deviation is sigma."""
+    step = sigma * math.sqrt((count - 1) / count)
+    return [mean + step if index % 2 else mean - step for index in range(count)]
+
+
+def mc_records(values_by_process, row=OFFSET):
+    """figures.json records of Monte Carlo runs, in the order given, with their folders."""
+    found = []
+    for process, values in values_by_process:
+        for seed, value in enumerate(values, start=1):
+            record = {"conditions": {"corner": process, "temperature": "27", "vdd": "3.3", "seed": str(seed)},
+                      "rows": {row.name: value * row.scale}}
+            found.append((record, Path(f"runs/{process}/run_{seed - 1}")))
+    return found
+
+
+def judge(values_by_process, processes=("tt",), row=OFFSET):
+    return [(process, met) for process, _, _, _, met in
+            report.statistic_results(row, mc_records(values_by_process, row), processes)]
+
+
+def test_offset_row_is_judged_on_three_sigma():
+    assert OFFSET.statistic == "3sigma" and (OFFSET.minimum, OFFSET.maximum) == (-5, 5) and OFFSET.samples == 40
+
+
+@pytest.mark.parametrize("mean", [0.5, -0.5])
+@pytest.mark.parametrize("beyond, met", [(-1e-6, True), (1e-6, False)])
+def test_three_sigma_just_inside_and_just_past_each_limit(mean, beyond, met):
+    # mean 0.5 puts mean + 3 sigma at the maximum, -0.5 puts mean - 3 sigma at the minimum
+    values = spread(mean, (4.5 + beyond) / 3)
+    (_, runs, low, high, judged), = report.statistic_results(OFFSET, mc_records([("tt", values)]), ("tt",))
+    assert runs == 40 and judged is met
+    assert (high if mean > 0 else -low) == pytest.approx(5 + beyond, abs=1e-9)
+
+
+def plain_row(statistic, minimum=None, maximum=None):
+    return rows.Row("spread", "ota_dc", "offset_mv", minimum, maximum, "mV", "", 40, True, statistic)
+
+
+@pytest.mark.parametrize("statistic, minimum, maximum, values_of", [
+    ("mean", 0.9, None, lambda edge: spread(edge, 0.05)),
+    ("sigma", None, 2.0, lambda edge: spread(1.0, edge)),
+    ("sigma/mean", None, 0.1, lambda edge: spread(10.0, 10.0 * edge)),
+])
+@pytest.mark.parametrize("beyond, met", [(1e-6, True), (-1e-6, False)])
+def test_other_statistics_just_inside_and_just_past_their_limit(statistic, minimum, maximum, values_of, beyond,
+                                                                   met):
+    row = plain_row(statistic, minimum, maximum)
+    limit = minimum if minimum is not None else maximum
+    edge = limit + beyond if minimum is not None else limit - beyond
+    assert judge([("tt", values_of(edge))], row=row) == [("tt", met)]
+
+
+@pytest.mark.parametrize("order", ["tt first", "ss first", "interleaved"])
+def test_each_process_is_judged_on_its_own_runs_in_any_order(order):
+    met, missed = spread(0.0, 1.0), spread(0.5, (4.5 + 1e-3) / 3)
+    if order == "interleaved":
+        records = [entry for pair in zip(mc_records([("tt", met)]), mc_records([("ss", missed)])) for entry in pair]
+    else:
+        records = mc_records([("tt", met), ("ss", missed)] if order == "tt first" else [("ss", missed), ("tt", met)])
+    for processes in (("tt", "ss"), ("ss", "tt")):
+        results = report.statistic_results(OFFSET, records, processes)
+        assert [(process, judged) for process, _, _, _, judged in results] == \
+            [(process, process == "tt") for process in processes]
+
+
+def test_statistic_with_too_few_runs_fails():
+    with pytest.raises(sheet.SheetError, match="offset has 39 of 40 runs at ss"):
+        judge([("tt", spread(0, 1)), ("ss", spread(0, 1)[:39])], ("tt", "ss"))
+    with pytest.raises(sheet.SheetError, match="offset has 0 of 40 runs at ss"):
+        judge([("tt", spread(0, 1))], ("tt", "ss"))
+
+
+def test_statistic_with_a_missing_figure_fails():
+    records = mc_records([("tt", spread(0, 1))])
+    del records[7][0]["rows"]["offset"]
+    with pytest.raises(sheet.SheetError, match="run_7 has no figure of offset"):
+        report.statistic_results(OFFSET, records, ("tt",))
+
+
+def test_statistic_with_a_garbled_figure_fails():
+    records = mc_records([("tt", spread(0, 1))])
+    records[3][0]["rows"]["offset"] = float("nan")
+    with pytest.raises(sheet.SheetError, match="run_3 has offset = nan"):
+        report.statistic_results(OFFSET, records, ("tt",))
+
+
+def test_statistic_at_an_unknown_process_fails():
+    with pytest.raises(sheet.SheetError, match="a run at sf"):
+        judge([("tt", spread(0, 1)), ("sf", spread(0, 1))])
+
+
+def test_unknown_statistic_fails():
+    with pytest.raises(sheet.SheetError, match="no judgement for statistic 'median'"):
+        judge([("tt", spread(0, 1))], row=plain_row("median", maximum=1))
+
+
+def test_statistic_table_gives_span_limits_and_result():
+    results = report.statistic_results(OFFSET, mc_records([("tt", spread(0.5, 1.0)), ("ss", spread(1.0, 2.0))]),
+                                       ("tt", "ss"))
+    assert report.statistic_table(OFFSET, results) == [
+        "| process | runs | mean plus and minus 3 sigma (mV) | limits (mV) | result |",
+        "|---|---|---|---|---|",
+        "| tt | 40 | -2.5 to 3.5 | -5 to 5 | met |",
+        "| ss | 40 | -5 to 7 | -5 to 5 | missed |",
+    ]
+
+
+# the report of a run
+
+def fake_run(tmp_path, values_by_process):
+    """A CACE run folder with a summary and the ota_dc_mc runs alone, every row of them at a plain value but
+    offset."""
+    run_dir = tmp_path / "RUN_1"
+    run_dir.mkdir()
+    (run_dir / "summary.md").write_text("# CACE Summary for ota\n\n| Parameter | Status |\n| offset | Pass |\n")
+    (parameter,) = [entry for entry in sheet.block("ota").parameters if entry.name == "ota_dc_mc"]
+    selected = sheet.parameter_rows(parameter, rows.rows())
+    for index, (process, values) in enumerate(values_by_process):
+        for seed, value in enumerate(values):
+            folder = run_dir / "parameters" / "ota_dc_mc" / f"run_{index}" / f"run_{seed}"
+            folder.mkdir(parents=True)
+            found = {row.name: inside(row) * row.scale for row in selected}
+            found["offset"] = value * OFFSET.scale
+            record = {"conditions": {"corner": process, "temperature": "27", "vdd": "3.3", "seed": str(seed + 1)},
+                      "rows": found, "derived": {}}
+            (folder / evaluate.FIGURES_FILE).write_text(json.dumps(record))
+    return run_dir
+
+
+def written_report(tmp_path, monkeypatch, values_by_process):
+    monkeypatch.setattr(report, "DOC", tmp_path)
+    status = report.write("ota", fake_run(tmp_path, values_by_process), "schematic", 60.0, commit="0000000")
+    return status, (tmp_path / "ota_cace.md").read_text()
+
+
+def test_report_judges_offset_and_says_that_cace_does_not(tmp_path, monkeypatch):
+    status, text = written_report(tmp_path, monkeypatch, [("tt", spread(0.0, 1.0)), ("ss", spread(0.5, 2.0)),
+                                                          ("ff", spread(0.0, 1.0))])
+    assert status == 0
+    summary_end = text.index("| offset | Pass |") + len("| offset | Pass |\n")
+    assert text[summary_end:].startswith("\nCACE's Status column does not judge offset.")
+    table = text[text.index("### offset, mean plus and minus 3 sigma"):]
+    assert "| tt | 40 | -3 to 3 | -5 to 5 | met |" in table
+    assert "| ss | 40 | -5.5 to 6.5 | -5 to 5 | missed |" in table
+    assert "| ff | 40 | -3 to 3 | -5 to 5 | met |" in table
+
+
+def test_report_with_too_few_offset_runs_fails(tmp_path, monkeypatch):
+    status, text = written_report(tmp_path, monkeypatch, [("tt", spread(0.0, 1.0)), ("ss", spread(0.0, 1.0)[:39]),
+                                                          ("ff", spread(0.0, 1.0))])
+    assert status == 1
+    assert "Not judged, because ota_dc_mc has no figures." in text

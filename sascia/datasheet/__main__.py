@@ -36,8 +36,8 @@ def main(argv=None):
             from sascia.datasheet import report
             if arguments.command == "run":
                 return report.run(arguments.block, arguments.source, arguments.jobs)
-            report.write(arguments.block, Path(arguments.run), arguments.source, arguments.seconds,
-                         arguments.commit)
+            return report.write(arguments.block, Path(arguments.run), arguments.source, arguments.seconds,
+                                arguments.commit)
     except (rows.RowsError, sheet.SheetError) as error:
         print(f"sascia.datasheet: {error}", file=sys.stderr)
         return 1

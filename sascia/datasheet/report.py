@@ -1,6 +1,7 @@
 """Runs CACE on a block and writes its report and figures to doc/."""
 
 import json
+import math
 import os
 import platform
 import statistics
@@ -42,8 +43,8 @@ def run(name, source, jobs):
         print(f"sascia.datasheet: CACE exited with {completed.returncode} and left {len(new)} new runs",
               file=sys.stderr)
         return 1
-    write(name, new[0], source, seconds)
-    return 1 if completed.returncode == 1 else 0
+    status = write(name, new[0], source, seconds)
+    return 1 if completed.returncode == 1 else status
 
 
 def describe_run(source, seconds, runs, commit=None):
@@ -125,6 +126,94 @@ def monte_carlo_table(parameter, selected, records):
                      f"{sigma:.3g}", f"{max(values):.4g}", f"{mean - 3 * sigma:.4g}", f"{mean + 3 * sigma:.4g}"]
             lines.append("| " + " | ".join(cells) + " |")
     return lines
+
+
+# what each statistic of signoff's rows puts against the limits, as its least and greatest value
+STATISTICS = {
+    "3sigma": "mean plus and minus 3 sigma",
+    "mean": "mean",
+    "sigma": "sigma",
+    "sigma/mean": "sigma over mean",
+}
+
+
+def statistic_span(statistic, values):
+    """Least and greatest value of a statistic over the runs of one process; sigma is the sample deviation."""
+    if statistic not in STATISTICS:
+        raise sheet.SheetError(f"no judgement for statistic {statistic!r}")
+    if not values:
+        raise sheet.SheetError("no runs")
+    mean = statistics.fmean(values)
+    if statistic == "mean":
+        return mean, mean
+    if len(values) < 2:
+        raise sheet.SheetError("one run is too few for a sigma")
+    sigma = statistics.stdev(values)
+    if statistic == "3sigma":
+        return mean - 3 * sigma, mean + 3 * sigma
+    if statistic == "sigma":
+        return sigma, sigma
+    if mean == 0:
+        raise sheet.SheetError("sigma over a mean of 0")
+    return sigma / mean, sigma / mean
+
+
+def statistic_met(row, low, high):
+    return (row.minimum is None or low >= row.minimum) and (row.maximum is None or high <= row.maximum)
+
+
+def statistic_results(row, records, processes):
+    """Runs, span of the statistic and whether it meets the limits, for each process. Every process must have
+    exactly the row's samples, each with a figure."""
+    values = {process: [] for process in processes}
+    for record, folder in records:
+        process = record["conditions"]["corner"]
+        if process not in values:
+            raise sheet.SheetError(f"{folder} is a run at {process}, which is not a process of the datasheet")
+        if row.name not in record["rows"]:
+            raise sheet.SheetError(f"{folder} has no figure of {row.name}")
+        value = record["rows"][row.name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise sheet.SheetError(f"{folder} has {row.name} = {value}")
+        values[process].append(value / row.scale)
+    results = []
+    for process, found in values.items():
+        if len(found) != row.samples:
+            raise sheet.SheetError(f"{row.name} has {len(found)} of {row.samples} runs at {process}")
+        low, high = statistic_span(row.statistic, found)
+        results.append((process, len(found), low, high, statistic_met(row, low, high)))
+    return results
+
+
+def limits_text(row):
+    if row.minimum is not None and row.maximum is not None:
+        return f"{row.minimum:g} to {row.maximum:g}"
+    return f"at least {row.minimum:g}" if row.minimum is not None else f"at most {row.maximum:g}"
+
+
+def statistic_table(row, results):
+    unit = f" ({row.unit})" if row.unit else ""
+    lines = [f"| process | runs | {STATISTICS.get(row.statistic, row.statistic)}{unit} | limits{unit} | result |",
+             "|---|---|---|---|---|"]
+    for process, runs, low, high, met in results:
+        value = f"{low:.4g} to {high:.4g}" if row.statistic == "3sigma" else f"{low:.4g}"
+        lines.append(f"| {process} | {runs} | {value} | {limits_text(row)} | {'met' if met else 'missed'} |")
+    return lines
+
+
+def statistic_rows(this, found):
+    """Each Monte Carlo parameter of a block with its rows that a statistic judges."""
+    for parameter in this.parameters:
+        for row in sheet.parameter_rows(parameter, found):
+            if row.statistic:
+                yield parameter, row
+
+
+def statistic_note(parameter, row):
+    label = STATISTICS.get(row.statistic, row.statistic)
+    return (f"CACE's Status column does not judge {row.name}. Its limits hold for the {label} of the "
+            f"{row.samples} runs at each process, while CACE looks at every run on its own, so the datasheet "
+            f"gives them to CACE as printed only. The {row.name} table under {parameter.name} judges the row.")
 
 
 def typical(records, conditions, process):
@@ -332,6 +421,11 @@ def write(name, run_dir, source, seconds, commit=None):
              "CACE's own summary of the run follows. Every value is the least, median or greatest over all the "
              "runs of a parameter.", ""]
     lines += [line for line in summary.read_text().splitlines() if not line.startswith("# CACE Summary")]
+    judged = list(statistic_rows(this, found))
+    for parameter, row in judged:
+        lines += ["", statistic_note(parameter, row)]
+
+    status = 0
     for parameter in this.parameters:
         selected = sheet.parameter_rows(parameter, found)
         lines += ["", f"## {parameter.name}: {parameter.display}", ""]
@@ -339,14 +433,25 @@ def write(name, run_dir, source, seconds, commit=None):
             root = str(Path("build/cace") / name)
             reason = missing[parameter.name].replace(str(Path(root).resolve()) + "/", "")
             lines += [f"No figures. The run stopped with: {reason}"]
-            continue
-        records = collected[parameter.name]
-        if parameter.monte_carlo:
-            lines += [f"{selected[0].samples} runs with seeds 1 to {selected[0].samples} at each process, "
-                      f"{conditions.typical_temperature:g} C and {conditions.typical_supply:g} V.", ""]
-            lines += monte_carlo_table(parameter, selected, records)
         else:
-            lines += corner_table(parameter, selected, records)
+            records = collected[parameter.name]
+            if parameter.monte_carlo:
+                lines += [f"{selected[0].samples} runs with seeds 1 to {selected[0].samples} at each process, "
+                          f"{conditions.typical_temperature:g} C and {conditions.typical_supply:g} V.", ""]
+                lines += monte_carlo_table(parameter, selected, records)
+            else:
+                lines += corner_table(parameter, selected, records)
+
+        for row in [row for other, row in judged if other is parameter]:
+            lines += ["", f"### {row.name}, {STATISTICS.get(row.statistic, row.statistic)}", ""]
+            try:
+                if parameter.name in missing:
+                    raise sheet.SheetError(f"{parameter.name} has no figures")
+                lines += statistic_table(row, statistic_results(row, collected[parameter.name],
+                                                                conditions.processes))
+            except sheet.SheetError as error:
+                lines += [f"Not judged, because {error}."]
+                status = 1
 
     figures = figures_of(name, collected, found, conditions, caption) if source == "schematic" and not missing else []
     if figures:
@@ -358,4 +463,6 @@ def write(name, run_dir, source, seconds, commit=None):
     path = DOC / f"{name}_cace{suffix}.md"
     path.write_text("\n".join(lines).rstrip() + "\n")
     print(f"sascia.datasheet: wrote {path}; {described}")
-    return 0
+    if status:
+        print(f"sascia.datasheet: a row of {name} that a statistic judges was left unjudged", file=sys.stderr)
+    return status
