@@ -111,7 +111,8 @@ gmid: .venv/stamp
 	$(PYTHON) -m sascia.gmid sweep --jobs 2 --out data/gmid
 
 # CACE datasheets, outside CI: each writes benches/BLOCK/BLOCK.yaml, assembles its CACE project under
-# build/cace/BLOCK and writes doc/BLOCK_cace.md with its figures. CACE_SOURCE=layout runs the extracted cell.
+# build/cace/BLOCK and writes doc/BLOCK_cace.md with its figures. CACE_SOURCE=pex runs CACE's own extraction of
+# the layout, with its parasitic capacitance, and writes doc/BLOCK_cace_pex.md.
 CACE_JOBS ?= 4
 CACE_SOURCE ?= schematic
 cace: cace-ota cace-integrator1
