@@ -96,7 +96,7 @@ These include gain, ugf, pm and swing at five corners and over 40 samples, i_tot
 (at most 9.55 uA), sndr (80.2 to 82.9 dB in that run, 82.2 to 83.7 dB in the run of 9ead5e6), ktc_ratio (1.30 to
 1.40), and the rows of our own cm_shift, settle_cycles, cm_error, step_error and ktc_budget. The whole CI run took
 2119 s, of which the spec check took 1787 s. signoff/pending still lists every part that is not built: the
-comparator and its kickback bench, the cells and benches of the next release, and the part of the integrator's CACE datasheet that does not run on CACE's extracted netlist (below).
+comparator and its kickback bench, the cells and benches of the next release, and the parts of the OTA's and the integrator's CACE datasheets that do not run on CACE's extracted netlist (below).
 
 Stretch rows are printed by signoff but gate nothing:
 
@@ -115,7 +115,7 @@ Nine test cases are listed misses that do not fail CI:
 | tests/test_layout_integrator1.py | eleven met3 channel tracks of the integrator layout are longer than 16 um (up to 61 um for sump), where the layout's rule puts long runs on met4. They run from the switch row's terminals to the riser fields and cannot move to met4 without crossing the risers |
 | tests/test_ktc_bench.py | with the transmission gates fully on at 1.0 V, the kit's noise model reads about 0.35 of kT/C at tt, so model_ratio is near 2.9, outside 1.0 to 2.0 |
 | tests/test_measure_ktc.py | sizing counts Cs at the nominal 100 fF unit. With the kit's low unit (86.6 fF) at 125 C the physical kT/C of seven units is 9.07e-9 V^2, over the 8e-9 V^2 per sample that the budget allows, and ktc_budget passes only because `.noise` reads about 0.75 of kT/C |
-| tests/test_sndr_bench.py | the kit's flicker noise falls more slowly than 1/f, so a 1/f coefficient taken at 100 Hz is about 20 percent low at the top of the band and 25 percent high at its bottom |
+| tests/test_datasheet.py | CACE's own extraction names the OTA's inner nets after their position (a_3244_5835#), so the saturation margin's post matches no device of the sizing record, and ota_dc gives no figures on CACE's extracted netlist |
 | tests/test_datasheet.py | CACE 2.13 marks a result failing only when its worst value is non-zero, so a figure of exactly 0 against a positive minimum passes in CACE's summary table |
 | tests/test_datasheet.py | sascia.measure refuses a supply transient whose time points repeat at the nine digits that wrdata prints, as CACE's extracted supply run at tt with seed 8 left them |
 | tests/test_crossings.py | the crossings table reads figures that signoff prints to five significant digits, so a figure rounded onto its limit shows as met there, while signoff's verdict and the exit status of `make crossings` say missed |
@@ -151,11 +151,14 @@ benches, and every run is post-processed by sascia.measure, so the two measure t
 Conditions are tt, ss and ff (with the passives paired as in the locked corners), -40, 27 and 125 C, and 3.0, 3.3
 and 3.6 V, which is 27 conditions, plus 40 Monte Carlo runs (seeds 1 to 40) at 27 C and 3.3 V for each process.
 `make cace CACE_SOURCE=pex` runs the netlist that CACE extracts from the layout. CI does not run CACE.
+A row with a statistic (offset) is given to CACE as printed only, because CACE judges every run on its own.
+The report judges it from the Monte Carlo runs of each process in a table of its own and says so under CACE's
+summary.
 
 | Report | Run | Result |
 |---|---|---|
-| doc/ota_cace.md | schematic, commit 97e93cd, 294 ngspice runs, 6.1 min | every row met at all 27 conditions and in all 120 Monte Carlo runs. ugf at least 1.686 MHz, pm at least 79.83 deg, gain at least 73.73 dB, swing at least 2.991 Vpp |
-| doc/ota_cace_pex.md | extracted, commit ddb21ea, 294 ngspice runs, 9.5 min | every row met. ugf at least 1.641 MHz, pm at least 77.11 deg |
+| doc/ota_cace.md | schematic, commit 38380ab, 294 ngspice runs, 9.3 min | every row met at all 27 conditions and in all 120 Monte Carlo runs, offset's mean plus and minus 3 sigma included. ugf at least 1.696 MHz, pm at least 73.43 deg, gain at least 82.11 dB, swing at least 2.800 Vpp, sat_margin at least 72.17 mV (77.01 mV in the Monte Carlo) |
+| doc/ota_cace_pex.md | extracted, commit 0564465, 147 runs with figures, 20.4 min, CACE exits 1 | gain, ugf and pm met, ugf at least 1.601 MHz, pm at least 70.44 deg, gain at least 82.11 dB. ota_dc and ota_dc_mc give no figures (see the misses) |
 | doc/integrator1_cace.md | schematic, commit f93e32c, 228 ngspice runs, 15.5 min | every row met at all 27 conditions and in the 120 supply Monte Carlo runs. i_total 9.09 to 9.43 uA (8.97 to 9.51 uA in the Monte Carlo), sndr 79.4 to 84.7 dB, ktc_ratio 1.205 to 1.383, ktc_budget at least 1.064, cm_error at most 63.8 mV |
 | doc/integrator1_cace_pex.md | extracted, commit ddb21ea, 62 runs with figures, 4.8 min, CACE exits 1 | supply, startup and step rows met. ktc and sndr give no figures and supply_mc stops after 8 of 120 runs (see the misses) |
 
@@ -169,9 +172,14 @@ In sndr, CACE's extraction does not keep the internal net names, so sascia.measu
 csp_t and csp_b in all 27 runs (ktc's post would meet the same). In supply_mc, the transient of tt seed 8 has time
 points that repeat at the nine digits that wrdata prints, sascia.measure refuses it, and CACE stops evaluating the
 parameter there, so only 8 of the 120 runs give figures. signoff's own runs of the same benches on its extracted
-netlist are unaffected. The OTA's offset stretch row misses in CACE's Monte Carlo too: mean plus or minus three
-sigma is -6.5 to 7.0 mV at tt and -6.6 to 7.1 mV at ff on the schematic, and -5.0 to 5.96 mV at tt on the
-extracted netlist, while every single sample stays within 5 mV.
+netlist are unaffected.
+
+On CACE's extracted netlist the OTA's ota_dc and ota_dc_mc give no figures in any of their 147 runs, and
+signoff/pending lists them under sascia:datasheet:ota. CACE's extraction names the OTA's inner nets after their
+position (a_3244_5835# and so on), so the post of sat_margin matches the first transistor to no device of
+build/sascia/ota.json and exits, and swing, cm_shift and offset are lost with it. signoff's extracted netlist keeps
+the schematic's net names. On the schematic the offset stretch row is met since the redesign. Its mean plus and
+minus three sigma is -4.55 to 4.79 mV at tt, and the same within 0.01 mV at ss and ff.
 
 `make crossings` runs ota_ac, ota_dc, ktc and supply with `signoff sim` at nine corners of signoff/crossings.toml
 beyond the five locked ones (ff at 3.0 V hot and cold, ss at 3.6 V cold, ss with low-value and ff with high-value
