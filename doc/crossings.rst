@@ -50,18 +50,22 @@ status, says missed.
 Results
 -------
 
-In the run that the tables below come from, every row is met at every crossing. Five rows are worse at a crossing than at any
-locked corner, though none comes close to its limit:
+In the run that the tables below come from (after the OTA took its 20 um mirror units and the sat_margin row),
+every row is met at every crossing. Six rows are worse at a crossing than at any locked corner:
 
+* sat_margin is least at sf_cold, 66.8 mV against 72.2 mV at ss_cold. The skewed corner slows the pfets, which
+  set the margin of the output branch sources, while the fast nfets barely move their bias. It keeps 16.8 mV over
+  the row's 50 mV and is the row with the least margin in the study. The sizing's extra 25 mV over the row is
+  meant to cover this corner, which the gm/ID tables do not hold.
 * i_total is highest at ff_high_hot, a little above ff_hot, because the reference current grows with the
   high-value capacitors.
-* gain is lowest at sf_cold, about 1.5 dB below the worst locked corner (ss_cold).
-* ktc_budget is lowest at ff_3v0_hot, just under ff_hot. It follows Cs and temperature, and the supply hardly
-  moves it. It has the least margin of all rows in the study.
-* cm_shift is largest at ff_3v0_hot, and the low side of ktc_ratio is at ff_high_hot, both by a small amount.
+* gain is lowest at fs_cold, about 0.4 dB below the worst locked corner (ss_cold).
+* swing is least at sf_hot, 2.782 Vpp against 2.800 Vpp at ss_hot.
+* ktc_budget is lowest at ff_3v0_hot, just under ff_hot, and the low side of ktc_ratio is at ff_high_hot, both by
+  a small amount. ktc_budget follows Cs and temperature, and the supply hardly moves it.
 
-The lightest load at ss_low_hot takes about a degree of phase margin from ss_hot, but ff_hot stays the worst
-corner for phase margin, and the swing at ss_low_hot equals that of ss_hot since the DC bench has no capacitors.
-No corner needs to be added to signoff/modulator.toml.
+ff_cold stays the worst corner for phase margin (70.4 degrees), with ff_3v0_cold and fs_cold within 0.2 degrees.
+The lightest load at ss_low_hot takes about 1.5 degrees of phase margin from ss_hot, and the swing at ss_low_hot
+equals that of ss_hot since the DC bench has no capacitors. No corner needs to be added to signoff/modulator.toml.
 
 .. include:: crossings_table.rst

@@ -184,8 +184,8 @@ minus three sigma is -4.55 to 4.79 mV at tt, and the same within 0.01 mV at ss a
 
 `make crossings` runs ota_ac, ota_dc, ktc and supply with `signoff sim` at nine corners of signoff/crossings.toml
 beyond the five locked ones (ff at 3.0 V hot and cold, ss at 3.6 V cold, ss with low-value and ff with high-value
-passives, sf and fs at 3.0 V hot and cold). In its run at de629c2 (56 runs, 2 min 28 s) every row was met at every
-crossing, so no corner was added to signoff/modulator.toml. The table is in doc/crossings.rst.
+passives, sf and fs at 3.0 V hot and cold). In its run at f594945 (56 runs, 2 min 29 s) every row was met at every
+crossing, so no corner was added to signoff/modulator.toml. The least margin is sat_margin's at sf_cold (66.8 mV). The table is in doc/crossings.rst.
 
 ## Loop topology study
 
