@@ -90,20 +90,23 @@ that is not in the GDS all fail the check.
 The OTA and the whole first integrator around it (switched-capacitor network, SC CMFB, MiM array and switch row)
 are sized, drawn and laid out by SASCIA, with the supply, startup, kT/C and SNDR benches of the first release.
 Their notes are "OTA of the first integrator" and "First integrator" in doc/. In .ci/run on a clean clone of commit
-c92bc21, with an empty HOME and held to two cores, `signoff run signoff/modulator.toml` ended in SIGNOFF PASS. It
-passed drc, lvs, pex, lef, rebuilt and faults (6 of 6) for both cells and met all 19 rows on the extracted layouts.
-These include gain, ugf, pm and swing at five corners and over 40 samples, i_total (at most 9.44 uA) and i_total_mc
-(at most 9.55 uA), sndr (80.2 to 82.9 dB in that run, 82.2 to 83.7 dB in the run of 9ead5e6), ktc_ratio (1.30 to
-1.40), and the rows of our own cm_shift, settle_cycles, cm_error, step_error and ktc_budget. The whole CI run took
-2119 s, of which the spec check took 1787 s. signoff/pending still lists every part that is not built: the
-comparator and its kickback bench, the cells and benches of the next release, and the parts of the OTA's and the integrator's CACE datasheets that do not run on CACE's extracted netlist (below).
+f594945, with an empty HOME on eight cores, `signoff run signoff/modulator.toml` ended in SIGNOFF PASS. It passed
+drc, lvs, pex, lef, rebuilt and faults (7 of 7) for both cells and met all 21 rows on the extracted layouts. These
+include gain (at least 82.1 dB), ugf (at least 1.601 MHz), pm (at least 70.4 deg) and swing (at least 2.800 Vpp)
+at five corners and over 40 samples, i_total (at most 11.45 uA) and i_total_mc (at most 11.40 uA), sndr (81.1 to
+83.9 dB), ktc_ratio (1.30 to 1.40), and the rows of our own cm_shift, sat_margin (at least 72.2 mV, 81.9 mV over
+the samples), settle_cycles, cm_error, step_error and ktc_budget. The whole CI run took 1461 s, of which the spec
+check took 1000 s. lock is not applicable in a clean clone, which has no locked copy beside it. signoff/pending
+still lists every part that is not built: the comparator and its kickback bench, the cells and benches of the
+next release, and the parts of the OTA's and the integrator's CACE datasheets that do not run on CACE's extracted
+netlist (below).
 
 Stretch rows are printed by signoff but gate nothing:
 
 | Row | Result |
 |---|---|
-| offset | missed: 5.96 mV (mean plus three sigma of 40 samples) against 5 mV, in the run above |
-| sndr_transistor | met: 77.6 dB in the run above and in the CI run of 4b5be6f, where the deck runs at reltol 1e-5. The CI run of 9ead5e6, at the default reltol, read 73.4 dB |
+| offset | met: -4.31 to 4.70 mV (mean plus and minus three sigma of 40 samples) against 5 mV, in the run above (5.96 mV, missed, before the OTA's 20 um mirror units) |
+| sndr_transistor | met: 77.4 dB in the run above (one run of 749 s on eight cores), 77.6 dB in the CI runs of c92bc21 and 4b5be6f, where the deck runs at reltol 1e-5. The CI run of 9ead5e6, at the default reltol, read 73.4 dB |
 | kickback | not measured: needs the comparator |
 
 Ten test cases are listed misses that do not fail CI:
