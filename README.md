@@ -106,7 +106,7 @@ Stretch rows are printed by signoff but gate nothing:
 | Row | Result |
 |---|---|
 | offset | met: -4.31 to 4.70 mV (mean plus and minus three sigma of 40 samples) against 5 mV, in the run above (5.96 mV, missed, before the OTA's 20 um mirror units) |
-| sndr_transistor | met: 77.4 dB in the run above (one run of 749 s on eight cores), 77.6 dB in the CI runs of c92bc21 and 4b5be6f, where the deck runs at reltol 1e-5. The CI run of 9ead5e6, at the default reltol, read 73.4 dB |
+| sndr_transistor | met: 77.4 dB in the run above (one run of 721 s), 77.6 dB in the CI runs of c92bc21 and 4b5be6f, where the deck runs at reltol 1e-5. The CI run of 9ead5e6, at the default reltol, read 73.4 dB |
 | kickback | not measured: needs the comparator |
 
 Ten test cases are listed misses that do not fail CI:
