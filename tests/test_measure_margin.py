@@ -2,6 +2,7 @@ import json
 import os
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,8 +12,9 @@ from sascia import gmid, measure
 from sascia.measure import MeasureError
 
 CASE = Path(__file__).parent / "cases" / "margin"
-# the limit of the saturation-margin row that the lead adds to signoff/modulator.toml
-LIMIT_MV = 50
+(MARGIN_ROW,) = [row for row in tomllib.loads(Path("signoff/modulator.toml").read_text())["spec"]
+                  if row["name"] == "sat_margin"]
+LIMIT_MV = MARGIN_ROW["min"]
 # tests/cases/margin: X5 (MNSN1) sets the figure, 329.429 - 240.701 mV; X2 is a shorted dummy at -40 mV
 CASE_MARGIN_MV = 88.728
 DUMMY = "m.xdut.x2.msky130_fd_"
