@@ -177,9 +177,9 @@ layout, and those before it from the run of commit b485842 (see OTA of the first
        1.601 MHz and the pm from 77.1 to 70.4 degrees (least), and the supply current stayed at 5.9 to 6.0 uA.
      - Rows sat_margin and sat_margin_mc of our own (at least 50 mV), from the operating point of every device
        of ota_dc at balance, matched to the record through the extracted netlist. tests/test_measure_margin.py
-       for the post, tests/test_ota.py for the sizing against a hand value at tt, 27 C (93.3 mV by the tables,
-       94.8 mV in the schematic's operating point), and the fault cascode_body, which drops the cascode's body
-       effect from the sizing and leaves the sources at 0 to 18 mV (spec:sat_margin).
+       for the post, tests/test_ota.py for the sizing against a hand value from the tables at tt, 27 C (93.3 mV,
+       against 94.8 mV on the extracted layout in the run of e8f6a67), and the fault cascode_body, which drops
+       the cascode's body effect from the sizing and is caught by spec:sat_margin in the CI run of dfdf0e4.
    * - T2
      - The offset stretch row missed, 5.96 mV (mean plus 3 sigma of 40 extracted samples) against 5 mV, and
        6.3 mV from 300 samples on the schematic. By Pelgrom the mirrors carried 56 percent of the variance.

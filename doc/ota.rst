@@ -69,10 +69,10 @@ so the longest one, 20 um (the end of the 5 V models' longest bin), is taken.
      - 1.34, 0.64, 0.41
 
 The pair alone gives 1.34 mV, so with the plan's 40/4 pair no mirror length gets the estimate much below 4.5 mV.
-The table estimate is a little pessimistic for the narrow units, since the tables are swept at W = 10 um. From the
-gm of each device in the operating point at tt the same formula gives 1.51 mV, a 40-sample Monte Carlo on the
-schematic (``signoff sim signoff/modulator.toml ota_dc --schematic --corner tt --samples 40``) gave 1.56 mV, and the
-40 extracted samples of the signoff run below gave 1.50 mV with a mean of 0.20 mV.
+The table estimate is a little pessimistic for the narrow units, since the tables are swept at W = 10 um. A
+40-sample Monte Carlo on the schematic with the sizing of commit c4a60f4 (``signoff sim signoff/modulator.toml
+ota_dc --schematic --corner tt --samples 40``) gave 1.56 mV, and the 40 extracted samples of the signoff run below
+gave 1.50 mV with a mean of 0.20 mV.
 
 Wide-swing bias
 ~~~~~~~~~~~~~~~
@@ -87,10 +87,11 @@ hold. The result is MPBC 2.1/20 and MNBC 0.85/20. A wider diode would give the o
 sources less margin, so the widest one that keeps the margin is taken. The cascodes are 4/1 (pfet) and 2/1
 (nfet) per unit of their branch current.
 
-At tt and 27 C the tables give the output branch source 93.3 mV over Vdsat, and the schematic's operating point
-94.8 mV. For the sinks the tables give 109 mV against 135 mV in the operating point, because the 0.85 um wide MNBC
-has a higher threshold than the tables' 10 um device. The tables are therefore pessimistic on that side, and the
-skewed corner sf at -40 C, which only the simulation holds, is the tightest (66.8 mV on the schematic).
+At tt and 27 C the tables give the output branch source 93.3 mV over Vdsat, and the extracted layout 94.8 mV in
+the signoff run below. For the sinks the tables give 109 mV against 135 mV in the same run, because the 0.85 um
+wide MNBC has a higher threshold than the tables' 10 um device. The tables are therefore pessimistic on that side.
+The skewed corner sf at -40 C, which only the simulation holds, is the tightest (66.8 mV on the extracted layout in
+the crossings run of f594945, see Corner crossings).
 
 Devices
 -------

@@ -3,7 +3,9 @@
 The input pair's current is found at the slow corner (ss, hottest temperature, high-value MiM) from the gm/ID
 tables: the phase-2 load depends on the pair's own gate capacitance, so gm, load and current are iterated until
 they agree. The tail is then a whole number of unit mirrors of IREF, and every other branch is a multiple of the
-same unit, so the OTA is a set of repeated unit devices around one pair.
+same unit, so the OTA is a set of repeated unit devices around one pair. The units' length comes from a Pelgrom
+estimate of the offset, and the wide-swing bias diodes are as wide as the saturation margin of every swept corner
+allows.
 """
 
 import math
@@ -374,10 +376,10 @@ def mirror_units(branches, tables=None):
         estimates.append((unit_pfet, unit_nfet, sigma, parts))
         if 3 * sigma * 1e3 <= OFFSET_TARGET_MV:
             break
-    if 3 * estimates[-1][2] * 1e3 > OFFSET_TARGET_MV:
-        estimates.sort(key=lambda estimate: estimate[2])
-        estimates.reverse()
-    unit_pfet, unit_nfet, sigma, parts = estimates[-1]
+    chosen = estimates[-1]
+    if 3 * chosen[2] * 1e3 > OFFSET_TARGET_MV:
+        chosen = min(estimates, key=lambda estimate: estimate[2])
+    unit_pfet, unit_nfet, sigma, parts = chosen
     return unit_pfet, unit_nfet, {
         "corner": f"{corner}_{temp}", "sigma_mv": sigma * 1e3, "three_sigma_mv": 3 * sigma * 1e3,
         "target_mv": OFFSET_TARGET_MV, "met": 3 * sigma * 1e3 <= OFFSET_TARGET_MV,
